@@ -1,0 +1,35 @@
+# =============================================================================
+# Makefile    build, simulate and sign off the sahtia front end
+# =============================================================================
+
+PYTHON  ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+STIMULI := benches/chain_stimulus.inc benches/chain_train_stimulus.inc
+BENCHES := transimpedance bandwidth bandwidth_ratio noise two_photon recovery power \
+           chain chain_train boost_loop follower_step startup y_impedance
+
+.PHONY: all stimulus sim test pytest signoff clean
+
+all: stimulus
+
+# Generated stimuli
+stimulus: $(STIMULI)
+
+benches/%_stimulus.inc: sahtia_meas/schedule.py sahtia_meas/stimulus.py
+	$(PYTHON) -m sahtia_meas stimulus $* > $@
+
+# Whole circuit at typical
+sim: all
+	@for bench in $(BENCHES); do signoff sim signoff/sahtia.toml $$bench --corner tt || exit 1; done
+
+# Tests and sign-off
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+
+clean:
+	rm -rf build/signoff

@@ -1,0 +1,28 @@
+* =============================================================================
+* harness.inc    front end with its detector, references and load
+* =============================================================================
+
+.include spice/vcii_core.spice
+.include spice/sahtia_top.spice
+.include benches/detector.inc
+.include benches/load.inc
+
+.subckt harness VDD IREF Y Z G1SRC G0SRC F1 F2 cdet=320p
+Xdut  VDD 0 Y Z VREF IREF G1 G0  sahtia_top
+
+* Gain pins
+Rg1   G1SRC G1   100
+Rg0   G0SRC G0   100
+
+* Reference voltage
+Vref  vref0 0    0.5
+Rref  vref0 VREF 10
+
+* Detector, two fired cells and the rest
+Xc1   Y  F1  sipm_cell
+Xc2   Y  F2  sipm_cell
+Cdet  Y  0   {cdet}
+
+* Next stage
+Xload Z  next_stage
+.ends harness

@@ -1,0 +1,219 @@
+# =============================================================================
+# cli.py    command line for bench post scripts
+# =============================================================================
+
+import argparse
+import re
+import sys
+
+from . import MeasureError, analysis, raw, schedule, stimulus
+from .bandwidth import bw_3db
+from .pulse import baseline, peak, settle_time
+
+NS = schedule.NS
+SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+TIME_PATTERN = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)([fpnum]?)s?$", re.I)
+
+
+def time_value(text):
+    """Seconds from a SPICE-style time such as 600n, 1.6u or 2e-6."""
+    match = TIME_PATTERN.match(text.strip())
+    if not match:
+        raise argparse.ArgumentTypeError(f"not a time: {text!r}")
+    return float(match.group(1)) * SCALES[match.group(2).lower()]
+
+
+def vector_name(node):
+    return node if "(" in node else f"v({node})"
+
+
+def print_figure(name, value):
+    if isinstance(value, int):
+        print(f"{name} = {value}")
+    else:
+        print(f"{name} = {value:.6g}")
+
+
+# -----------------------------------------------------------------------------
+# Subcommands
+# -----------------------------------------------------------------------------
+
+def run_bandwidth(options):
+    vector = vector_name(options.node)
+    data = raw.load(options.raw, [vector])
+    if "frequency" not in data:
+        raise MeasureError(f"{options.raw} is not an AC sweep")
+    print_figure(options.name, bw_3db(data["frequency"], data[vector]) / 1e6)
+
+
+def load_transient(path, node):
+    vector = vector_name(node)
+    data = raw.load(path, [vector])
+    if "time" not in data:
+        raise MeasureError(f"{path} is not a transient run")
+    return data["time"], data[vector]
+
+
+def run_bandwidth_ratio(options):
+    bandwidths = []
+    for path in (options.numerator, options.denominator):
+        vector = vector_name(options.node)
+        data = raw.load(path, [vector])
+        if "frequency" not in data:
+            raise MeasureError(f"{path} is not an AC sweep")
+        bandwidths.append(bw_3db(data["frequency"], data[vector]))
+    print_figure(options.name, bandwidths[0] / bandwidths[1])
+
+
+def run_ratio(options):
+    t, v = load_transient(options.raw, options.node)
+    heights = []
+    for start in (options.single, options.double):
+        base = baseline(t, v, start, options.span)
+        heights.append(peak(t, v, start, start + options.width, base))
+    single, double = heights
+    if single <= 0:
+        raise MeasureError(f"single pulse peak is {single * 1e3:g} mV, so no ratio can be taken")
+    print_figure(options.name, double / single)
+
+
+def run_recovery(options):
+    t, v = load_transient(options.raw, options.node)
+    base = baseline(t, v, options.start, options.span)
+    height = peak(t, v, options.start, options.stop, base)
+    if height <= 0:
+        raise MeasureError(f"{options.node} does not rise after {options.start:g} s")
+    settle, settled = settle_time(t, v, options.end, base, height, options.stop,
+                                  options.fraction)
+    if not settled:
+        print(f"note: {options.node} has not settled at {options.stop:g} s, "
+              f"so {options.name} is a lower bound", file=sys.stderr)
+    print_figure(options.name, settle / NS)
+
+
+def run_startup(options):
+    t, v = load_transient(options.raw, options.node)
+    vector = vector_name(options.node)
+    level = raw.operating_point(options.op_raw, [vector])[vector]
+
+    # Settling against the running level, up to the pulse
+    stop = options.pulse - options.span
+    band = options.band
+    settle, settled = settle_time(t, v, options.ramp_end, level, band, stop, fraction=1.0)
+    if not settled:
+        print(f"note: {options.node} is not within {band * 1e3:g} mV of its running level "
+              f"at {stop:g} s, so settle_us is a lower bound", file=sys.stderr)
+    base = baseline(t, v, options.pulse, options.span)
+
+    # First photon after the ramp
+    height = peak(t, v, options.pulse, options.pulse + options.width, base)
+    print_figure("settle_us", settle * 1e6)
+    print_figure("z_level_error_mv", (base - level) * 1e3)
+    print_figure("peak_ratio", height / schedule.target_peak(options.code))
+
+
+def run_analysis(options):
+    t, v = load_transient(options.raw, options.node)
+    measure = analysis.chain if options.command == "chain" else analysis.chain_train
+    result = measure(t, v)
+    for name, value in result["figures"].items():
+        print_figure(name, value)
+    for note in result["notes"]:
+        print(f"note: {note}", file=sys.stderr)
+    if result["errors"]:
+        raise MeasureError("; ".join(result["errors"]))
+
+
+def run_stimulus(options):
+    sys.stdout.write(stimulus.render(options.schedule))
+
+
+# -----------------------------------------------------------------------------
+# Parser
+# -----------------------------------------------------------------------------
+
+def build_parser():
+    parser = argparse.ArgumentParser(
+        prog="python3 -m sahtia_meas",
+        description="Figures from ngspice raw files, printed as 'name = number'.")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    command = commands.add_parser("bandwidth", help="-3 dB bandwidth in MHz of an AC sweep")
+    command.add_argument("raw")
+    command.add_argument("--node", default="z")
+    command.add_argument("--name", default="bw_mhz")
+    command.set_defaults(run=run_bandwidth)
+
+    command = commands.add_parser("bandwidth_ratio", help="ratio of two AC sweeps' bandwidths")
+    command.add_argument("numerator")
+    command.add_argument("denominator")
+    command.add_argument("--node", default="z")
+    command.add_argument("--name", default="ratio")
+    command.set_defaults(run=run_bandwidth_ratio)
+
+    command = commands.add_parser("startup", help="settling after a supply ramp, then one photon")
+    command.add_argument("raw")
+    command.add_argument("op_raw", help="operating point at full supply")
+    command.add_argument("--node", default="z")
+    command.add_argument("--ramp-end", type=time_value, default=11e-6)
+    command.add_argument("--pulse", type=time_value, default=28e-6,
+                         help="start of the photon pulse after the ramp")
+    command.add_argument("--width", type=time_value, default=200 * NS,
+                         help="peak search window after the pulse start")
+    command.add_argument("--span", type=time_value, default=20 * NS,
+                         help="baseline span before the pulse")
+    command.add_argument("--band", type=float, default=5e-3,
+                         help="settling band about the running level, in volts")
+    command.add_argument("--code", type=int, default=3, choices=schedule.CODES)
+    command.set_defaults(run=run_startup)
+
+    command = commands.add_parser("ratio", help="peak of a double pulse over a single one")
+    command.add_argument("raw")
+    command.add_argument("--node", default="z")
+    command.add_argument("--single", type=time_value, required=True,
+                         help="start of the single pulse")
+    command.add_argument("--double", type=time_value, required=True,
+                         help="start of the double pulse")
+    command.add_argument("--width", type=time_value, required=True,
+                         help="peak search window after each start")
+    command.add_argument("--span", type=time_value, default=20 * NS,
+                         help="baseline span before each start (20n)")
+    command.add_argument("--name", default="ratio")
+    command.set_defaults(run=run_ratio)
+
+    command = commands.add_parser("recovery", help="settling time in ns after a pulse end")
+    command.add_argument("raw")
+    command.add_argument("--node", default="z")
+    command.add_argument("--start", type=time_value, required=True,
+                         help="pulse start; the baseline is taken before it")
+    command.add_argument("--end", type=time_value, required=True,
+                         help="pulse end; settling is counted from here")
+    command.add_argument("--stop", type=time_value, required=True,
+                         help="end of the settling window")
+    command.add_argument("--span", type=time_value, default=20 * NS,
+                         help="baseline span before the start (20n)")
+    command.add_argument("--fraction", type=float, default=0.01,
+                         help="settling band as a fraction of the peak (0.01)")
+    command.add_argument("--name", default="settle_ns")
+    command.set_defaults(run=run_recovery)
+
+    for name in ("chain", "chain_train"):
+        command = commands.add_parser(name, help=f"figures of the {name} bench")
+        command.add_argument("raw")
+        command.add_argument("--node", default="z")
+        command.set_defaults(run=run_analysis)
+
+    command = commands.add_parser("stimulus", help="ngspice include of a schedule")
+    command.add_argument("schedule", choices=sorted(schedule.SCHEDULES))
+    command.set_defaults(run=run_stimulus)
+    return parser
+
+
+def main(argv=None):
+    options = build_parser().parse_args(argv)
+    try:
+        options.run(options)
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0

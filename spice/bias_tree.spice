@@ -1,0 +1,60 @@
+* =============================================================================
+* bias_tree.spice    bias lines of the front end from IREF
+* =============================================================================
+*
+* NB   nfet L=1.5, 10 uA per 7.5 um      NC   cascode source near 0.30 V
+* PB   pfet L=1, 10 uA per 10 um         PC   PMOS cascode gate
+* PSH  pfet L=4, VREF/Rgen per 40 um     NSH  nfet L=1.5, shift current per 15 um
+* VRY  boost reference, 0.30 V filtered to about 160 kHz
+
+.subckt bias_tree IREF VREF VDD VSS NB NC PB PC VRY PSH NSH
+
+* IREF diode, 20 uA
+XMN0  IREF IREF VSS  VSS  sky130_fd_pr__nfet_01v8 w=15  l=1.5 nf=2 ad=2.175 as=4.35 pd=16.16 ps=32.32   $ two NB units
+XRNB  IREF NB   VSS  sky130_fd_pr__res_high_po w=1 l=29.6                                            $ 10 kOhm, with the NB gates filters the pin
+
+* PB line
+XMN1  PB   NB   VSS  VSS  sky130_fd_pr__nfet_01v8 w=7.5 l=1.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58  $ one NB unit, 10 uA
+XMP1  PB   PB   VDD  VDD  sky130_fd_pr__pfet_01v8 w=10  l=1   nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16     $ one PB unit
+
+* PC line
+XMN2  PC   NB   VSS  VSS  sky130_fd_pr__nfet_01v8 w=7.5 l=1.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58  $ 10 uA
+XMP2  PC   PC   VDD  VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=1   nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58    $ weak diode puts PC about 0.2 V below a PB-density gate
+
+* NC line
+XMP3  NC   PB   VDD  VDD  sky130_fd_pr__pfet_01v8 w=10  l=1   nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16     $ 10 uA
+XMN3  NC   NC   ncs  VSS  sky130_fd_pr__nfet_01v8 w=5   l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58    $ cascode density, 10 uA per 5 um
+XRNC  ncs  VSS  VSS  sky130_fd_pr__res_high_po w=1 l=91.2                                            $ 30 kOhm, 0.30 V at 10 uA
+
+* Boost reference
+XMP4  vry0 PB   VDD  VDD  sky130_fd_pr__pfet_01v8 w=10  l=1   nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16     $ 10 uA
+XRRY  vry0 VSS  VSS  sky130_fd_pr__res_high_po w=1 l=91.2                                            $ 30 kOhm, 0.30 V at 10 uA
+XRF   vry0 VRY  VSS  sky130_fd_pr__res_high_po w=0.35 l=99                                           $ 100 kOhm filter
+XCF   VRY  VSS  sky130_fd_pr__cap_mim_m3_1 w=50 l=50                                                 $ 5 pF, one cell of two
+XCF2  VRY  VSS  sky130_fd_pr__cap_mim_m3_1 w=50 l=50                                                 $ corner near 160 kHz with XCF
+
+* Shift current generator
+* The amplifier forces VREF across Rgen, so the shift voltage in fvf_buffer is a resistor ratio times VREF.
+XMP5  tail PB   VDD  VDD  sky130_fd_pr__pfet_01v8 w=10  l=1   nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16     $ 10 uA tail
+XMP6  PSH  VREF tail tail sky130_fd_pr__pfet_01v8 w=4   l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ short enough for 0.5 V inputs at ss
+XMP7  dg   rt   tail tail sky130_fd_pr__pfet_01v8 w=4   l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ pair
+XMN6  PSH  dg   VSS  VSS  sky130_fd_pr__nfet_01v8 w=2   l=1   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ mirror load
+XMN7  dg   dg   VSS  VSS  sky130_fd_pr__nfet_01v8 w=2   l=1   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ mirror load
+XMP8  rt   PSH  VDD  VDD  sky130_fd_pr__pfet_01v8 w=40  l=4   nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74     $ shift-source density
+XRG   rt   VSS  VSS  sky130_fd_pr__res_high_po w=1 l=75.8                                            $ 25 kOhm, 20 uA at VREF
+XCC   PSH  VDD  sky130_fd_pr__cap_mim_m3_1 w=20 l=20                                                 $ dominant pole of the shift loop
+XCC2  rt   VSS  sky130_fd_pr__cap_mim_m3_1 w=5 l=5                                                   $ keeps the Rgen node quiet
+
+* NSH copy
+XMP9  NSH  PSH  VDD  VDD  sky130_fd_pr__pfet_01v8 w=40  l=4   nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74     $ same branch copy, 20 uA
+XMN9  NSH  NSH  VSS  VSS  sky130_fd_pr__nfet_01v8 w=15  l=1.5 nf=2 ad=2.175 as=4.35 pd=16.16 ps=32.32   $ shift-sink density
+
+* Wire loads, estimated
+Cw1 NB  VSS 20f
+Cw2 PB  VSS 20f
+Cw3 NC  VSS 10f
+Cw4 PC  VSS 10f
+Cw5 PSH VSS 15f
+Cw6 NSH VSS 15f
+
+.ends bias_tree

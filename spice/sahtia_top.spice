@@ -1,0 +1,11 @@
+* =============================================================================
+* sahtia_top.spice    SiPM transimpedance front end, top level
+* =============================================================================
+
+.subckt sahtia_top VDD VSS Y Z VREF IREF G1 G0
+
+Xbias   IREF VREF VDD  VSS  NB   NC   PB   PC   VRY  PSH  NSH      bias_tree
+Xdec    G1   G0   S1   S1B  S2   S2B  S3   S3B  VDD  VSS           gain_decoder
+Xcore   Y    Y    Z    VREF S1   S1B  S2   S2B  S3   S3B  NB  NC  PB  PC  VRY  PSH  NSH  VDD  VSS  vcii_core
+
+.ends sahtia_top

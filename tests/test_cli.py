@@ -1,0 +1,239 @@
+# =============================================================================
+# test_cli.py    command line figures and exit status
+# =============================================================================
+
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from sahtia_meas import stimulus
+from sahtia_meas.cli import time_value
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+
+
+def run(*arguments):
+    return subprocess.run([sys.executable, "-m", "sahtia_meas", *map(str, arguments)],
+                          cwd=ROOT, capture_output=True, text=True, timeout=60)
+
+
+def figures(stdout):
+    result = {}
+    for line in stdout.splitlines():
+        name, value = line.split(" = ")
+        result[name] = float(value)
+    return result
+
+
+# -----------------------------------------------------------------------------
+# Figures
+# -----------------------------------------------------------------------------
+
+def test_bandwidth():
+    done = run("bandwidth", CASES / "one_pole_ac.raw", "--node", "z")
+    assert done.returncode == 0, done.stderr
+    assert figures(done.stdout) == {"bw_mhz": pytest.approx(12.5, rel=0.01)}
+
+
+def test_bandwidth_own_name():
+    done = run("bandwidth", CASES / "one_pole_ac.raw", "--node", "v(z)", "--name", "bw_z_mhz")
+    assert figures(done.stdout) == {"bw_z_mhz": pytest.approx(12.5, rel=0.01)}
+
+
+def test_bandwidth_ratio():
+    done = run("bandwidth_ratio", CASES / "one_pole_ac.raw", CASES / "one_pole_fast_ac.raw")
+    assert done.returncode == 0, done.stderr
+    assert figures(done.stdout) == {"ratio": pytest.approx(0.5, rel=0.005)}
+
+
+def test_bandwidth_ratio_swapped():
+    done = run("bandwidth_ratio", CASES / "one_pole_fast_ac.raw", CASES / "one_pole_ac.raw")
+    assert figures(done.stdout) == {"ratio": pytest.approx(2.0, rel=0.005)}
+
+
+def test_startup():
+    done = run("startup", CASES / "startup_rc.raw", CASES / "startup_rc_op.raw")
+    assert done.returncode == 0, done.stderr
+    found = figures(done.stdout)
+    assert found["settle_us"] == pytest.approx(1.792, rel=0.03)
+    assert abs(found["z_level_error_mv"]) < 1
+    assert found["peak_ratio"] == pytest.approx(1.0, abs=0.01)
+
+
+def test_startup_that_never_starts():
+    done = run("startup", CASES / "startup_rc.raw", CASES / "startup_rc_op.raw", "--node", "zdead")
+    assert done.returncode == 0, done.stderr
+    found = figures(done.stdout)
+    assert found["settle_us"] == pytest.approx(16.98, rel=1e-3)
+    assert found["z_level_error_mv"] == pytest.approx(-300, abs=1)
+    assert "lower bound" in done.stderr
+
+
+def test_startup_op_must_be_one_point():
+    assert_failed(run("startup", CASES / "startup_rc.raw", CASES / "startup_rc.raw"))
+
+
+def test_ratio():
+    done = run("ratio", CASES / "rc_pulse.raw", "--node", "z",
+               "--single", "100n", "--double", "400n", "--width", "200n")
+    assert done.returncode == 0, done.stderr
+    assert figures(done.stdout) == {"ratio": pytest.approx(2.0, abs=1e-4)}
+
+
+def test_ratio_swapped_pulses():
+    done = run("ratio", CASES / "rc_pulse.raw", "--node", "z",
+               "--single", "400n", "--double", "100n", "--width", "200n")
+    assert figures(done.stdout) == {"ratio": pytest.approx(0.5, abs=1e-4)}
+
+
+def test_recovery():
+    done = run("recovery", CASES / "rc_pulse.raw", "--node", "z",
+               "--start", "100n", "--end", "132n", "--stop", "395n")
+    assert done.returncode == 0, done.stderr
+    assert figures(done.stdout) == {"settle_ns": pytest.approx(92.1, rel=0.02)}
+
+
+def test_recovery_lower_bound():
+    done = run("recovery", CASES / "rc_pulse.raw", "--node", "z",
+               "--start", "100n", "--end", "132n", "--stop", "180n")
+    assert done.returncode == 0, done.stderr
+    assert figures(done.stdout) == {"settle_ns": pytest.approx(48.0)}
+    assert "lower bound" in done.stderr
+
+
+def test_chain():
+    done = run("chain", CASES / "chain.raw")
+    assert done.returncode == 0, done.stderr
+    found = figures(done.stdout)
+    assert list(found) == ["codes_ok", "peak_mv_00", "peak_mv_01", "peak_mv_10", "peak_mv_11"]
+    assert found["codes_ok"] == 4
+    assert done.stdout.splitlines()[0] == "codes_ok = 4"
+
+
+def test_chain_train():
+    done = run("chain_train", CASES / "chain_train.raw")
+    assert done.returncode == 0, done.stderr
+    found = figures(done.stdout)
+    assert found["codes_ok"] == 4
+    assert found["glitch_mv_max"] == pytest.approx(found["glitch_mv_2"])
+    assert len(found) == 1 + 4 * 3 + 4
+
+
+@pytest.mark.parametrize("name", ["chain", "chain_train"])
+def test_stimulus(name):
+    done = run("stimulus", name)
+    assert done.returncode == 0, done.stderr
+    assert done.stdout == stimulus.render(name)
+
+
+# -----------------------------------------------------------------------------
+# Failures: exit non-zero, no figure
+# -----------------------------------------------------------------------------
+
+COMMANDS = {
+    "bandwidth": ("one_pole_ac.raw", []),
+    "bandwidth_ratio": ("one_pole_ac.raw", [CASES / "one_pole_fast_ac.raw"]),
+    "startup": ("startup_rc.raw", [CASES / "startup_rc_op.raw"]),
+    "ratio": ("rc_pulse.raw", ["--single", "100n", "--double", "400n", "--width", "200n"]),
+    "recovery": ("rc_pulse.raw", ["--start", "100n", "--end", "132n", "--stop", "395n"]),
+    "chain": ("chain.raw", []),
+    "chain_train": ("chain_train.raw", []),
+}
+
+
+def assert_failed(done):
+    assert done.returncode != 0
+    assert " = " not in done.stdout
+    assert "error:" in done.stderr
+
+
+@pytest.mark.parametrize("command", COMMANDS)
+def test_missing_raw(command, tmp_path):
+    source, options = COMMANDS[command]
+    assert_failed(run(command, tmp_path / source, *options))
+
+
+@pytest.mark.parametrize("command", COMMANDS)
+def test_truncated_raw(command, tmp_path):
+    source, options = COMMANDS[command]
+    data = (CASES / source).read_bytes()
+    path = tmp_path / source
+    path.write_bytes(data[:len(data) * 2 // 3])
+    assert_failed(run(command, path, *options))
+
+
+@pytest.mark.parametrize("command", COMMANDS)
+def test_garbled_header(command, tmp_path):
+    source, options = COMMANDS[command]
+    data = bytearray((CASES / source).read_bytes())
+    data[:64] = b"\x00" * 64
+    path = tmp_path / source
+    path.write_bytes(bytes(data))
+    assert_failed(run(command, path, *options))
+
+
+@pytest.mark.parametrize("command", COMMANDS)
+def test_missing_vector(command):
+    source, options = COMMANDS[command]
+    assert_failed(run(command, CASES / source, "--node", "absent", *options))
+
+
+def test_transient_is_no_ac_sweep():
+    assert_failed(run("bandwidth", CASES / "rc_pulse.raw"))
+
+
+def test_ac_sweep_is_no_transient():
+    assert_failed(run("chain", CASES / "one_pole_ac.raw"))
+
+
+def test_falling_pulse_has_no_ratio():
+    assert_failed(run("ratio", CASES / "rc_pulse.raw", "--node", "zn",
+                      "--single", "100n", "--double", "400n", "--width", "200n"))
+
+
+def test_falling_pulse_has_no_recovery():
+    assert_failed(run("recovery", CASES / "rc_pulse.raw", "--node", "zn",
+                      "--start", "100n", "--end", "132n", "--stop", "395n"))
+
+
+def test_window_past_the_run():
+    assert_failed(run("recovery", CASES / "rc_pulse.raw",
+                      "--start", "100n", "--end", "132n", "--stop", "1u"))
+
+
+def test_bandwidth_beyond_the_sweep(tmp_path):
+    deck = tmp_path / "flat.sp"
+    deck.write_text("* flat\nV1 z 0 DC 0 AC 1\nR1 z 0 1k\n.control\nset num_threads=1\n"
+                    "ac dec 5 1k 1meg\nwrite flat.raw v(z)\n.endc\n.end\n")
+    subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, timeout=60)
+    done = run("bandwidth", tmp_path / "flat.raw")
+    assert_failed(done)
+    assert "never falls" in done.stderr
+
+
+def test_train_on_a_short_run_keeps_what_it_found():
+    done = run("chain_train", CASES / "chain.raw")
+    assert done.returncode != 0
+    found = figures(done.stdout)
+    assert "codes_ok" not in found
+    assert "settle_ns_11" not in found
+    assert "error:" in done.stderr
+
+
+@pytest.mark.parametrize("argument", ["x", "1.2.3n", ""])
+def test_bad_time_argument(argument):
+    done = run("recovery", CASES / "rc_pulse.raw", "--start", argument,
+               "--end", "132n", "--stop", "395n")
+    assert done.returncode != 0
+    assert " = " not in done.stdout
+
+
+@pytest.mark.parametrize("text, seconds", [
+    ("600n", 600e-9), ("1.6u", 1.6e-6), ("2e-6", 2e-6), ("5ns", 5e-9), ("20N", 20e-9),
+    ("0.5", 0.5), ("3m", 3e-3), ("7p", 7e-12),
+])
+def test_time_value(text, seconds):
+    assert time_value(text) == pytest.approx(seconds, rel=1e-12)
