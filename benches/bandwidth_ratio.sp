@@ -13,7 +13,7 @@ Xh    vdd  iref y z g1s g0s f1 f2 harness cdet={cdet}
 
 .control
 set num_threads=1
-save z
+save z vdd
 ac dec 40 10k 1g
 write bw_2k.raw v(z)
 op

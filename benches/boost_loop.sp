@@ -13,7 +13,7 @@ Vg1   g1s  0    {vdd}
 Vg0   g0s  0    {vdd}
 Rg1   g1s  g1   100
 Rg0   g0s  g0   100
-Xbias iref vref vdd 0 nb nc pb pc vry psh nsh  bias_tree
+Xbias iref vref vdd 0 nb nc pb pc vry psh nsh pbt pbf nbf  bias_tree
 Xdec  g1 g0 s1 s1b s2 s2b s3 s3b vdd 0         gain_decoder
 Xc1   y  f1  sipm_cell
 Xc2   y  f2  sipm_cell
@@ -22,7 +22,7 @@ Xload z  next_stage
 
 * Loop opened at the boost amplifier's sense input, where Y is low impedance
 Vinj  ys   y    dc 0 ac 1
-Xcore y ys z vref s1 s1b s2 s2b s3 s3b nb nc pb pc vry psh nsh vdd 0  vcii_core
+Xcore y ys z vref s1 s1b s2 s2b s3 s3b nb nc pb pc vry psh nsh pbt pbf nbf vdd 0  vcii_core
 
 .control
 set num_threads=1
@@ -32,7 +32,9 @@ let lmag  = mag(loop)
 let lph   = 180/pi*cph(loop)
 meas ac f_cross when lmag=1 fall=1
 meas ac ph_cross find lph at=f_cross
-let pm  = 180 + ph_cross
+* Phase taken from the nearest whole turn of the DC loop phase
+let ph0 = 360*floor((lph[0] + 180)/360)
+let pm  = 180 + ph_cross - ph0
 let fc  = f_cross/1e6
 let dc  = db(lmag[0])
 echo "pm_deg = $&pm"

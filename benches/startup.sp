@@ -16,7 +16,7 @@ Xh    vdd  iref y z g1s g0s f1 f2 harness cdet={cdet}
 set num_threads=1
 save z
 op
-write startup_op.raw v(z)
+write startup_op.raw
 tran 5n 28.5u
 write startup.raw v(z)
 .endc

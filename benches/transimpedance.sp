@@ -24,8 +24,8 @@ set zrestv = "$&zrest"
 set rnomv  = "$&rnom"
 ac lin 1 100k 100k
 let zt  = real(v(z))
-let err = (zt[0]/$rnomv - 1)*100
-let ztk = zt[0]/1000
+let err = (zt/$rnomv - 1)*100
+let ztk = zt/1000
 echo "zt_kohm = $&ztk"
 echo "error_pct = $&err"
 echo "x_rest_mv = $xrestv"

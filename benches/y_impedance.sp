@@ -24,7 +24,7 @@ ac lin 1 1meg 1meg
 let zin = 1/(-1/v(y) - j(2*pi*1e6*$cdv))
 let r = real(zin)
 let x = imag(zin)
-echo "r_ohm = $&r[0]"
-echo "x_ohm = $&x[0]"
+echo "r_ohm = $&r"
+echo "x_ohm = $&x"
 .endc
 .end

@@ -6,16 +6,39 @@
 * PB   pfet L=1, 10 uA per 10 um         PC   PMOS cascode gate
 * PSH  pfet L=4, VREF/Rgen per 40 um     NSH  nfet L=1.5, shift current per 15 um
 * VRY  boost reference, 0.30 V filtered to about 160 kHz
+* PBT, PBF, NBF  own copies of PB and NB for the boost tail and the follower
+*
+* Z and the boost tail swing, and their devices' drain capacitance kicks any
+* gate line they share. A kicked NB moves the Y sink, which closes a loop from
+* Z back to Y, so the input sinks, the boost tail and the follower each get a
+* line of their own, and every line is decoupled.
 
-.subckt bias_tree IREF VREF VDD VSS NB NC PB PC VRY PSH NSH
+.subckt bias_tree IREF VREF VDD VSS NB NC PB PC VRY PSH NSH PBT PBF NBF
 
 * IREF diode, 20 uA
-XMN0  IREF IREF VSS  VSS  sky130_fd_pr__nfet_01v8 w=15  l=1.5 nf=2 ad=2.175 as=4.35 pd=16.16 ps=32.32   $ two NB units
-XRNB  IREF NB   VSS  sky130_fd_pr__res_high_po w=1 l=29.6                                            $ 10 kOhm, with the NB gates filters the pin
+XRNB  IREF NB   VSS  sky130_fd_pr__res_high_po w=1 l=2                                               $ 1 kOhm from the pin
+XMN0  NB   NB   VSS  VSS  sky130_fd_pr__nfet_01v8 w=15  l=1.5 nf=2 ad=2.175 as=4.35 pd=16.16 ps=32.32   $ two NB units
+XCNB  NB   VSS  sky130_fd_pr__cap_mim_m3_1 w=45 l=45                                                 $ 4 pF, holds the Y and X sinks
 
 * PB line
 XMN1  PB   NB   VSS  VSS  sky130_fd_pr__nfet_01v8 w=7.5 l=1.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58  $ one NB unit, 10 uA
 XMP1  PB   PB   VDD  VDD  sky130_fd_pr__pfet_01v8 w=10  l=1   nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16     $ one PB unit
+XCPB  PB   VDD  sky130_fd_pr__cap_mim_m3_1 w=32 l=32                                                 $ 2 pF
+
+* PBT line
+XMN10 PBT  NB   VSS  VSS  sky130_fd_pr__nfet_01v8 w=7.5 l=1.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58  $ 10 uA
+XMP10 PBT  PBT  VDD  VDD  sky130_fd_pr__pfet_01v8 w=10  l=1   nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16     $ one PB unit
+XCPBT PBT  VDD  sky130_fd_pr__cap_mim_m3_1 w=32 l=32                                                 $ 2 pF
+
+* PBF line
+XMN11 PBF  NB   VSS  VSS  sky130_fd_pr__nfet_01v8 w=7.5 l=1.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58  $ 10 uA
+XMP11 PBF  PBF  VDD  VDD  sky130_fd_pr__pfet_01v8 w=10  l=1   nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16     $ one PB unit
+XCPBF PBF  VDD  sky130_fd_pr__cap_mim_m3_1 w=32 l=32                                                 $ 2 pF
+
+* NBF line
+XMP12 NBF  PB   VDD  VDD  sky130_fd_pr__pfet_01v8 w=10  l=1   nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16     $ 10 uA
+XMN12 NBF  NBF  VSS  VSS  sky130_fd_pr__nfet_01v8 w=7.5 l=1.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58  $ one NB unit
+XCNBF NBF  VSS  sky130_fd_pr__cap_mim_m3_1 w=32 l=32                                                 $ 2 pF
 
 * PC line
 XMN2  PC   NB   VSS  VSS  sky130_fd_pr__nfet_01v8 w=7.5 l=1.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58  $ 10 uA
@@ -56,5 +79,8 @@ Cw3 NC  VSS 10f
 Cw4 PC  VSS 10f
 Cw5 PSH VSS 15f
 Cw6 NSH VSS 15f
+Cw7 PBT VSS 10f
+Cw8 PBF VSS 10f
+Cw9 NBF VSS 10f
 
 .ends bias_tree

@@ -1,0 +1,57 @@
+.. ============================================================================
+.. failures.rst    design failures of the front end, with cause and fix
+.. ============================================================================
+
+==========================
+sahtia design failures
+==========================
+
+1. Notes
+========
+
+Each note gives the symptom, its cause and the fix. The figures come from ngspice runs of the schematic at the corner named.
+
+1.1 Mirror gate-source voltage over budget
+------------------------------------------
+
+Symptom. The plan sizes the Y-to-X mirror for a VSG of 1.12 V or less at 152 uA at slow_cold. No pfet_01v8 of a matching size reaches it.
+
+Cause. The kit's pfet_01v8 has a threshold near 1.0 V at tt for L of 0.5 um and more (0.70 V only at L = 0.15 um), and higher at ss and cold. The budget assumed a lower threshold.
+
+Fix. The mirror pair is W = 200 um, L = 0.7 um (W/L of 285, WL of 140 um2), which gives a VSG of 1.09 V at 120 uA at tt and 1.16 V at slow_cold. The mirror input then sits at 0.71 V at tt and 0.55 V at slow_cold, and the common-gate drain-source margin at two photons is printed by the two_photon bench.
+
+1.2 Common-gate gate above the boost output range
+-------------------------------------------------
+
+Symptom. The common-gate gate rests at 1.07 V at tt and 1.17 V at slow_cold, against 0.95 to 1.00 V in the plan.
+
+Cause. nfet_01v8 at L = 0.15 um has a threshold of 0.72 V (reverse short-channel effect), plus the body effect of Y at 0.30 V.
+
+Fix. The boost input pair is L = 0.35 um (threshold 0.97 V), so its tail sits near 1.39 V and the output device keeps 0.3 V of drain-source voltage at tt. The boost tail keeps 0.22 V at slow_cold.
+
+1.3 Boost gain too low with minimum-length loads
+------------------------------------------------
+
+Symptom. The Y input resistance was 46 Ohm and the bandwidth at 16 kOhm 10.3 MHz at tt, with only the ideal gain resistor at X.
+
+Cause. Load devices at L = 0.15 um gave a boost gain of 11, half the plan's 20.
+
+Fix. Load devices at L = 0.35 um give a DC loop gain of 26 dB and 22 Ohm at Y. The boost loop keeps 50 degrees at 60 pF at tt.
+
+1.4 Open IREF pin
+-----------------
+
+Symptom. Every bias line sat at 0 V in the first bias_tree run.
+
+Cause. The reference diode was drawn on NB while the pin was a separate net, so IREF drove nothing.
+
+Fix. The pin reaches the NB diode through 1 kOhm.
+
+1.5 Feedback from Z to Y through a shared bias line
+---------------------------------------------------
+
+Symptom. With the whole chain, the Y input impedance at 1 MHz came out as -140 Ohm, with a resonance near 3 MHz, and the boost loop's crossing at 320 pF fell from 21 MHz to 4 MHz.
+
+Cause. The output stage's sink shared the NB line with the Y sink. Z swings by R_gain times the input current, its sink's drain capacitance kicked NB (then fed through 10 kOhm), and NB moved the Y sink current, which closed a loop from Z back to Y. The boost tail kicked PB in the same way.
+
+Fix. The bias tree gives the boost tail (PBT) and the follower (PBF, NBF) lines of their own, NB is driven from the reference diode directly, and every line has 2 to 4 pF of MIM decoupling. Y then shows 21.7 Ohm and the loop crosses at 21 MHz with 82 degrees at 320 pF.
