@@ -70,7 +70,8 @@ XCC2  rt   VSS  sky130_fd_pr__cap_mim_m3_1 w=5 l=5                              
 
 * NSH copy
 XMP9  NSH  PSH  VDD  VDD  sky130_fd_pr__pfet_01v8 w=40  l=4   nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74     $ same branch copy, 20 uA
-XMN9  NSH  NSH  VSS  VSS  sky130_fd_pr__nfet_01v8 w=15  l=1.5 nf=2 ad=2.175 as=4.35 pd=16.16 ps=32.32   $ shift-sink density
+XMN9C NSH  NC   nshd VSS  sky130_fd_pr__nfet_01v8 w=10  l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16     $ cascode, drain of XMN9 at 0.30 V as in the sink at X
+XMN9  nshd NSH  VSS  VSS  sky130_fd_pr__nfet_01v8 w=15  l=1.5 nf=2 ad=2.175 as=4.35 pd=16.16 ps=32.32   $ shift-sink density
 
 * Wire loads, estimated
 Cw1 NB  VSS 20f

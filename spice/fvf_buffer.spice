@@ -21,11 +21,11 @@ XMN  K NSH VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=1.5 nf=2
 
 * follower and current source
 XM1  A XS Z Z sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=30
-+    ad=43.5 as=46.4 pd=308.7 ps=329.28                     $ near weak inversion, VGS 0.59 V keeps Z at 0.2 V or more at slow_cold
++    ad=43.5 as=46.4 pd=308.7 ps=329.28                     $ near weak inversion, VGS of 0.59 V at tt keeps Z above 0.2 V at slow_cold
 XMP  A PB VDD VDD sky130_fd_pr__pfet_01v8 w=290 l=1 nf=58
 +    ad=42.05 as=43.5 pd=306.82 ps=317.4                    $ 29 PB units, about 275 uA, 255 uA left for 40 V/us into 6 pF
 
-* XM1 is drawn in deep n-well with its p-well tied to Z, so its body
+* XM1 is placed in deep n-well with its p-well tied to Z, so its body
 * terminal is Z and the follower has no body effect.
 
 * second level shift, A down to G
