@@ -29,6 +29,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
+	@echo "== open items (signoff/pending)"; cat signoff/pending
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 clean:

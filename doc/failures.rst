@@ -55,3 +55,21 @@ Symptom. With the whole chain, the Y input impedance at 1 MHz came out as -140 O
 Cause. The output stage's sink shared the NB line with the Y sink. Z swings by R_gain times the input current, its sink's drain capacitance kicked NB (then fed through 10 kOhm), and NB moved the Y sink current, which closed a loop from Z back to Y. The boost tail kicked PB in the same way.
 
 Fix. The bias tree gives the boost tail (PBT) and the follower (PBF, NBF) lines of their own, NB is driven from the reference diode directly, and every line has 2 to 4 pF of MIM decoupling. Y then shows 21.7 Ohm and the loop crosses at 21 MHz with 82 degrees at 320 pF.
+
+1.6 Bandwidth ratio short at slow_cold
+--------------------------------------
+
+Symptom. Bandwidth at 16 kOhm over bandwidth at 2 kOhm was 0.685 at slow_cold (0.762 at tt), against 0.7.
+
+Cause. X carried about 0.5 pF. The gain bank's 55 um switches, their half-size dummies (whose channels are on at code 11) and the PMOS halves put about 90 fF on each tap, spread along the string.
+
+Fix. The switches are NMOS alone at 27.5 um with 13.75 um dummies, because the PMOS half measured 20 MOhm at taps near 0.5 V. The string absorbs the higher on-resistance. The ratio is then 0.755 at slow_cold, 0.823 at tt and 0.900 at fast_hot, and the code-change glitch at Z in the train stays near 1 mV.
+
+1.7 Transimpedance low by alpha times beta
+------------------------------------------
+
+Symptom. V(Z)/I(Y) was 4.1 to 5.6% below nominal at tt and 17.9% below at fast_hot, code 11.
+
+Cause. alpha times beta is 0.944 to 0.959 at tt. Most of the loss is the follower's gain, which drain-induced barrier lowering of the L = 0.15 um device holds near 0.94.
+
+Fix. The string lengths are trimmed at tt so that each code sits on its nominal value, as the plan intends for the string. The error at tt is now under 0.1% at every code.
