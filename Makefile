@@ -8,7 +8,7 @@ STIMULI := benches/chain_stimulus.inc benches/chain_train_stimulus.inc
 BENCHES := transimpedance bandwidth bandwidth_ratio noise two_photon recovery power \
            chain chain_train boost_loop follower_step startup y_impedance
 
-.PHONY: all stimulus sim test pytest signoff clean
+.PHONY: all stimulus sim plots test pytest signoff clean
 
 all: stimulus
 
@@ -21,6 +21,12 @@ benches/%_stimulus.inc: sahtia_meas/schedule.py sahtia_meas/stimulus.py
 # Whole circuit at typical
 sim: all
 	@for bench in $(BENCHES); do signoff sim signoff/sahtia.toml $$bench --corner tt || exit 1; done
+
+# Datasheet plots, generated into doc/ from typical-corner runs
+plots: all
+	signoff sim signoff/sahtia.toml chain_train --corner tt
+	signoff sim signoff/sahtia.toml bandwidth --corner tt
+	$(PYTHON) doc/plots.py
 
 # Tests and sign-off
 test: pytest signoff

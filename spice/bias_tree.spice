@@ -59,8 +59,8 @@ XCF2  VRY  VSS  sky130_fd_pr__cap_mim_m3_1 w=50 l=50                            
 * Shift current generator
 * The amplifier forces VREF across Rgen, so the shift voltage in fvf_buffer is a resistor ratio times VREF.
 XMP5  tail PB   VDD  VDD  sky130_fd_pr__pfet_01v8 w=10  l=1   nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16     $ 10 uA tail
-XMP6  PSH  VREF tail tail sky130_fd_pr__pfet_01v8 w=4   l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ short enough for 0.5 V inputs at ss
-XMP7  dg   rt   tail tail sky130_fd_pr__pfet_01v8 w=4   l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ pair
+XMP6  PSH  VREF tail tail sky130_fd_pr__pfet_01v8 w=10  l=0.25 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16    $ short, so the tail source keeps its drain-source voltage at ss
+XMP7  dg   rt   tail tail sky130_fd_pr__pfet_01v8 w=10  l=0.25 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16    $ pair
 XMN6  PSH  dg   VSS  VSS  sky130_fd_pr__nfet_01v8 w=2   l=1   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ mirror load
 XMN7  dg   dg   VSS  VSS  sky130_fd_pr__nfet_01v8 w=2   l=1   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ mirror load
 XMP8  rt   PSH  VDD  VDD  sky130_fd_pr__pfet_01v8 w=40  l=4   nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74     $ shift-source density

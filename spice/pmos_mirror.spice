@@ -5,7 +5,7 @@
 .subckt pmos_mirror IN OUT PC NB NC VDD VSS
 
 * Mirror pair
-* Wide and short enough for VSG near 1.1 V at 152 uA, WL 140 um2 for 0.5% matching.
+* W/L of 285 for a VSG of 1.09 V at 120 uA at tt, WL of 140 um2 for 0.5% matching.
 XMPA  a    IN   VDD  VDD  sky130_fd_pr__pfet_01v8 w=200 l=0.7 nf=10 ad=29 as=34.8 pd=202.9 ps=243.48  $ input side
 XMPB  b    IN   VDD  VDD  sky130_fd_pr__pfet_01v8 w=200 l=0.7 nf=10 ad=29 as=34.8 pd=202.9 ps=243.48  $ X side
 

@@ -1,0 +1,57 @@
+# =============================================================================
+# plots.py    datasheet plots from the typical-corner bench runs
+# =============================================================================
+
+import sys
+from pathlib import Path
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from sahtia_meas import raw, schedule  # noqa: E402
+
+RUNS = ROOT / "build" / "signoff"
+DOC = ROOT / "doc"
+
+
+def train():
+    data = raw.load(RUNS / "sahtia.sim.chain_train/spec/chain_train/tt/chain_train.raw", ["v(z)"])
+    plan = schedule.chain_train()
+    fig, axis = plt.subplots(figsize=(7, 3.2), dpi=90)
+    axis.plot(data["time"] * 1e6, data["v(z)"] * 1e3, lw=0.8)
+    for segment in plan["segments"]:
+        axis.axvline(segment["edge"] * 1e6, color="grey", lw=0.6, ls=":")
+        axis.text(segment["edge"] * 1e6 + 0.05, 880, schedule.code_name(segment["code"]), fontsize=8)
+    axis.set_xlabel("time (us)")
+    axis.set_ylabel("V(Z) (mV)")
+    axis.set_title("Pulse train through the four gain codes, schematic, tt", fontsize=9)
+    axis.set_ylim(250, 920)
+    fig.tight_layout()
+    fig.savefig(DOC / "chain_train_tt.png")
+
+
+def response():
+    fig, axis = plt.subplots(figsize=(7, 3.2), dpi=90)
+    for code in schedule.CODES:
+        data = raw.load(RUNS / f"sahtia.sim.bandwidth/spec/bandwidth/tt_gain_{code}/bandwidth.raw",
+                        ["v(z)"])
+        axis.semilogx(data["frequency"], 20 * np.log10(np.abs(data["v(z)"])),
+                      label=f"code {schedule.code_name(code)}")
+    axis.set_xlim(1e5, 1e9)
+    axis.set_ylim(40, 90)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("|V(Z)/I(Y)| (dBOhm)")
+    axis.set_title("Transimpedance, 320 pF detector, 6 pF load, schematic, tt", fontsize=9)
+    axis.grid(True, which="both", lw=0.3)
+    axis.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(DOC / "transimpedance_tt.png")
+
+
+if __name__ == "__main__":
+    train()
+    response()
