@@ -9,7 +9,7 @@ sahtia design failures
 1. Notes
 ========
 
-Each note gives the symptom, its cause and the fix. The figures come from ngspice runs of the schematic at the corner named.
+Each note gives the symptom, its cause and the fix. Figures before a fix come from ngspice runs of the schematic made while designing, as plain decks or ``signoff sim`` at the corner named. Figures after a fix come from ``signoff run signoff/sahtia.toml`` on the schematic unless the note says otherwise.
 
 1.1 Mirror gate-source voltage over budget
 ------------------------------------------
