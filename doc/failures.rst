@@ -73,3 +73,30 @@ Symptom. V(Z)/I(Y) was 4.1 to 5.6% below nominal at tt and 17.9% below at fast_h
 Cause. alpha times beta is 0.944 to 0.959 at tt. Most of the loss is the follower's gain, which drain-induced barrier lowering of the L = 0.15 um device holds near 0.94.
 
 Fix. The string lengths are trimmed at tt so that each code sits on its nominal value, as the plan intends for the string. The error at tt is now under 0.1% at every code.
+
+1.8 Switch spikes left by half-size dummies
+-------------------------------------------
+
+Symptom. With half-size dummies driven by plain complementary edges, a code change still put about 26 mV on X (X fed from 100 kOhm with 0.2 pF, plain decks at each corner). Without dummies it was 50 to 53 mV.
+
+Cause. The dummies cancel the net charge only. The switch channel forms near the top of its rising gate edge (tap voltage plus threshold, about 1.3 V), while the dummy's channel goes at the start of its falling edge, so the two charges are apart in time.
+
+Fix. The decoder raises every output at once and lowers it after a short inverter delay, so each dummy releases its charge while its switch takes charge. The spike on X fell to 5 to 9 mV, and the code-change glitch at Z in the pulse train is 1.2 mV at tt. The timing depends on the decoder's device lengths, so it must be checked again on the extracted layout.
+
+1.9 Follower loop with too much gain
+------------------------------------
+
+Symptom. The FVF's small-step overshoot reached 17 to 42% (phase margin 31 to 50 degrees) in plain decks at the three corners.
+
+Cause. Node A sees about 40 kOhm with the kit's devices, not about 1 kOhm, so the loop gain is 83 to 115 rather than 4, and the in-loop shift (25 kOhm into the shunt gate) puts a pole near 141 MHz.
+
+Fix. 0.2 pF of MIM capacitance bypasses each shift resistor (X to XS, and A to the shunt gate). The loop then crosses at 168 to 224 MHz with 73 to 80 degrees, and follower_step reads 0% overshoot at every corner.
+
+1.10 Shift-source headroom
+--------------------------
+
+Symptom. The plan lets the shifted node XS reach 1.56 V at slow_cold, but the shift source's output resistance falls off well below that.
+
+Cause. The L = 4 um source at 0.5 uA per um has a saturation voltage of 0.19 to 0.23 V, not 0.15 V.
+
+Fix. The first shift is 0.39 V (19.5 kOhm at 20 uA), which holds XS under 1.49 V at the two-photon peak. The two_photon bench prints the source's drain-source voltage, 288 mV at slow_cold.
