@@ -5,7 +5,7 @@
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STIMULI := benches/chain_stimulus.inc benches/chain_train_stimulus.inc
-BENCHES := transimpedance bandwidth bandwidth_ratio noise two_photon recovery power \
+BENCHES := transimpedance bandwidth bandwidth_ratio noise two_photon recovery power shift_loop \
            chain chain_train boost_loop follower_step startup y_impedance
 
 .PHONY: all stimulus sim plots test pytest signoff clean

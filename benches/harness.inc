@@ -26,3 +26,27 @@ Cdet  Y  0   {cdet}
 * Next stage
 Xload Z  next_stage
 .ends harness
+
+* The same front end with its two sense inputs brought out, YS of the boost
+* amplifier and RTS of the shift amplifier, for the loop benches.
+.subckt harness_open VDD IREF Y YS RT RTS Z G1SRC G0SRC cdet=320p
+Xbias IREF VREF VDD 0 NB NC PB PC VRY PSH NSH PBT PBF NBF RT RTS  bias_tree
+Xdec  G1 G0 S1 S1B S2 S2B S3 S3B VDD 0                               gain_decoder
+Xcore Y YS Z VREF S1 S1B S2 S2B S3 S3B NB NC PB PC VRY PSH NSH PBT PBF NBF VDD 0  vcii_core
+
+* Gain pins
+Rg1   G1SRC G1   100
+Rg0   G0SRC G0   100
+
+* Reference voltage
+Vref  vref0 0    0.5
+Rref  vref0 VREF 10
+
+* Detector, two idle cells and the rest
+Xc1   Y  F1  sipm_cell
+Xc2   Y  F2  sipm_cell
+Cdet  Y  0   {cdet}
+
+* Next stage
+Xload Z  next_stage
+.ends harness_open

@@ -1,29 +1,27 @@
 * =============================================================================
 * bias_tree.spice    bias lines of the front end from IREF
 * =============================================================================
-*
-* NB   nfet L=1.5, 10 uA per 7.5 um      NC   cascode source near 0.30 V
-* PB   pfet L=1, 10 uA per 10 um         PC   PMOS cascode gate
-* PSH  pfet L=4, VREF/Rgen per 40 um     NSH  nfet L=1.5, shift current per 15 um
-* VRY  boost reference, 0.30 V filtered to about 160 kHz
-* PBT, PBF, NBF  own copies of PB and NB for the boost tail and the follower
-*
-* Z and the boost tail swing, and their devices' drain capacitance kicks any
-* gate line they share. A kicked NB moves the Y sink, which closes a loop from
-* Z back to Y, so the input sinks, the boost tail and the follower each get a
-* line of their own, and every line is decoupled.
 
-.subckt bias_tree IREF VREF VDD VSS NB NC PB PC VRY PSH NSH PBT PBF NBF
+* RT is the top of Rgen and RTS the shift amplifier's sense input. The top
+* level joins them, and the stability bench opens them to inject its signal.
+
+.subckt bias_tree IREF VREF VDD VSS NB NC PB PC VRY PSH NSH PBT PBF NBF RT RTS
 
 * IREF diode, 20 uA
 XRNB  IREF NB   VSS  sky130_fd_pr__res_high_po w=1 l=2                                               $ 1 kOhm from the pin
-XMN0  NB   NB   VSS  VSS  sky130_fd_pr__nfet_01v8 w=15  l=1.5 nf=2 ad=2.175 as=4.35 pd=16.16 ps=32.32   $ two NB units
+XMN0  NB   NB   VSS  VSS  sky130_fd_pr__nfet_01v8 w=15  l=1.5 nf=2 ad=2.175 as=4.35 pd=16.16 ps=32.32   $ NB unit is 10 uA per 7.5 um at L = 1.5 um
 XCNB  NB   VSS  sky130_fd_pr__cap_mim_m3_1 w=45 l=45                                                 $ 4 pF, holds the Y and X sinks
 
 * PB line
 XMN1  PB   NB   VSS  VSS  sky130_fd_pr__nfet_01v8 w=7.5 l=1.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58  $ one NB unit, 10 uA
-XMP1  PB   PB   VDD  VDD  sky130_fd_pr__pfet_01v8 w=10  l=1   nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16     $ one PB unit
+XMP1  PB   PB   VDD  VDD  sky130_fd_pr__pfet_01v8 w=10  l=1   nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16     $ PB unit is 10 uA per 10 um at L = 1 um
 XCPB  PB   VDD  sky130_fd_pr__cap_mim_m3_1 w=32 l=32                                                 $ 2 pF
+
+* Own lines for the boost tail and the follower
+* Z and the boost tail swing, and their devices' drain capacitance kicks any
+* gate line they share. A kicked NB moves the Y sink and closes a loop from Z
+* back to Y, so these stages get lines of their own, and every line is
+* decoupled.
 
 * PBT line
 XMN10 PBT  NB   VSS  VSS  sky130_fd_pr__nfet_01v8 w=7.5 l=1.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58  $ 10 uA
@@ -60,13 +58,13 @@ XCF2  VRY  VSS  sky130_fd_pr__cap_mim_m3_1 w=50 l=50                            
 * The amplifier forces VREF across Rgen, so the shift voltage in fvf_buffer is a resistor ratio times VREF.
 XMP5  tail PB   VDD  VDD  sky130_fd_pr__pfet_01v8 w=10  l=1   nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16     $ 10 uA tail
 XMP6  PSH  VREF tail tail sky130_fd_pr__pfet_01v8 w=10  l=0.25 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16    $ short, so the tail source keeps its drain-source voltage at ss
-XMP7  dg   rt   tail tail sky130_fd_pr__pfet_01v8 w=10  l=0.25 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16    $ pair
+XMP7  dg   RTS  tail tail sky130_fd_pr__pfet_01v8 w=10  l=0.25 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16    $ pair
 XMN6  PSH  dg   VSS  VSS  sky130_fd_pr__nfet_01v8 w=2   l=1   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ mirror load
 XMN7  dg   dg   VSS  VSS  sky130_fd_pr__nfet_01v8 w=2   l=1   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ mirror load
-XMP8  rt   PSH  VDD  VDD  sky130_fd_pr__pfet_01v8 w=40  l=4   nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74     $ shift-source density
-XRG   rt   VSS  VSS  sky130_fd_pr__res_high_po w=1 l=75.8                                            $ 25 kOhm, 20 uA at VREF
+XMP8  RT   PSH  VDD  VDD  sky130_fd_pr__pfet_01v8 w=40  l=4   nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74     $ shift-source density
+XRG   RT   VSS  VSS  sky130_fd_pr__res_high_po w=1 l=75.8                                            $ 25 kOhm, 20 uA at VREF
 XCC   PSH  VDD  sky130_fd_pr__cap_mim_m3_1 w=20 l=20                                                 $ dominant pole of the shift loop
-XCC2  rt   VSS  sky130_fd_pr__cap_mim_m3_1 w=5 l=5                                                   $ keeps the Rgen node quiet
+XCC2  RT   VSS  sky130_fd_pr__cap_mim_m3_1 w=5 l=5                                                   $ keeps the Rgen node quiet
 
 * NSH copy
 XMP9  NSH  PSH  VDD  VDD  sky130_fd_pr__pfet_01v8 w=40  l=4   nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74     $ same branch copy, 20 uA

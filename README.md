@@ -56,14 +56,15 @@ The table below gives the figures of one `signoff run signoff/sahtia.toml` on th
 | single photons, codes within 0.6 to 1.2 of R x 16 uA | 4 | 4 | 4 (each corner) |
 | boost loop phase margin, 60, 320, 1280 pF | 45 deg or more | 57 deg (60 pF) | 50 deg (slow_cold, 60 pF) |
 | follower overshoot, 6 pF | 20% or less | 0% | 0% (each corner) |
+| shift-current loop phase margin (own row) | 45 deg or more | 72 deg | 68 deg (slow_cold) |
 | start-up after a 10 us ramp | 10 us or less | 4.7 us | 6.3 us (slow_cold) |
-| Z after the ramp against the running level | within 5 mV | 0.0004 mV | 0.006 mV (slow_cold) |
-| first photon after the ramp over R x 16 uA | 0.6 to 1.2 | 0.92 | 0.76 (fast_hot) |
+| Z after the ramp against the running level (own row) | within 5 mV | 0.0004 mV | 0.006 mV (slow_cold) |
+| first photon after the ramp over R x 16 uA (own row) | 0.6 to 1.2 | 0.92 | 0.76 (fast_hot) |
 | bandwidth at 1280 pF (stretch) | 3 MHz or more | 5.5 MHz | 3.86 MHz (fast_hot) |
 | transimpedance sigma/mean, 30 samples (stretch) | 1.5% or less | 1.27% (code 00) | tt only |
 | Y input resistance at 1 MHz (reported) | 40 Ohm or less | 21.7 Ohm | 32.0 Ohm (fast_hot) |
 
-The same run printed the headroom at the two-photon peak at 16 kOhm. The common-gate drain-source voltage falls to 216 mV at slow_cold (its saturation voltage is about 75 mV), the shift source keeps 288 mV at slow_cold, and the follower's drain node A stays 59 to 147 mV below its gate. At tt, the code changes of the pulse train put at most 1.2 mV on Z.
+Rows marked own are the project's own rows in `signoff/sahtia.toml`, beside the locked ones. The same run printed the headroom at the two-photon peak at 16 kOhm. The common-gate drain-source voltage falls to 216 mV at slow_cold (its saturation voltage is about 75 mV), the shift source keeps 288 mV at slow_cold, and the follower's drain node A stays 59 to 147 mV below its gate. At tt, the code changes of the pulse train put at most 1.2 mV on Z.
 
 Not built yet, and so open in `signoff/pending`: the Verilog-A model and its agreement row, the decoder's RTL, bench, reset test and flow, the drawn and extracted core with its analog configuration, the datasheet, and three of the four planted faults. The block runs at the specification's crossings outside CI have not been run.
 
