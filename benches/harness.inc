@@ -7,8 +7,8 @@
 .include benches/detector.inc
 .include benches/load.inc
 
-.subckt harness VDD IREF Y Z G1SRC G0SRC F1 F2 cdet=320p
-Xdut  VDD 0 Y Z VREF IREF G1 G0  sahtia_top
+* Pins, reference, detector and next stage around either front end
+.subckt surroundings Y Z G1SRC G0SRC G1 G0 VREF F1 F2 cdet=320p
 
 * Gain pins
 Rg1   G1SRC G1   100
@@ -25,6 +25,11 @@ Cdet  Y  0   {cdet}
 
 * Next stage
 Xload Z  next_stage
+.ends surroundings
+
+.subckt harness VDD IREF Y Z G1SRC G0SRC F1 F2 cdet=320p
+Xdut  VDD 0 Y Z VREF IREF G1 G0  sahtia_top
+Xenv  Y Z G1SRC G0SRC G1 G0 VREF F1 F2  surroundings cdet={cdet}
 .ends harness
 
 * The same front end with its two sense inputs brought out, YS of the boost
@@ -33,20 +38,5 @@ Xload Z  next_stage
 Xbias IREF VREF VDD 0 NB NC PB PC VRY PSH NSH PBT PBF NBF RT RTS  bias_tree
 Xdec  G1 G0 S1 S1B S2 S2B S3 S3B VDD 0                               gain_decoder
 Xcore Y YS Z VREF S1 S1B S2 S2B S3 S3B NB NC PB PC VRY PSH NSH PBT PBF NBF VDD 0  vcii_core
-
-* Gain pins
-Rg1   G1SRC G1   100
-Rg0   G0SRC G0   100
-
-* Reference voltage
-Vref  vref0 0    0.5
-Rref  vref0 VREF 10
-
-* Detector, two idle cells and the rest
-Xc1   Y  F1  sipm_cell
-Xc2   Y  F2  sipm_cell
-Cdet  Y  0   {cdet}
-
-* Next stage
-Xload Z  next_stage
+Xenv  Y Z G1SRC G0SRC G1 G0 VREF F1 F2  surroundings cdet={cdet}
 .ends harness_open
