@@ -9,7 +9,7 @@ Iref  0 iref 20u
 Riref iref 0 1meg
 Vref  vrefs 0 0.5
 Rvref vrefs vref 10
-Xbias iref vref vdd 0 nb nc pb pc vry psh nsh pbt pbf nbf rt rt bias_tree
+Xbias iref vref vdd 0 nb nc pb pc vry psh nsh pbt pbf nbf nt pt rt rt bias_tree
 
 * X through the 2 kOhm gain string, step at 50 ns
 Vx    xsrc 0 pwl(0 0.5 50n 0.5 51n 0.52)

@@ -14,10 +14,18 @@ Xh    vdd  iref y z g1s g0s f1 f2 harness cdet={cdet}
 
 .control
 set num_threads=1
-save z
+save z xh.xdut.nt
 op
 write startup_op.raw
+let nt_op = v(xh.xdut.nt)
+set nt_opv = "$&nt_op"
 tran 5n 28.5u
 write startup.raw v(z)
+
+* Boost current bias after the ramp
+* A beta multiplier that stays off reads about -0.6 V here.
+meas tran nt_ramp find v(xh.xdut.nt) at=27.9u
+let nt_err = (nt_ramp - $nt_opv)*1000
+echo "boost_bias_error_mv = $&nt_err"
 .endc
 .end

@@ -18,6 +18,8 @@ set num_threads=1
 op
 let xrest = v(xh.xdut.xcore.x)*1000
 let zrest = v(z)*1000
+let xcvds = (v(xh.xdut.xcore.x) - v(xh.xdut.xcore.xsinks.xs))*1000
+set xcvdsv = "$&xcvds"
 let rnom  = 2000*2^v(code)
 set xrestv = "$&xrest"
 set zrestv = "$&zrest"
@@ -30,5 +32,6 @@ echo "zt_kohm = $&ztk"
 echo "error_pct = $&err"
 echo "x_rest_mv = $xrestv"
 echo "z_rest_mv = $zrestv"
+echo "x_cascode_vds_mv = $xcvdsv"
 .endc
 .end

@@ -36,3 +36,20 @@ def bw_3db(freq, h):
     log_low, log_high = np.log10(freq[index - 1]), np.log10(freq[index])
     share = (above_db + 3.0) / (above_db - below_db)
     return float(10 ** (log_low + share * (log_high - log_low)))
+
+
+def x_pole_capacitance(ratio, bw_low, zt_high):
+    """X node capacitance from the bandwidth ratio of two gain codes.
+
+    Only the X pole moves with the code, so 1/ratio^2 - 1 = (bw_low/p_x)^2,
+    and the capacitance is that of the high-gain resistor at the X pole.
+    The result is an estimate, because the other poles are lumped into bw_low.
+    """
+    if not (np.isfinite(ratio) and np.isfinite(bw_low) and np.isfinite(zt_high)):
+        raise MeasureError("ratio, bandwidth and transimpedance must be finite")
+    if bw_low <= 0 or zt_high <= 0:
+        raise MeasureError("bandwidth and transimpedance must be positive")
+    if not 0 < ratio < 1:
+        raise MeasureError(f"a ratio of {ratio:g} shows no X pole below the low-gain bandwidth")
+    pole = bw_low / np.sqrt(1.0 / ratio ** 2 - 1.0)
+    return float(1.0 / (2 * np.pi * zt_high * pole))

@@ -7,7 +7,7 @@ import re
 import sys
 
 from . import MeasureError, analysis, raw, schedule, stimulus
-from .bandwidth import bw_3db
+from .bandwidth import bw_3db, x_pole_capacitance
 from .pulse import baseline, peak, settle_time
 
 NS = schedule.NS
@@ -56,13 +56,19 @@ def load_transient(path, node):
 
 def run_bandwidth_ratio(options):
     bandwidths = []
+    gains = []
     for path in (options.numerator, options.denominator):
         vector = vector_name(options.node)
         data = raw.load(path, [vector])
         if "frequency" not in data:
             raise MeasureError(f"{path} is not an AC sweep")
         bandwidths.append(bw_3db(data["frequency"], data[vector]))
-    print_figure(options.name, bandwidths[0] / bandwidths[1])
+        gains.append(abs(data[vector][0]))
+    ratio = bandwidths[0] / bandwidths[1]
+    print_figure(options.name, ratio)
+    if options.x_cap:
+        capacitance = x_pole_capacitance(ratio, bandwidths[1], gains[0])
+        print_figure("x_cap_ff", capacitance * 1e15)
 
 
 def run_ratio(options):
@@ -149,6 +155,8 @@ def build_parser():
     command.add_argument("denominator")
     command.add_argument("--node", default="z")
     command.add_argument("--name", default="ratio")
+    command.add_argument("--x-cap", action="store_true",
+                         help="also estimate the X capacitance from the numerator's X pole")
     command.set_defaults(run=run_bandwidth_ratio)
 
     command = commands.add_parser("startup", help="settling after a supply ramp, then one photon")

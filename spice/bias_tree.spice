@@ -5,17 +5,18 @@
 * RT is the top of Rgen and RTS the shift amplifier's sense input. The top
 * level joins them, and the stability bench opens them to inject its signal.
 
-.subckt bias_tree IREF VREF VDD VSS NB NC PB PC VRY PSH NSH PBT PBF NBF RT RTS
+.subckt bias_tree IREF VREF VDD VSS NB NC PB PC VRY PSH NSH PBT PBF NBF NT PT RT RTS
 
 * IREF diode, 20 uA
-XRNB  IREF NB   VSS  sky130_fd_pr__res_high_po w=1 l=2                                               $ 1 kOhm from the pin
+XRNB  IREF NB   VSS  sky130_fd_pr__res_high_po w=1.41 l=3.1                                           $ 1 kOhm from the pin
 XMN0  NB   NB   VSS  VSS  sky130_fd_pr__nfet_01v8 w=15  l=1.5 nf=2 ad=2.175 as=4.35 pd=16.16 ps=32.32   $ NB unit is 10 uA per 7.5 um at L = 1.5 um
-XCNB  NB   VSS  sky130_fd_pr__cap_mim_m3_1 w=45 l=45                                                 $ 4 pF, holds the Y and X sinks
+XCNB  NB   VSS  sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                                 $ 3.6 pF in two tiles, holds the Y and X sinks
+XCNB2 NB   VSS  sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * PB line
 XMN1  PB   NB   VSS  VSS  sky130_fd_pr__nfet_01v8 w=7.5 l=1.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58  $ one NB unit, 10 uA
 XMP1  PB   PB   VDD  VDD  sky130_fd_pr__pfet_01v8 w=10  l=1   nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16     $ PB unit is 10 uA per 10 um at L = 1 um
-XCPB  PB   VDD  sky130_fd_pr__cap_mim_m3_1 w=32 l=32                                                 $ 2 pF
+XCPB  PB   VDD  sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                                 $ 1.8 pF
 
 * Own lines for the boost tail and the follower
 * Z and the boost tail swing, and their devices' drain capacitance kicks any
@@ -26,17 +27,17 @@ XCPB  PB   VDD  sky130_fd_pr__cap_mim_m3_1 w=32 l=32                            
 * PBT line
 XMN10 PBT  NB   VSS  VSS  sky130_fd_pr__nfet_01v8 w=7.5 l=1.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58  $ 10 uA
 XMP10 PBT  PBT  VDD  VDD  sky130_fd_pr__pfet_01v8 w=10  l=1   nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16     $ one PB unit
-XCPBT PBT  VDD  sky130_fd_pr__cap_mim_m3_1 w=32 l=32                                                 $ 2 pF
+XCPBT PBT  VDD  sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                                 $ 1.8 pF
 
 * PBF line
 XMN11 PBF  NB   VSS  VSS  sky130_fd_pr__nfet_01v8 w=7.5 l=1.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58  $ 10 uA
 XMP11 PBF  PBF  VDD  VDD  sky130_fd_pr__pfet_01v8 w=10  l=1   nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16     $ one PB unit
-XCPBF PBF  VDD  sky130_fd_pr__cap_mim_m3_1 w=32 l=32                                                 $ 2 pF
+XCPBF PBF  VDD  sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                                 $ 1.8 pF
 
 * NBF line
 XMP12 NBF  PB   VDD  VDD  sky130_fd_pr__pfet_01v8 w=10  l=1   nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16     $ 10 uA
 XMN12 NBF  NBF  VSS  VSS  sky130_fd_pr__nfet_01v8 w=7.5 l=1.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58  $ one NB unit
-XCNBF NBF  VSS  sky130_fd_pr__cap_mim_m3_1 w=32 l=32                                                 $ 2 pF
+XCNBF NBF  VSS  sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                                 $ 1.8 pF
 
 * PC line
 XMN2  PC   NB   VSS  VSS  sky130_fd_pr__nfet_01v8 w=7.5 l=1.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58  $ 10 uA
@@ -45,14 +46,26 @@ XMP2  PC   PC   VDD  VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=1   nf=1 ad=0.435 as=0
 * NC line
 XMP3  NC   PB   VDD  VDD  sky130_fd_pr__pfet_01v8 w=10  l=1   nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16     $ 10 uA
 XMN3  NC   NC   ncs  VSS  sky130_fd_pr__nfet_01v8 w=5   l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58    $ cascode density, 10 uA per 5 um
-XRNC  ncs  VSS  VSS  sky130_fd_pr__res_high_po w=1 l=91.2                                            $ 30 kOhm, 0.30 V at 10 uA
+XRNCA ncs  nc1  VSS  sky130_fd_pr__res_high_po w=1.41 l=20.5                                          $ five 5 kOhm units, 0.25 V at 10 uA
+XRNCB nc1  nc2  VSS  sky130_fd_pr__res_high_po w=1.41 l=20.5
+XRNCC nc2  nc3  VSS  sky130_fd_pr__res_high_po w=1.41 l=20.5
+XRNCD nc3  nc4  VSS  sky130_fd_pr__res_high_po w=1.41 l=20.5
+XRNCE nc4  VSS  VSS  sky130_fd_pr__res_high_po w=1.41 l=20.5
 
 * Boost reference
 XMP4  vry0 PB   VDD  VDD  sky130_fd_pr__pfet_01v8 w=10  l=1   nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16     $ 10 uA
-XRRY  vry0 VSS  VSS  sky130_fd_pr__res_high_po w=1 l=91.2                                            $ 30 kOhm, 0.30 V at 10 uA
-XRF   vry0 VRY  VSS  sky130_fd_pr__res_high_po w=0.35 l=99                                           $ 100 kOhm filter
-XCF   VRY  VSS  sky130_fd_pr__cap_mim_m3_1 w=50 l=50                                                 $ 5 pF, one cell of two
-XCF2  VRY  VSS  sky130_fd_pr__cap_mim_m3_1 w=50 l=50                                                 $ corner near 160 kHz with XCF
+XRRYA vry0 ry1  VSS  sky130_fd_pr__res_high_po w=1.41 l=20.5                                          $ five 5 kOhm units, 0.25 V at 10 uA
+XRRYB ry1  ry2  VSS  sky130_fd_pr__res_high_po w=1.41 l=20.5
+XRRYC ry2  ry3  VSS  sky130_fd_pr__res_high_po w=1.41 l=20.5
+XRRYD ry3  ry4  VSS  sky130_fd_pr__res_high_po w=1.41 l=20.5
+XRRYE ry4  VSS  VSS  sky130_fd_pr__res_high_po w=1.41 l=20.5
+XRF   vry0 VRY  VSS  sky130_fd_pr__res_high_po w=0.35 l=99                                           $ 100 kOhm filter, 0.35 um is the narrowest drawn width
+XCF1  VRY  VSS  sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                                 $ 10.8 pF in six tiles, corner near 150 kHz
+XCF2  VRY  VSS  sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCF3  VRY  VSS  sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCF4  VRY  VSS  sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCF5  VRY  VSS  sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCF6  VRY  VSS  sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * Shift current generator
 * The amplifier forces VREF across Rgen, so the shift voltage in fvf_buffer is a resistor ratio times VREF.
@@ -62,7 +75,11 @@ XMP7  dg   RTS  tail tail sky130_fd_pr__pfet_01v8 w=10  l=0.25 nf=2 ad=1.45 as=2
 XMN6  PSH  dg   VSS  VSS  sky130_fd_pr__nfet_01v8 w=2   l=1   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ mirror load
 XMN7  dg   dg   VSS  VSS  sky130_fd_pr__nfet_01v8 w=2   l=1   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ mirror load
 XMP8  RT   PSH  VDD  VDD  sky130_fd_pr__pfet_01v8 w=40  l=4   nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74     $ shift-source density
-XRG   RT   VSS  VSS  sky130_fd_pr__res_high_po w=1 l=75.8                                            $ 25 kOhm, 20 uA at VREF
+XRGA  RT   RG1  VSS  sky130_fd_pr__res_high_po w=1.41 l=20.5                                          $ five 5 kOhm units, 20 uA at VREF, the unit of the shift resistor
+XRGB  RG1  RG2  VSS  sky130_fd_pr__res_high_po w=1.41 l=20.5
+XRGC  RG2  RG3  VSS  sky130_fd_pr__res_high_po w=1.41 l=20.5
+XRGD  RG3  RG4  VSS  sky130_fd_pr__res_high_po w=1.41 l=20.5
+XRGE  RG4  VSS  VSS  sky130_fd_pr__res_high_po w=1.41 l=20.5
 XCC   PSH  VDD  sky130_fd_pr__cap_mim_m3_1 w=20 l=20                                                 $ dominant pole of the shift loop
 XCC2  RT   VSS  sky130_fd_pr__cap_mim_m3_1 w=5 l=5                                                   $ keeps the Rgen node quiet
 
@@ -70,6 +87,24 @@ XCC2  RT   VSS  sky130_fd_pr__cap_mim_m3_1 w=5 l=5                              
 XMP9  NSH  PSH  VDD  VDD  sky130_fd_pr__pfet_01v8 w=40  l=4   nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74     $ same branch copy, 20 uA
 XMN9C NSH  NC   nshd VSS  sky130_fd_pr__nfet_01v8 w=10  l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16     $ cascode, drain of XMN9 at 0.30 V as in the sink at X
 XMN9  nshd NSH  VSS  VSS  sky130_fd_pr__nfet_01v8 w=15  l=1.5 nf=2 ad=2.175 as=4.35 pd=16.16 ps=32.32   $ shift-sink density
+
+* Common-gate boost current
+* A beta multiplier whose current rises with temperature and at the slow
+* corner, as the common-gate gm falls. NT and PT carry it to the core.
+XMBA  NT   NT   VSS  VSS  sky130_fd_pr__nfet_01v8 w=24  l=3   nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58    $ NT unit, 10 uA at tt, low saturation voltage for the Y copy
+XMBB  PT   NT   nbs  VSS  sky130_fd_pr__nfet_01v8 w=96  l=3   nf=4 ad=13.92 as=17.4 pd=110 ps=137.5    $ four units
+XRBS  nbs  VSS  VSS  sky130_fd_pr__res_high_po w=1.41 l=20.5                                          $ one 5 kOhm unit sets the current
+XMBC  NT   PT   VDD  VDD  sky130_fd_pr__pfet_01v8 w=16  l=2   nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16    $ 1:1 mirror
+XMBD  PT   PT   VDD  VDD  sky130_fd_pr__pfet_01v8 w=16  l=2   nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16    $ PT unit
+XCNT  NT   VSS  sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                                 $ 1.8 pF
+XCPT  PT   VDD  sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                                 $ 1.8 pF
+
+* Boost current start-up
+* With no current NT sits at VSS, su is pulled high and XMSU draws
+* current out of the PMOS gates. Once NT rises XMSS pulls su low.
+XMSP  su   VSS  VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.5 l=20  nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58    $ weak pull-up, under 1 uA
+XMSS  su   NT   VSS  VSS  sky130_fd_pr__nfet_01v8 w=2   l=1   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSU  PT   su   VSS  VSS  sky130_fd_pr__nfet_01v8 w=1   l=1   nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Wire loads, estimated
 Cw1 NB  VSS 20f
@@ -81,5 +116,7 @@ Cw6 NSH VSS 15f
 Cw7 PBT VSS 10f
 Cw8 PBF VSS 10f
 Cw9 NBF VSS 10f
+Cw10 NT VSS 10f
+Cw11 PT VSS 10f
 
 .ends bias_tree

@@ -2,7 +2,7 @@
 * gain_bank.spice    tapped res_high_po gain string with tap switches
 * =============================================================================
 
-.subckt gain_bank X VREF S1 S1B S2 S2B S3 S3B VDD VSS
+.subckt gain_bank X VREF S1 S1B S2 S2B S3 S3B VSS
 
 * -----------------------------------------------------------------------------
 * Resistor string
@@ -12,7 +12,7 @@
 * source and the conveyor's alpha times beta (0.944 to 0.959 by code) are
 * absorbed, and V(Z)/I(Y) sits on 2, 4, 8 and 16 kOhm.
 
-XR1  X   T1   VSS sky130_fd_pr__res_high_po w=1.41 l=7.608  $ code 00 string, 2085 Ohm with switch and VREF source
+XR1  X   T1   VSS sky130_fd_pr__res_high_po w=2.85 l=16.3   $ code 00 string at twice the width, it alone sets the code 00 mismatch
 XR2  T1  T2   VSS sky130_fd_pr__res_high_po w=1.41 l=7.916  $ code 01 adds up to 4186 Ohm
 XR3A T2  N3   VSS sky130_fd_pr__res_high_po w=1.41 l=7.962  $ code 10 adds up to 8409 Ohm, two units
 XR3B N3  T3   VSS sky130_fd_pr__res_high_po w=1.41 l=7.962
@@ -42,15 +42,5 @@ XMN3 T3 S3 VREF VSS sky130_fd_pr__nfet_01v8 w=27.5 l=0.15 nf=5 ad=4.79 as=4.79 p
 XMND1 T1 S1B T1 VSS sky130_fd_pr__nfet_01v8 w=13.75 l=0.15 nf=3 ad=2.66 as=2.66 pd=19.74 ps=19.74  $ half of XMN1
 XMND2 T2 S2B T2 VSS sky130_fd_pr__nfet_01v8 w=13.75 l=0.15 nf=3 ad=2.66 as=2.66 pd=19.74 ps=19.74
 XMND3 T3 S3B T3 VSS sky130_fd_pr__nfet_01v8 w=13.75 l=0.15 nf=3 ad=2.66 as=2.66 pd=19.74 ps=19.74
-
-* -----------------------------------------------------------------------------
-* Wiring (estimated)
-* -----------------------------------------------------------------------------
-
-CwX    X    VSS 8f
-CwT1   T1   VSS 4f
-CwT2   T2   VSS 4f
-CwT3   T3   VSS 4f
-CwVREF VREF VSS 10f
 
 .ends gain_bank

@@ -1,19 +1,17 @@
 * =============================================================================
-* rgc_buffer.spice    common-gate input device and Y bias sink
+* rgc_buffer.spice    common-gate input device and its boost current
 * =============================================================================
 
-.subckt rgc_buffer Y G D NB VSS
+.subckt rgc_buffer Y G D NT PT VDD VSS
 
 * Common gate
-* L = 0.15 um gives the gm for 25 Ohm at Y with the gate under 50 fF.
-XMCG  D    G    Y    VSS  sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74     $ 120 uA, gm 1.8 mS at tt
+* L = 0.15 um keeps the gate small for the boost output pole.
+XMCG  D    G    Y    VSS  sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74     $ mirror current plus the boost current
 
-* Y sink
-XMYS  Y    NB   VSS  VSS  sky130_fd_pr__nfet_01v8 w=90 l=1.5  nf=6 ad=13.05 as=17.4 pd=91.74 ps=122.32 $ 12 NB units, 120 uA, WL 135 um2 matches the X sink
-
-* Wire loads, estimated
-Cw1 G  VSS 8f
-Cw2 D  VSS 15f
-Cw3 Y  VSS 20f
+* Boost current
+* The extra common-gate current is drawn from Y by XMYE and given back at D by
+* XMDE, so the mirror and the X sink keep 120 uA.
+XMYE  Y    NT   VSS  VSS  sky130_fd_pr__nfet_01v8 w=144 l=3 nf=6 ad=20.88 as=27.84 pd=148.32 ps=197.76 $ six NT units, 60 uA at tt
+XMDE  D    PT   VDD  VDD  sky130_fd_pr__pfet_01v8 w=96 l=2 nf=6 ad=13.92 as=18.56 pd=100.64 ps=134.18 $ six PT units
 
 .ends rgc_buffer

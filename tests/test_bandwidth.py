@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from sahtia_meas import MeasureError, raw
-from sahtia_meas.bandwidth import bw_3db
+from sahtia_meas.bandwidth import bw_3db, x_pole_capacitance
 
 CASES = Path(__file__).parent / "cases"
 FREQ = np.logspace(3, 9, 121)
@@ -63,3 +63,27 @@ def test_bad_input(freq, response):
 def test_ngspice_one_pole():
     data = raw.load(CASES / "one_pole_ac.raw", ["v(z)"])
     assert bw_3db(data["frequency"], data["v(z)"]) == pytest.approx(12.5e6, rel=0.01)
+
+
+# -----------------------------------------------------------------------------
+# X capacitance from the ratio
+# -----------------------------------------------------------------------------
+
+def test_x_capacitance_known():
+    # ratio 1/sqrt(2) puts the X pole at the low-gain bandwidth
+    capacitance = x_pole_capacitance(2 ** -0.5, 10e6, 16e3)
+    assert capacitance == pytest.approx(1 / (2 * np.pi * 16e3 * 10e6), rel=1e-6)
+
+
+def test_x_capacitance_lower_ratio_means_more():
+    assert x_pole_capacitance(0.5, 10e6, 16e3) == pytest.approx(
+        np.sqrt(3) / (2 * np.pi * 16e3 * 10e6), rel=1e-6)
+    assert x_pole_capacitance(0.5, 10e6, 16e3) > x_pole_capacitance(0.8, 10e6, 16e3)
+
+
+@pytest.mark.parametrize("ratio, bw, zt", [
+    (1.0, 10e6, 16e3), (1.2, 10e6, 16e3), (0.8, 0.0, 16e3), (0.8, 10e6, -1.0),
+    (float("nan"), 10e6, 16e3), (0.8, float("inf"), 16e3)])
+def test_x_capacitance_bad_input(ratio, bw, zt):
+    with pytest.raises(MeasureError):
+        x_pole_capacitance(ratio, bw, zt)

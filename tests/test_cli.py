@@ -54,6 +54,22 @@ def test_bandwidth_ratio_swapped():
     assert figures(done.stdout) == {"ratio": pytest.approx(2.0, rel=0.005)}
 
 
+def test_bandwidth_ratio_x_capacitance():
+    done = run("bandwidth_ratio", CASES / "one_pole_ac.raw", CASES / "one_pole_fast_ac.raw",
+               "--x-cap")
+    assert done.returncode == 0, done.stderr
+    # 1 V/V, ratio 0.5 and 25 MHz put the X pole at 25/sqrt(3) MHz
+    expected = 1e15 / (2 * 3.141592653589793 * 25e6 / 3 ** 0.5)
+    assert figures(done.stdout) == {"ratio": pytest.approx(0.5, rel=0.005),
+                                    "x_cap_ff": pytest.approx(expected, rel=0.02)}
+
+
+def test_bandwidth_ratio_x_capacitance_swapped_fails():
+    done = run("bandwidth_ratio", CASES / "one_pole_fast_ac.raw", CASES / "one_pole_ac.raw",
+               "--x-cap")
+    assert done.returncode != 0
+
+
 def test_startup():
     done = run("startup", CASES / "startup_rc.raw", CASES / "startup_rc_op.raw")
     assert done.returncode == 0, done.stderr
