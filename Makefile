@@ -3,20 +3,30 @@
 # =============================================================================
 
 PYTHON  ?= python3
+PDK_ROOT ?= /opt/pdk
+MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STIMULI := benches/chain_stimulus.inc benches/chain_train_stimulus.inc
 BENCHES := transimpedance bandwidth bandwidth_ratio noise two_photon recovery power shift_loop \
-           chain chain_train boost_loop follower_step startup y_impedance
+           chain chain_train boost_loop follower_step startup y_impedance supply_rejection
 
-.PHONY: all stimulus sim plots test pytest signoff clean
+.PHONY: all stimulus layout sim plots crossings mismatch test pytest signoff clean
 
-all: stimulus
+all: stimulus layout
 
 # Generated stimuli
 stimulus: $(STIMULI)
 
 benches/%_stimulus.inc: sahtia_meas/schedule.py sahtia_meas/stimulus.py
 	$(PYTHON) -m sahtia_meas stimulus $* > $@
+
+# Drawn core
+layout: build/vcii_core.gds
+
+build/vcii_core.gds: layout/vcii_core.tcl
+	mkdir -p build
+	$(MAGIC) layout/vcii_core.tcl </dev/null
+	test -s $@
 
 # Whole circuit at typical
 sim: all
@@ -27,6 +37,13 @@ plots: all
 	signoff sim signoff/sahtia.toml chain_train --corner tt
 	signoff sim signoff/sahtia.toml bandwidth --corner tt
 	$(PYTHON) doc/plots.py
+
+# Runs outside CI, written to doc/crossings.rst
+crossings: all
+	$(PYTHON) crossings/run.py crossings
+
+mismatch: all
+	$(PYTHON) crossings/run.py mismatch
 
 # Tests and sign-off
 test: pytest signoff
@@ -39,4 +56,4 @@ signoff: all
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 clean:
-	rm -rf build/signoff
+	rm -rf build/signoff build/vcii_core.gds build/extracted

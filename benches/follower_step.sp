@@ -3,6 +3,9 @@
 * follower_step.sp    small-step overshoot of the follower buffer
 * =============================================================================
 
+* The follower is not a listed cell, so its schematic is included here.
+.include spice/fvf_buffer.spice
+
 * supply and bias
 Vdd   vdd 0 {vdd}
 Iref  0 iref 20u
@@ -16,7 +19,7 @@ Vx    xsrc 0 pwl(0 0.5 50n 0.5 51n 0.52)
 Rx    xsrc x 2k
 
 * device under test
-Xdut  x z vdd 0 pbf nbf nc psh nsh fvf_buffer
+Xdut  x z xs a vdd 0 pbf nbf nc psh nsh fvf_buffer
 
 * next stage: 6 pF and the gates of a pfet input pair
 Cload z 0 6p

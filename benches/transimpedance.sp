@@ -18,7 +18,7 @@ set num_threads=1
 op
 let xrest = v(xh.xdut.xcore.x)*1000
 let zrest = v(z)*1000
-let xcvds = (v(xh.xdut.xcore.x) - v(xh.xdut.xcore.xsinks.xs))*1000
+let xcvds = (v(xh.xdut.xcore.x) - v(xh.xdut.xcore.xsink))*1000
 set xcvdsv = "$&xcvds"
 let rnom  = 2000*2^v(code)
 set xrestv = "$&xrest"

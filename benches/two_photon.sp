@@ -14,12 +14,12 @@ Xh    vdd  iref y z g1s g0s f1 f2 harness cdet={cdet}
 
 .control
 set num_threads=1
-save z y xh.xdut.xcore.d xh.xdut.xcore.x xh.xdut.xcore.xfvf.xs xh.xdut.xcore.xfvf.a vdd
+save z y xh.xdut.xcore.d xh.xdut.xcore.x xh.xdut.xcore.xshift xh.xdut.xcore.fa vdd
 tran 0.2n 1.2u
 write two_photon.raw v(z)
 let cgvds = v(xh.xdut.xcore.d) - v(y)
-let shift_head = v(vdd) - v(xh.xdut.xcore.xfvf.xs)
-let a_head = v(xh.xdut.xcore.xfvf.a) - v(xh.xdut.xcore.xfvf.xs)
+let shift_head = v(vdd) - v(xh.xdut.xcore.xshift)
+let a_head = v(xh.xdut.xcore.fa) - v(xh.xdut.xcore.xshift)
 meas tran cg_vds_min min cgvds from=650n to=900n
 meas tran shift_head_min min shift_head from=650n to=900n
 meas tran a_head_min min a_head from=650n to=900n

@@ -2,7 +2,7 @@
 * fvf_buffer.spice    level-shifted flipped-voltage-follower output buffer
 * =============================================================================
 
-.subckt fvf_buffer X Z VDD VSS PB NB NC PSH NSH
+.subckt fvf_buffer X Z XS A VDD VSS PB NB NC PSH NSH
 
 * first level shift, X up to XS
 XMS  XS PSH VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=4 nf=4

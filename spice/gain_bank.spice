@@ -7,19 +7,21 @@
 * -----------------------------------------------------------------------------
 * Resistor string
 * -----------------------------------------------------------------------------
-* Units of one width, about 2 kOhm each, in one row with end dummies in the
-* layout. Lengths are trimmed at tt so that the closed switch, the 10 Ohm VREF
-* source and the conveyor's alpha times beta (0.944 to 0.959 by code) are
-* absorbed, and V(Z)/I(Y) sits on 2, 4, 8 and 16 kOhm.
+* Segments of about 2 kOhm, in one row with end dummies in the layout.
+* Lengths are trimmed so that V(Z)/I(Y) sits 2% below 2, 4, 8 and 16 kOhm at
+* tt, with the closed switch, the 10 Ohm VREF source and alpha times beta
+* absorbed. That centres the window between slow_hot (resistors high, +17%
+* with mismatch) and fast_hot (low).
 
-XR1  X   T1   VSS sky130_fd_pr__res_high_po w=2.85 l=16.3   $ code 00 string at twice the width, it alone sets the code 00 mismatch
-XR2  T1  T2   VSS sky130_fd_pr__res_high_po w=1.41 l=7.916  $ code 01 adds up to 4186 Ohm
-XR3A T2  N3   VSS sky130_fd_pr__res_high_po w=1.41 l=7.962  $ code 10 adds up to 8409 Ohm, two units
-XR3B N3  T3   VSS sky130_fd_pr__res_high_po w=1.41 l=7.962
-XR4A T3  N4A  VSS sky130_fd_pr__res_high_po w=1.41 l=8.107  $ code 11 adds up to 16944 Ohm, four units
-XR4B N4A N4B  VSS sky130_fd_pr__res_high_po w=1.41 l=8.107
-XR4C N4B N4C  VSS sky130_fd_pr__res_high_po w=1.41 l=8.107
-XR4D N4C VREF VSS sky130_fd_pr__res_high_po w=1.41 l=8.107
+XR1A X   N1   VSS sky130_fd_pr__res_high_po w=2.85 l=7.52   $ code 00 string, two segments at twice the width for the code 00 mismatch
+XR1B N1  T1   VSS sky130_fd_pr__res_high_po w=2.85 l=7.52
+XR2  T1  T2   VSS sky130_fd_pr__res_high_po w=1.41 l=7.77   $ code 01
+XR3A T2  N3   VSS sky130_fd_pr__res_high_po w=1.41 l=7.824  $ code 10, two units
+XR3B N3  T3   VSS sky130_fd_pr__res_high_po w=1.41 l=7.824
+XR4A T3  N4A  VSS sky130_fd_pr__res_high_po w=1.41 l=7.969  $ code 11, four units
+XR4B N4A N4B  VSS sky130_fd_pr__res_high_po w=1.41 l=7.969
+XR4C N4B N4C  VSS sky130_fd_pr__res_high_po w=1.41 l=7.969
+XR4D N4C VREF VSS sky130_fd_pr__res_high_po w=1.41 l=7.969
 
 * -----------------------------------------------------------------------------
 * Tap switches

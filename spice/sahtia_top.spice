@@ -6,6 +6,6 @@
 
 Xbias   IREF VREF VDD  VSS  NB   NC   PB   PC   VRY  PSH  NSH  PBT  PBF  NBF  NT  PT  RT  RT  bias_tree
 Xdec    G1   G0   S1   S1B  S2   S2B  S3   S3B  VDD  VSS           gain_decoder
-Xcore   Y    Y    Z    VREF S1   S1B  S2   S2B  S3   S3B  NB  NC  PB  PC  VRY  PSH  NSH  PBT  PBF  NBF  NT  PT  VDD  VSS  vcii_core
+Xcore   Y    Y    Z    VREF S1   S1B  S2   S2B  S3   S3B  NB  NC  PC  VRY  PSH  NSH  PBT  PBF  NBF  NT  PT  VDD  VSS  vcii_core
 
 .ends sahtia_top

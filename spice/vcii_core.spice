@@ -3,15 +3,24 @@
 * =============================================================================
 *
 * YS is the boost amplifier's sense input, joined to Y at the top level.
-* The stability bench opens it to inject its test signal.
+* The stability bench opens it to inject its test signal. XSINK, XSHIFT and
+* FA are named here so that benches probe them by one name in the schematic
+* and in the extracted core.
 
-.subckt vcii_core Y YS Z VREF S1 S1B S2 S2B S3 S3B NB NC PB PC VRY PSH NSH PBT PBF NBF NT PT VDD VSS
+.include rgc_buffer.spice
+.include boost_amp.spice
+.include pmos_mirror.spice
+.include sink_pair.spice
+.include gain_bank.spice
+.include fvf_buffer.spice
+
+.subckt vcii_core Y YS Z VREF S1 S1B S2 S2B S3 S3B NB NC PC VRY PSH NSH PBT PBF NBF NT PT VDD VSS
 
 Xrgc    Y    G    D    NT   PT   VDD  VSS     rgc_buffer
 Xboost  VRY  YS   G    PBT  VDD  VSS         boost_amp
 Xmirror D    X    PC   VDD                   pmos_mirror
-Xsinks  Y    X    NB   NC   VSS              sink_pair
+Xsinks  Y    X    XSINK NB  NC   VSS          sink_pair
 Xbank   X    VREF S1   S1B  S2   S2B  S3  S3B  VSS        gain_bank
-Xfvf    X    Z    VDD  VSS  PBF  NBF  NC   PSH  NSH  fvf_buffer
+Xfvf    X    Z    XSHIFT FA VDD VSS PBF NBF  NC   PSH  NSH  fvf_buffer
 
 .ends vcii_core

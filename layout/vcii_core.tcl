@@ -1,0 +1,1914 @@
+# =============================================================================
+# vcii_core.tcl    drawn conveyor core from the kit generators
+# =============================================================================
+
+# =============================================================================
+# Common-gate device and boost current
+# =============================================================================
+
+proc rgc_buffer_grid {value} {
+    return [format %.3fum [expr {round($value / 0.005) * 0.005}]]
+}
+
+proc rgc_buffer_rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
+    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
+    box values [rgc_buffer_grid $x1] [rgc_buffer_grid $y1] [rgc_buffer_grid $x2] [rgc_buffer_grid $y2]
+    paint $layer
+}
+
+# Via1 pads are 0.32 um, wider than a 0.23 um stripe
+proc rgc_buffer_via1 {x y} {
+    rgc_buffer_rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rgc_buffer_rect metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rgc_buffer_rect via1   [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+# Generate a device and centre its bounding box on (x, y)
+proc rgc_buffer_device {model name x y args} {
+    box values [rgc_buffer_grid $x] [rgc_buffer_grid $y] [rgc_buffer_grid $x] [rgc_buffer_grid $y]
+    magic::gencell sky130::sky130_fd_pr__$model $name {*}$args
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    move to [rgc_buffer_grid [expr {$x - ($x2 - $x1) * 0.0025}]] \
+        [rgc_buffer_grid [expr {$y - ($y2 - $y1) * 0.0025}]]
+    select clear
+}
+
+proc rgc_buffer_port {name index x1 y1 x2 y2} {
+    rgc_buffer_rect metal2 $x1 $y1 $x2 $y2
+    label $name c metal2
+    port make $index
+}
+
+proc draw_rgc_buffer {} {
+
+    # ------------------------------------------------------------------------
+    # Sizes
+    # ------------------------------------------------------------------------
+    set cg_width        20.0
+    set cg_length       0.15
+    set cg_fingers      4
+    set sink_width      144.0
+    set sink_length     3.0
+    set sink_fingers    6
+    set source_width    96.0
+    set source_length   2.0
+    set source_fingers  6
+
+    # ------------------------------------------------------------------------
+    # Floorplan
+    # ------------------------------------------------------------------------
+    set cell_width      49.5
+    set rail_height     1.4
+    set port_size       1.0
+    set well_gap        1.0
+    set gate_x          48.5
+    set bus_offset      1.2
+
+    load rgc_buffer
+    box values 0 0 0 0
+
+    set cg_finger     [expr {$cg_width / $cg_fingers}]
+    set sink_finger   [expr {$sink_width / $sink_fingers}]
+    set source_finger [expr {$source_width / $source_fingers}]
+
+    # The nfet generator stretches its finger pitch to 0.48 um at short L
+    set cg_pitch     [expr {max($cg_length + 0.29, 0.48)}]
+    set sink_pitch   [expr {$sink_length + 0.29}]
+    set source_pitch [expr {$source_length + 0.29}]
+
+    set cg_half     [expr {$cg_finger / 2.0}]
+    set sink_half   [expr {$sink_finger / 2.0}]
+    set source_half [expr {$source_finger / 2.0}]
+
+    set cg_outer     [expr {$cg_fingers / 2.0 * $cg_pitch}]
+    set sink_outer   [expr {$sink_fingers / 2.0 * $sink_pitch}]
+    set source_outer [expr {$source_fingers / 2.0 * $source_pitch}]
+
+    # One-sided gate contacts move the diffusion off the box centre,
+    # 0.155 um down for the sink and 0.18 um up for the source.
+    set sink_box_y   [expr {$rail_height - 0.2 + $sink_half + 0.745}]
+    set sink_y       [expr {$sink_box_y - 0.155}]
+    set rail_y       [expr {$sink_box_y + $sink_half + 0.895 + 0.76}]
+    set cell_height  [expr {$rail_y + $rail_height}]
+    set source_box_y [expr {$rail_y - $source_half - 0.54}]
+    set source_y     [expr {$source_box_y + 0.18}]
+    set cg_y         [expr {$cell_height - 4.8}]
+    set y_bus        [expr {$cg_y - $bus_offset}]
+    set d_bus        [expr {$cg_y + $bus_offset}]
+
+    set sink_x   [expr {0.8 + $sink_outer + 0.485 + 0.17 + 0.18}]
+    set source_x [expr {$sink_x + $sink_outer + 0.835 + $well_gap + $source_outer + 0.835}]
+    set cg_x     [expr {$gate_x - $cg_outer - 0.48}]
+
+    # ------------------------------------------------------------------------
+    # Boost sink XMYE
+    # ------------------------------------------------------------------------
+    rgc_buffer_device nfet_01v8 XMYE $sink_x $sink_box_y \
+        w $sink_finger l $sink_length nf $sink_fingers guard 1 botc 0 viagb 100
+
+    for {set k 0} {$k <= $sink_fingers} {incr k} {
+        set x [expr {$sink_x + ($k - $sink_fingers / 2.0) * $sink_pitch}]
+        if {$k % 2 == 0} {
+            rgc_buffer_rect metal1 [expr {$x - 0.115}] [expr {$rail_height - 0.1}] \
+                [expr {$x + 0.115}] [expr {$sink_y - $sink_half + 0.1}]
+        } else {
+            rgc_buffer_via1 $x $y_bus
+        }
+    }
+
+    # NT bar on the top pads
+    set nt_y [expr {$sink_y + $sink_half + 0.275}]
+    rgc_buffer_rect metal1 0 [expr {$nt_y - 0.115}] [expr {$sink_x + $sink_outer - 0.165}] [expr {$nt_y + 0.115}]
+    rgc_buffer_via1 [expr {$port_size / 2.0}] $nt_y
+
+    # ------------------------------------------------------------------------
+    # Boost source XMDE
+    # ------------------------------------------------------------------------
+    rgc_buffer_device pfet_01v8 XMDE $source_x $source_box_y \
+        w $source_finger l $source_length nf $source_fingers guard 1 topc 0 viagt 100
+
+    for {set k 0} {$k <= $source_fingers} {incr k} {
+        set x [expr {$source_x + ($k - $source_fingers / 2.0) * $source_pitch}]
+        if {$k % 2 == 0} {
+            rgc_buffer_rect metal1 [expr {$x - 0.115}] [expr {$source_y + $source_half - 0.1}] \
+                [expr {$x + 0.115}] [expr {$rail_y + 0.1}]
+        } else {
+            rgc_buffer_via1 $x $d_bus
+            if {![info exists d_first]} {set d_first $x}
+        }
+    }
+
+    # PT bar under the bottom pads, out over the sink in metal2
+    set pt_y [expr {$source_y - $source_half - 0.32}]
+    set pt_x [expr {$source_x - $source_outer + 0.145 + $source_length / 2.0}]
+    rgc_buffer_rect metal1 [expr {$source_x - $source_outer + 0.165}] [expr {$pt_y - 0.115}] \
+        [expr {$source_x + $source_outer - 0.165}] [expr {$pt_y + 0.115}]
+    rgc_buffer_via1 $pt_x $pt_y
+    rgc_buffer_rect metal2 0 [expr {$pt_y - 0.2}] $pt_x [expr {$pt_y + 0.2}]
+
+    # ------------------------------------------------------------------------
+    # Common gate XMCG
+    # ------------------------------------------------------------------------
+    rgc_buffer_device nfet_01v8 XMCG $cg_x $cg_y \
+        w $cg_finger l $cg_length nf $cg_fingers guard 1 viagb 100
+
+    for {set k 0} {$k <= $cg_fingers} {incr k} {
+        set x [expr {$cg_x + ($k - $cg_fingers / 2.0) * $cg_pitch}]
+        if {$k % 2 == 0} {
+            rgc_buffer_via1 $x $y_bus
+        } else {
+            rgc_buffer_via1 $x $d_bus
+        }
+    }
+
+    # gate bars and link
+    # At L = 0.15 um the generator alternates the gate contacts between top and
+    # bottom and leaves them apart, so both rows are strapped to a side link.
+    set inner     [expr {$cg_x - (($cg_fingers - 1) / 2.0 * $cg_pitch + 0.145)}]
+    set link_near [expr {$cg_x + $cg_outer + 0.32}]
+    set link_far  [expr {$cg_x + $cg_outer + 0.64}]
+    foreach sign {1 -1} {
+        rgc_buffer_rect metal1 $inner [expr {$cg_y + $sign * ($cg_half + 0.16)}] \
+            $link_far [expr {$cg_y + $sign * ($cg_half + 0.39)}]
+    }
+    set g_via_y [expr {$cg_y + $cg_half + 0.8}]
+    rgc_buffer_rect metal1 $link_near [expr {$cg_y - $cg_half - 0.39}] $link_far [expr {$g_via_y + 0.16}]
+    rgc_buffer_via1 $gate_x $g_via_y
+    rgc_buffer_rect metal2 [expr {$gate_x - 0.16}] $g_via_y [expr {$gate_x + 0.16}] $cell_height
+
+    # ring strip down to the rail
+    rgc_buffer_rect metal1 [expr {$cg_x - 0.5}] [expr {$rail_height - 0.1}] \
+        [expr {$cg_x + 0.5}] [expr {$cg_y - $cg_half - 0.7}]
+
+    # ------------------------------------------------------------------------
+    # Y and D
+    # ------------------------------------------------------------------------
+    rgc_buffer_rect metal2 0 [expr {$y_bus - 0.25}] [expr {$cg_x + $cg_outer + 0.16}] [expr {$y_bus + 0.25}]
+    rgc_buffer_rect metal2 [expr {$d_first - 0.16}] [expr {$d_bus - 0.25}] $cell_width [expr {$d_bus + 0.25}]
+
+    # ------------------------------------------------------------------------
+    # Rails and ports
+    # ------------------------------------------------------------------------
+    set vdd_right [expr {$gate_x - $port_size / 2.0 - 0.6}]
+    rgc_buffer_rect metal1 0 0 $cell_width $rail_height
+    rgc_buffer_rect metal1 0 $rail_y $vdd_right $cell_height
+    rgc_buffer_rect via1 0.2 0.3 [expr {$cell_width - 0.2}] [expr {$rail_height - 0.3}]
+    rgc_buffer_rect via1 0.2 [expr {$rail_y + 0.3}] [expr {$vdd_right - 0.2}] [expr {$cell_height - 0.3}]
+
+    set half_port [expr {$port_size / 2.0}]
+    rgc_buffer_port Y   1 0 [expr {$y_bus - $half_port}] $port_size [expr {$y_bus + $half_port}]
+    rgc_buffer_port G   2 [expr {$gate_x - $half_port}] [expr {$cell_height - $port_size}] \
+        [expr {$gate_x + $half_port}] $cell_height
+    rgc_buffer_port D   3 [expr {$cell_width - $port_size}] [expr {$d_bus - $half_port}] \
+        $cell_width [expr {$d_bus + $half_port}]
+    rgc_buffer_port NT  4 0 [expr {$nt_y - $half_port}] $port_size [expr {$nt_y + $half_port}]
+    rgc_buffer_port PT  5 0 [expr {$pt_y - $half_port}] $port_size [expr {$pt_y + $half_port}]
+    rgc_buffer_port VDD 6 0 $rail_y $vdd_right $cell_height
+    rgc_buffer_port VSS 7 0 0 $cell_width $rail_height
+
+    select clear
+    box values 0 0 0 0
+}
+
+# =============================================================================
+# Boost amplifier
+# =============================================================================
+
+proc boost_amp_grid {value} {
+    return [format %.3fum [expr {round($value / 0.005) * 0.005}]]
+}
+
+proc boost_amp_rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
+    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
+    box values [boost_amp_grid $x1] [boost_amp_grid $y1] [boost_amp_grid $x2] [boost_amp_grid $y2]
+    paint $layer
+}
+
+# Via1 pads are 0.32 um, wider than a 0.23 um stripe
+proc boost_amp_via1 {x y} {
+    boost_amp_rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    boost_amp_rect metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    boost_amp_rect via1   [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+# Generate a device and centre its bounding box on (x, y)
+proc boost_amp_device {model name x y args} {
+    box values [boost_amp_grid $x] [boost_amp_grid $y] [boost_amp_grid $x] [boost_amp_grid $y]
+    magic::gencell sky130::sky130_fd_pr__$model $name {*}$args
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    move to [boost_amp_grid [expr {$x - ($x2 - $x1) * 0.0025}]] \
+        [boost_amp_grid [expr {$y - ($y2 - $y1) * 0.0025}]]
+    select clear
+}
+
+# Horizontal n-tap strip, li only
+proc boost_amp_ntap {x1 x2 y} {
+    boost_amp_rect nsubdiff     $x1 [expr {$y - 0.21}] $x2 [expr {$y + 0.21}]
+    boost_amp_rect nsubdiffcont [expr {$x1 + 0.14}] [expr {$y - 0.085}] [expr {$x2 - 0.14}] [expr {$y + 0.085}]
+    boost_amp_rect locali       [expr {$x1 + 0.06}] [expr {$y - 0.085}] [expr {$x2 - 0.06}] [expr {$y + 0.085}]
+}
+
+proc boost_amp_port {name index x1 y1 x2 y2} {
+    boost_amp_rect metal2 $x1 $y1 $x2 $y2
+    label $name c metal2
+    port make $index
+}
+
+proc draw_boost_amp {} {
+
+    # ------------------------------------------------------------------------
+    # Sizes
+    # ------------------------------------------------------------------------
+    set tail_width      360.0
+    set tail_length     1.0
+    set tail_fingers    36
+    set pair_width      90.0
+    set pair_length     0.7
+    set pair_fingers    6
+    set load_width      12.0
+    set load_length     0.18
+    set load_fingers    2
+
+    # ------------------------------------------------------------------------
+    # Floorplan
+    # ------------------------------------------------------------------------
+    set cell_width      49.5
+    set rail_height     1.4
+    set port_size       1.0
+    set well_gap        1.4
+    set unit_gap        1.0
+    set load_gap        3.2
+    set tail_bus_drop   2.0
+    set bus_step        4.0
+    set source_drop     1.5
+    set well_margin     2.33
+    set tap_offset      1.9
+
+    load boost_amp
+    box values 0 0 0 0
+
+    set tail_finger [expr {$tail_width / $tail_fingers}]
+    set pair_finger [expr {$pair_width / $pair_fingers}]
+    set unit_fingers [expr {$pair_fingers / 2}]
+    set load_finger [expr {$load_width / $load_fingers}]
+
+    # The nfet generator stretches its finger pitch to 0.48 um at short L
+    set tail_pitch [expr {$tail_length + 0.29}]
+    set pair_pitch [expr {$pair_length + 0.29}]
+    set load_pitch [expr {max($load_length + 0.29, 0.48)}]
+
+    set tail_half [expr {$tail_finger / 2.0}]
+    set pair_half [expr {$pair_finger / 2.0}]
+    set load_half [expr {$load_finger / 2.0}]
+
+    # Pair band first, tail band above it, rail on top
+    set pair_y   [expr {$rail_height + 0.6 + $pair_half + $well_margin}]
+    set well_top [expr {$pair_y + $pair_half + $well_margin}]
+    set load_y   [expr {$pair_y - $bus_step - 1.75}]
+
+    # Without top contacts the generated tail sits 0.18 um above its box centre
+    set tail_box_y [expr {$well_top + $well_gap + $tail_half + 0.92}]
+    set tail_y     [expr {$tail_box_y + 0.18}]
+    set rail_y     [expr {$tail_box_y + $tail_half + 0.54}]
+    set cell_height [expr {$rail_y + $rail_height}]
+
+    # ------------------------------------------------------------------------
+    # Tail source
+    # ------------------------------------------------------------------------
+    set tail_x [expr {$cell_width / 2.0}]
+    boost_amp_device pfet_01v8 XMPT $tail_x $tail_box_y \
+        w $tail_finger l $tail_length nf $tail_fingers guard 1 topc 0 viagt 100
+
+    set tail_bus_y [expr {$tail_y - $tail_bus_drop}]
+    for {set k 0} {$k <= $tail_fingers} {incr k} {
+        set x [expr {$tail_x + ($k - $tail_fingers / 2.0) * $tail_pitch}]
+        if {$k % 2 == 0} {
+            boost_amp_rect metal1 [expr {$x - 0.115}] [expr {$tail_y + $tail_half - 0.1}] \
+                [expr {$x + 0.115}] [expr {$rail_y + 0.1}]
+        } else {
+            boost_amp_via1 $x $tail_bus_y
+        }
+    }
+    set tail_first [expr {$tail_x - ($tail_fingers / 2.0 - 1) * $tail_pitch}]
+    set tail_last  [expr {$tail_x + ($tail_fingers / 2.0 - 1) * $tail_pitch}]
+    boost_amp_rect metal2 [expr {$tail_first - 0.16}] [expr {$tail_bus_y - 0.25}] \
+        [expr {$tail_last + 0.16}] [expr {$tail_bus_y + 0.25}]
+
+    # PB bar under the gate pads, out to the left edge
+    set pb_y [expr {$tail_y - $tail_half - 0.32}]
+    set pad_right [expr {$tail_x + $tail_fingers / 2.0 * $tail_pitch - 0.165}]
+    boost_amp_rect metal1 0 [expr {$pb_y - 0.115}] $pad_right [expr {$pb_y + 0.115}]
+    boost_amp_via1 [expr {$port_size / 2.0}] $pb_y
+
+    # ------------------------------------------------------------------------
+    # Input pair
+    # ------------------------------------------------------------------------
+    # Row order D A B B A D, with A as XMP1 and B as XMP2
+    set unit_half  [expr {($unit_fingers - 1) / 2.0 * $pair_pitch + 0.5 * $pair_pitch}]
+    set unit_step  [expr {2 * $unit_half + $unit_gap}]
+    set dummy_step [expr {$unit_half + $pair_pitch / 2.0 + $unit_gap}]
+    set out_x      [expr {$cell_width - 1.0}]
+    set load2_x    [expr {$out_x - 2.5}]
+    set load1_x    [expr {$load2_x - $load_gap}]
+    set well_right [expr {$load1_x - 1.315 - 1.1}]
+    set dummy2_x   [expr {$well_right - $pair_pitch / 2.0 - 0.145 - 0.3}]
+    set unit_x(A2) [expr {$dummy2_x - $dummy_step}]
+    set unit_x(B2) [expr {$unit_x(A2) - $unit_step}]
+    set unit_x(B1) [expr {$unit_x(B2) - $unit_step}]
+    set unit_x(A1) [expr {$unit_x(B1) - $unit_step}]
+    set dummy1_x   [expr {$unit_x(A1) - $dummy_step}]
+    set drop_x     [expr {$dummy1_x - $pair_pitch / 2.0 - $unit_gap}]
+    set well_left  [expr {$drop_x - 0.6}]
+
+    boost_amp_device pfet_01v8 XMPD1  $dummy1_x $pair_y w $pair_finger l $pair_length nf 1 guard 0
+    boost_amp_device pfet_01v8 XMP1_1 $unit_x(A1) $pair_y w $pair_finger l $pair_length nf $unit_fingers guard 0
+    boost_amp_device pfet_01v8 XMP2_1 $unit_x(B1) $pair_y w $pair_finger l $pair_length nf $unit_fingers guard 0
+    boost_amp_device pfet_01v8 XMP2_2 $unit_x(B2) $pair_y w $pair_finger l $pair_length nf $unit_fingers guard 0
+    boost_amp_device pfet_01v8 XMP1_2 $unit_x(A2) $pair_y w $pair_finger l $pair_length nf $unit_fingers guard 0
+    boost_amp_device pfet_01v8 XMPD2  $dummy2_x $pair_y w $pair_finger l $pair_length nf 1 guard 0
+
+    # tail well and taps
+    boost_amp_rect nwell $well_left [expr {$pair_y - $pair_half - $well_margin}] $well_right $well_top
+    set tap_top    [expr {$pair_y + $pair_half + $tap_offset}]
+    set tap_bottom [expr {$pair_y - $pair_half - $tap_offset}]
+    boost_amp_ntap [expr {$well_left + 0.3}] [expr {$well_right - 0.3}] $tap_top
+    boost_amp_ntap [expr {$well_left + 0.3}] [expr {$well_right - 0.3}] $tap_bottom
+    boost_amp_rect viali [expr {$drop_x - 0.085}] [expr {$tap_top - 0.085}] \
+        [expr {$drop_x + 0.085}] [expr {$tap_top + 0.085}]
+    boost_amp_via1 $drop_x $tap_top
+
+    # sources, drains and dummies
+    set tail_pair_y [expr {$pair_y + $bus_step}]
+    set out_bus_y   $pair_y
+    set dn_bus_y    [expr {$pair_y - $bus_step}]
+    foreach {unit flip drain_y} [list A1 0 $dn_bus_y B1 0 $out_bus_y B2 1 $out_bus_y A2 1 $dn_bus_y] {
+        for {set k 0} {$k <= $unit_fingers} {incr k} {
+            set x [expr {$unit_x($unit) + ($k - $unit_fingers / 2.0) * $pair_pitch}]
+            if {($k + $flip) % 2 == 0} {
+                boost_amp_via1 $x $tail_pair_y
+            } else {
+                boost_amp_via1 $x $drain_y
+                if {![info exists drain_first($unit)]} {set drain_first($unit) $x}
+            }
+        }
+    }
+    foreach x [list $dummy1_x $dummy2_x] {
+        boost_amp_rect metal1 [expr {$x - $pair_pitch / 2.0 - 0.115}] [expr {$pair_y - $pair_half - 0.435}] \
+            [expr {$x + $pair_pitch / 2.0 + 0.115}] [expr {$pair_y + $pair_half + 0.435}]
+        boost_amp_via1 $x $tail_pair_y
+    }
+    boost_amp_rect metal2 [expr {$drop_x - 0.16}] [expr {$tail_pair_y - 0.25}] \
+        [expr {$dummy2_x + 0.16}] [expr {$tail_pair_y + 0.25}]
+
+    # tail drop from the tail band
+    boost_amp_rect metal2 [expr {$drop_x - 0.2}] [expr {$tail_pair_y - 0.25}] \
+        [expr {$drop_x + 0.2}] [expr {$tail_bus_y + 0.25}]
+
+    # INP on the top pads of A, INN on the bottom pads of B
+    set pad_reach [expr {$unit_half - 0.165}]
+    set inp_y [expr {$pair_y + $pair_half + 0.95}]
+    set inn_y [expr {$pair_y - $pair_half - 0.95}]
+    foreach unit {A1 A2} {
+        boost_amp_rect metal1 [expr {$unit_x($unit) - $pad_reach}] [expr {$pair_y + $pair_half + 0.205}] \
+            [expr {$unit_x($unit) + $pad_reach}] [expr {$inp_y + 0.2}]
+    }
+    foreach unit {B1 B2} {
+        boost_amp_rect metal1 [expr {$unit_x($unit) - $pad_reach}] [expr {$pair_y - $pair_half - 0.205}] \
+            [expr {$unit_x($unit) + $pad_reach}] [expr {$inn_y - 0.2}]
+    }
+    boost_amp_rect metal1 0 [expr {$inp_y - 0.2}] [expr {$unit_x(A2) + $pad_reach}] [expr {$inp_y + 0.2}]
+    boost_amp_rect metal1 0 [expr {$inn_y - 0.2}] [expr {$unit_x(B2) + $pad_reach}] [expr {$inn_y + 0.2}]
+    boost_amp_via1 [expr {$port_size / 2.0}] $inp_y
+    boost_amp_via1 [expr {$port_size / 2.0}] $inn_y
+
+    # ------------------------------------------------------------------------
+    # Mirror load
+    # ------------------------------------------------------------------------
+    # XMN1 has its gate link on the right and XMN2 on the left, so one metal1
+    # bridge joins both gates.
+    boost_amp_device nfet_01v8 XMN1 $load1_x $load_y w $load_finger l $load_length nf $load_fingers guard 1 viagb 100
+    boost_amp_device nfet_01v8 XMN2 $load2_x $load_y w $load_finger l $load_length nf $load_fingers guard 1 viagb 100
+
+    set outer [expr {$load_fingers / 2.0 * $load_pitch}]
+    set inner [expr {($load_fingers - 1) / 2.0 * $load_pitch + 0.145}]
+    foreach {x side} [list $load1_x 1 $load2_x -1] {
+        set link_near [expr {$x + $side * ($outer + 0.32)}]
+        set link_far  [expr {$x + $side * ($outer + 0.64)}]
+        foreach sign {1 -1} {
+            boost_amp_rect metal1 [expr {$x - $side * $inner}] [expr {$load_y + $sign * ($load_half + 0.16)}] \
+                $link_far [expr {$load_y + $sign * ($load_half + 0.39)}]
+        }
+        boost_amp_rect metal1 $link_near [expr {$load_y - $load_half - 0.39}] $link_far [expr {$load_y + $load_half + 0.39}]
+        set link_x($side) [expr {($link_near + $link_far) / 2.0}]
+
+        # sources to the rail, ring strip to the rail
+        set source_y [expr {$load_y - $source_drop}]
+        boost_amp_via1 [expr {$x - $outer}] $source_y
+        boost_amp_via1 [expr {$x + $outer}] $source_y
+        boost_amp_rect metal2 [expr {$x - $outer - 0.16}] [expr {$source_y - 0.2}] \
+            [expr {$x + $outer + 0.16}] [expr {$source_y + 0.2}]
+        set source_drop_x [expr {$x - $side * $outer}]
+        boost_amp_rect metal2 [expr {$source_drop_x - 0.16}] [expr {$rail_height - 0.1}] \
+            [expr {$source_drop_x + 0.16}] $source_y
+        boost_amp_rect metal1 [expr {$x - 1.0}] [expr {$rail_height - 0.1}] \
+            [expr {$x + 1.0}] [expr {$load_y - $load_half - 0.7}]
+    }
+    boost_amp_rect metal1 [expr {$link_x(1) - 0.16}] [expr {$load_y - 0.2}] \
+        [expr {$link_x(-1) + 0.16}] [expr {$load_y + 0.2}]
+
+    # dn from the pair to the diode
+    boost_amp_via1 $load1_x $dn_bus_y
+    boost_amp_via1 $link_x(1) $dn_bus_y
+    boost_amp_rect metal2 [expr {$drain_first(A1) - 0.16}] [expr {$dn_bus_y - 0.25}] \
+        [expr {$link_x(1) + 0.16}] [expr {$dn_bus_y + 0.25}]
+
+    # ------------------------------------------------------------------------
+    # OUT
+    # ------------------------------------------------------------------------
+    # Kept on its own metal2 path down the right side, as it sets the boost pole.
+    boost_amp_via1 $load2_x $dn_bus_y
+    boost_amp_rect metal2 [expr {$load2_x - 0.16}] [expr {$dn_bus_y - 0.2}] \
+        [expr {$out_x + 0.2}] [expr {$dn_bus_y + 0.2}]
+    boost_amp_rect metal2 [expr {$drain_first(B1) - 0.16}] [expr {$out_bus_y - 0.25}] \
+        [expr {$out_x + 0.2}] [expr {$out_bus_y + 0.25}]
+    boost_amp_rect metal2 [expr {$out_x - 0.2}] 0 [expr {$out_x + 0.2}] [expr {$out_bus_y + 0.25}]
+
+    # ------------------------------------------------------------------------
+    # Rails and ports
+    # ------------------------------------------------------------------------
+    set vss_right [expr {$out_x - $port_size / 2.0 - 0.4}]
+    boost_amp_rect metal1 0 0 $vss_right $rail_height
+    boost_amp_rect metal1 0 $rail_y $cell_width $cell_height
+    boost_amp_rect via1 0.2 0.3 [expr {$vss_right - 0.2}] [expr {$rail_height - 0.3}]
+    boost_amp_rect via1 0.2 [expr {$rail_y + 0.3}] [expr {$cell_width - 0.2}] [expr {$cell_height - 0.3}]
+
+    set half_port [expr {$port_size / 2.0}]
+    boost_amp_port INP 1 0 [expr {$inp_y - $half_port}] $port_size [expr {$inp_y + $half_port}]
+    boost_amp_port INN 2 0 [expr {$inn_y - $half_port}] $port_size [expr {$inn_y + $half_port}]
+    boost_amp_port OUT 3 [expr {$out_x - $half_port}] 0 [expr {$out_x + $half_port}] $port_size
+    boost_amp_port PB  4 0 [expr {$pb_y - $half_port}] $port_size [expr {$pb_y + $half_port}]
+    boost_amp_port VDD 5 0 $rail_y $cell_width $cell_height
+    boost_amp_port VSS 6 0 0 $vss_right $rail_height
+
+    select clear
+    box values 0 0 0 0
+}
+
+# =============================================================================
+# Cascoded mirror
+# =============================================================================
+
+# Generated pfets with guard 0 are symmetric about their bounding box, so
+# every coordinate below is taken from the unit centers. A gate pad sits
+# 0.205 to 0.435 um beyond each end of the diffusion.
+
+proc pmos_mirror_paint {layer x0 y0 x1 y1} {
+    box [format %.3fum $x0] [format %.3fum $y0] [format %.3fum $x1] [format %.3fum $y1]
+    paint $layer
+}
+
+# The landing is 0.32 um tall because a 0.23 um stripe is narrower than the via.
+proc pmos_mirror_via1 {x y} {
+    foreach layer {metal1 metal2} {
+        pmos_mirror_paint $layer [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    }
+    pmos_mirror_paint via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc pmos_mirror_device {name width length fingers x y} {
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__pfet_01v8 $name \
+        w $width l $length nf $fingers guard 0
+    select cell $name
+    lassign [box values] llx lly urx ury
+    move to [format %.3fum [expr {$x - ($urx - $llx) / 400.0}]] \
+            [format %.3fum [expr {$y - ($ury - $lly) / 400.0}]]
+    select clear
+}
+
+# x of source/drain stripe k of a unit centered at x
+proc pmos_mirror_stripe {x half length k} {
+    expr {$x - $half + 0.145 + $k * ($length + 0.29)}
+}
+
+# n-tap strip with contacts and li along its long side
+proc pmos_mirror_tap {x0 y0 x1 y1} {
+    pmos_mirror_paint nsubdiff $x0 $y0 $x1 $y1
+    if {$x1 - $x0 > $y1 - $y0} {
+        set yc [expr {($y0 + $y1) / 2.0}]
+        pmos_mirror_paint nsubdiffcont [expr {$x0 + 0.14}] [expr {$yc - 0.085}] [expr {$x1 - 0.14}] [expr {$yc + 0.085}]
+        pmos_mirror_paint locali       [expr {$x0 + 0.06}] [expr {$yc - 0.085}] [expr {$x1 - 0.06}] [expr {$yc + 0.085}]
+    } else {
+        set xc [expr {($x0 + $x1) / 2.0}]
+        pmos_mirror_paint nsubdiffcont [expr {$xc - 0.085}] [expr {$y0 + 0.14}] [expr {$xc + 0.085}] [expr {$y1 - 0.14}]
+        pmos_mirror_paint locali       [expr {$xc - 0.085}] [expr {$y0 + 0.06}] [expr {$xc + 0.085}] [expr {$y1 - 0.06}]
+    }
+}
+
+proc draw_pmos_mirror {} {
+    load pmos_mirror
+    box 0 0 0 0
+
+    # device sizes
+    set mirror_w        200.0
+    set mirror_l        0.7
+    set mirror_nf       10
+    set cascode_w       60.0
+    set cascode_l       0.35
+    set cascode_nf      6
+
+    # each device is two units (ABBA) with a one-finger dummy at both row ends
+    set mirror_finger   [expr {$mirror_w / $mirror_nf}]
+    set mirror_unit_nf  [expr {$mirror_nf / 2}]
+    set cascode_finger  [expr {$cascode_w / $cascode_nf}]
+    set cascode_unit_nf [expr {$cascode_nf / 2}]
+    set mirror_pitch    [expr {$mirror_l + 0.29}]
+    set cascode_pitch   [expr {$cascode_l + 0.29}]
+    set mirror_half     [expr {($mirror_unit_nf * $mirror_pitch + 0.29) / 2.0}]
+    set mirror_dhalf    [expr {($mirror_pitch + 0.29) / 2.0}]
+    set cascode_half    [expr {($cascode_unit_nf * $cascode_pitch + 0.29) / 2.0}]
+    set cascode_dhalf   [expr {($cascode_pitch + 0.29) / 2.0}]
+    set gap             0.6
+
+    # column centers
+    set x0 [expr {2.4 + $mirror_dhalf}]
+    set x1 [expr {$x0 + $mirror_dhalf + $gap + $mirror_half}]
+    set x2 [expr {$x1 + 2 * $mirror_half + $gap}]
+    set x3 [expr {$x2 + 2 * $mirror_half + $gap}]
+    set x4 [expr {$x3 + 2 * $mirror_half + $gap}]
+    set x5 [expr {$x4 + $mirror_half + $gap + $mirror_dhalf}]
+    set right_diff [expr {$x5 + $mirror_dhalf}]
+    set right_edge [expr {$right_diff + 2.3}]
+
+    # row edges
+    set cascode_bottom 1.8
+    set cascode_top    [expr {$cascode_bottom + $cascode_finger}]
+    set mirror_bottom  [expr {$cascode_top + 1.57}]
+    set mirror_top     [expr {$mirror_bottom + $mirror_finger}]
+    set top_edge       [expr {$mirror_top + 1.935}]
+    set cascode_y      [expr {($cascode_bottom + $cascode_top) / 2.0}]
+    set mirror_y       [expr {($mirror_bottom + $mirror_top) / 2.0}]
+
+    # mirror row
+    pmos_mirror_device XMPD1  $mirror_finger $mirror_l 1               $x0 $mirror_y
+    pmos_mirror_device XMPA_1 $mirror_finger $mirror_l $mirror_unit_nf $x1 $mirror_y
+    pmos_mirror_device XMPB_1 $mirror_finger $mirror_l $mirror_unit_nf $x2 $mirror_y
+    pmos_mirror_device XMPB_2 $mirror_finger $mirror_l $mirror_unit_nf $x3 $mirror_y
+    pmos_mirror_device XMPA_2 $mirror_finger $mirror_l $mirror_unit_nf $x4 $mirror_y
+    pmos_mirror_device XMPD2  $mirror_finger $mirror_l 1               $x5 $mirror_y
+
+    # cascode row
+    pmos_mirror_device XMPD3   $cascode_finger $cascode_l 1                $x0 $cascode_y
+    pmos_mirror_device XMPAC_1 $cascode_finger $cascode_l $cascode_unit_nf $x1 $cascode_y
+    pmos_mirror_device XMPBC_1 $cascode_finger $cascode_l $cascode_unit_nf $x2 $cascode_y
+    pmos_mirror_device XMPBC_2 $cascode_finger $cascode_l $cascode_unit_nf $x3 $cascode_y
+    pmos_mirror_device XMPAC_2 $cascode_finger $cascode_l $cascode_unit_nf $x4 $cascode_y
+    pmos_mirror_device XMPD4   $cascode_finger $cascode_l 1                $x5 $cascode_y
+
+    # well and tap ring
+    pmos_mirror_paint nwell 1.1 0 [expr {$right_diff + 1.25}] [expr {$mirror_top + 1.76}]
+    set tap_left  1.3
+    set tap_right [expr {$right_diff + 0.6}]
+    set tap_top   [expr {$mirror_top + 1.11}]
+    pmos_mirror_tap $tap_left 0.3 [expr {$tap_right + 0.45}] 0.75
+    pmos_mirror_tap $tap_left $tap_top [expr {$tap_right + 0.45}] [expr {$tap_top + 0.45}]
+    pmos_mirror_tap $tap_left 0.3 [expr {$tap_left + 0.45}] [expr {$tap_top + 0.45}]
+    pmos_mirror_tap $tap_right 0.3 [expr {$tap_right + 0.45}] [expr {$tap_top + 0.45}]
+
+    # VDD rail and sheet
+    set tap_y [expr {$tap_top + 0.225}]
+    pmos_mirror_paint mcon   [expr {$tap_left + 0.3}] [expr {$tap_y - 0.085}] [expr {$tap_right + 0.15}] [expr {$tap_y + 0.085}]
+    pmos_mirror_paint metal1 0 [expr {$mirror_top + 0.735}] $right_edge $top_edge
+    pmos_mirror_paint metal2 0 [expr {$mirror_top - 1.5}] $right_edge $top_edge
+    pmos_mirror_paint via1   0.3 [expr {$tap_y - 0.13}] [expr {$right_edge - 0.3}] [expr {$tap_y + 0.13}]
+
+    # dummies
+    foreach x [list $x0 $x5] {
+        pmos_mirror_paint metal1 [expr {$x - $mirror_dhalf + 0.03}] [expr {$mirror_bottom - 0.435}] \
+            [expr {$x + $mirror_dhalf - 0.03}] [expr {$mirror_top + 0.435}]
+        pmos_mirror_paint metal1 [expr {$x - $cascode_dhalf + 0.03}] [expr {$cascode_bottom - 0.435}] \
+            [expr {$x + $cascode_dhalf - 0.03}] [expr {$cascode_top + 0.435}]
+        pmos_mirror_via1 $x [expr {$mirror_top - 1.0}]
+        pmos_mirror_via1 $x [expr {$cascode_top - 0.75}]
+        pmos_mirror_paint metal2 [expr {$x - 0.25}] [expr {$cascode_top - 1.0}] [expr {$x + 0.25}] [expr {$mirror_top - 1.0}]
+    }
+
+    # mirror sources and drains
+    # Left units have sources on even stripes, right units are mirrored.
+    set a_y [expr {$mirror_top - 2.3}]
+    set b_y [expr {$mirror_top - 3.4}]
+    foreach {x net flip} [list $x1 a 0 $x2 b 0 $x3 b 1 $x4 a 1] {
+        for {set k 0} {$k <= $mirror_unit_nf} {incr k} {
+            set sx [pmos_mirror_stripe $x $mirror_half $mirror_l $k]
+            if {($k + $flip) % 2 == 0} {
+                pmos_mirror_via1 $sx [expr {$mirror_top - 1.0}]
+            } else {
+                pmos_mirror_via1 $sx [set ${net}_y]
+            }
+        }
+    }
+    set a_left  [expr {[pmos_mirror_stripe $x1 $mirror_half $mirror_l 1] - 0.2}]
+    set a_right [expr {[pmos_mirror_stripe $x4 $mirror_half $mirror_l [expr {$mirror_unit_nf - 1}]] + 0.2}]
+    set b_left  [expr {[pmos_mirror_stripe $x2 $mirror_half $mirror_l 1] - 0.2}]
+    set b_right [expr {[pmos_mirror_stripe $x3 $mirror_half $mirror_l [expr {$mirror_unit_nf - 1}]] + 0.2}]
+    pmos_mirror_paint metal2 $a_left [expr {$a_y - 0.3}] $a_right [expr {$a_y + 0.3}]
+    pmos_mirror_paint metal2 $b_left [expr {$b_y - 0.3}] $b_right [expr {$b_y + 0.3}]
+
+    # cascode sources and drains
+    set ca_y  [expr {$cascode_top - 1.65}]
+    set cb_y  [expr {$cascode_top - 2.55}]
+    set in_y  [expr {$cascode_top - 3.45}]
+    set out_y [expr {$cascode_bottom + 0.8}]
+    foreach {x source drain flip} [list $x1 ca in 0 $x2 cb out 0 $x3 cb out 1 $x4 ca in 1] {
+        for {set k 0} {$k <= $cascode_unit_nf} {incr k} {
+            set sx [pmos_mirror_stripe $x $cascode_half $cascode_l $k]
+            if {($k + $flip) % 2 == 0} {
+                pmos_mirror_via1 $sx [set ${source}_y]
+            } else {
+                pmos_mirror_via1 $sx [set ${drain}_y]
+            }
+        }
+    }
+    set last $cascode_unit_nf
+    foreach {x flip} [list $x1 0 $x4 1] {
+        set left  [expr {[pmos_mirror_stripe $x $cascode_half $cascode_l $flip] - 0.2}]
+        set right [expr {[pmos_mirror_stripe $x $cascode_half $cascode_l [expr {$last - 1 + $flip}]] + 0.2}]
+        pmos_mirror_paint metal2 $left [expr {$ca_y - 0.25}] $right [expr {$ca_y + 0.25}]
+    }
+    pmos_mirror_paint metal2 [expr {[pmos_mirror_stripe $x2 $cascode_half $cascode_l 0] - 0.2}] [expr {$cb_y - 0.25}] \
+        [expr {[pmos_mirror_stripe $x3 $cascode_half $cascode_l $last] + 0.2}] [expr {$cb_y + 0.25}]
+    pmos_mirror_paint metal2 0 [expr {$in_y - 0.25}] \
+        [expr {[pmos_mirror_stripe $x4 $cascode_half $cascode_l [expr {$last - 1}]] + 0.2}] [expr {$in_y + 0.25}]
+    pmos_mirror_paint metal2 [expr {[pmos_mirror_stripe $x2 $cascode_half $cascode_l 1] - 0.2}] [expr {$out_y - 0.25}] \
+        $right_edge [expr {$out_y + 0.25}]
+
+    # a and b between rows
+    foreach x [list $x1 $x4] {
+        pmos_mirror_paint metal2 [expr {$x - 0.25}] [expr {$ca_y - 0.25}] [expr {$x + 0.25}] [expr {$a_y + 0.3}]
+    }
+    set xb [expr {($x2 + $x3) / 2.0}]
+    pmos_mirror_paint metal2 [expr {$xb - 0.25}] [expr {$cb_y - 0.25}] [expr {$xb + 0.25}] [expr {$b_y + 0.3}]
+
+    # mirror gate bar
+    # The bar drops 0.2 um below the dummy pads so that it can pass them.
+    set in_strip [expr {$cascode_top + 0.635}]
+    pmos_mirror_paint metal1 [expr {$x1 - $mirror_half}] $in_strip \
+        [expr {$x4 + $mirror_half}] [expr {$mirror_bottom - 0.205}]
+    pmos_mirror_paint metal1 0 $in_strip [expr {$x1 - $mirror_half}] [expr {$in_strip + 0.3}]
+    pmos_mirror_via1 0.5 [expr {$in_strip + 0.15}]
+    pmos_mirror_paint metal2 0 [expr {$in_y - 0.25}] 1.0 [expr {$in_strip + 0.3}]
+
+    # cascode gate bar
+    set pc_strip [expr {$cascode_bottom - 0.935}]
+    pmos_mirror_paint metal1 [expr {$x1 - $cascode_half}] $pc_strip \
+        [expr {$x4 + $cascode_half}] [expr {$cascode_bottom - 0.205}]
+    pmos_mirror_paint metal1 0 $pc_strip [expr {$x1 - $cascode_half}] [expr {$pc_strip + 0.3}]
+    pmos_mirror_via1 0.5 [expr {$pc_strip + 0.15}]
+    pmos_mirror_paint metal2 0 [expr {$pc_strip - 0.35}] 1.0 [expr {$pc_strip + 0.65}]
+
+    # The top pads of short cascode gates are below the minimum metal1 area, so join them.
+    pmos_mirror_paint metal1 [expr {$x1 - $cascode_half}] [expr {$cascode_top + 0.205}] \
+        [expr {$x4 + $cascode_half}] [expr {$cascode_top + 0.435}]
+
+    # ports
+    set ports [list \
+        IN  0 [expr {$in_y - 0.25}] 1.0 [expr {$in_strip + 0.3}] \
+        OUT [expr {$right_edge - 1.0}] [expr {$out_y - 0.5}] $right_edge [expr {$out_y + 0.5}] \
+        PC  0 [expr {$pc_strip - 0.35}] 1.0 [expr {$pc_strip + 0.65}] \
+        VDD 0 [expr {$mirror_top + 0.735}] $right_edge $top_edge]
+    set index 1
+    foreach {name px0 py0 px1 py1} $ports {
+        pmos_mirror_paint metal2 $px0 $py0 $px1 $py1
+        label $name c metal2
+        port make $index
+        incr index
+    }
+    select clear
+}
+
+# =============================================================================
+# Matched sinks
+# =============================================================================
+
+# Generated nfets with guard 0 are symmetric about their bounding box, so
+# every coordinate below is taken from the unit centers. A gate pad sits
+# 0.16 to 0.39 um beyond each end of the diffusion.
+
+proc sink_pair_paint {layer x0 y0 x1 y1} {
+    box [format %.3fum $x0] [format %.3fum $y0] [format %.3fum $x1] [format %.3fum $y1]
+    paint $layer
+}
+
+# The landing is 0.32 um tall because a 0.23 um stripe is narrower than the via.
+proc sink_pair_via1 {x y} {
+    foreach layer {metal1 metal2} {
+        sink_pair_paint $layer [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    }
+    sink_pair_paint via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc sink_pair_device {name width length fingers x y} {
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__nfet_01v8 $name \
+        w $width l $length nf $fingers guard 0
+    select cell $name
+    lassign [box values] llx lly urx ury
+    move to [format %.3fum [expr {$x - ($urx - $llx) / 400.0}]] \
+            [format %.3fum [expr {$y - ($ury - $lly) / 400.0}]]
+    select clear
+}
+
+# x of source/drain stripe k of a unit centered at x
+proc sink_pair_stripe {x half length k} {
+    expr {$x - $half + 0.145 + $k * ($length + 0.29)}
+}
+
+# p-tap strip with contacts and li along its long side
+proc sink_pair_tap {x0 y0 x1 y1} {
+    sink_pair_paint psubdiff $x0 $y0 $x1 $y1
+    if {$x1 - $x0 > $y1 - $y0} {
+        set yc [expr {($y0 + $y1) / 2.0}]
+        sink_pair_paint psubdiffcont [expr {$x0 + 0.14}] [expr {$yc - 0.085}] [expr {$x1 - 0.14}] [expr {$yc + 0.085}]
+        sink_pair_paint locali       [expr {$x0 + 0.06}] [expr {$yc - 0.085}] [expr {$x1 - 0.06}] [expr {$yc + 0.085}]
+    } else {
+        set xc [expr {($x0 + $x1) / 2.0}]
+        sink_pair_paint psubdiffcont [expr {$xc - 0.085}] [expr {$y0 + 0.14}] [expr {$xc + 0.085}] [expr {$y1 - 0.14}]
+        sink_pair_paint locali       [expr {$xc - 0.085}] [expr {$y0 + 0.06}] [expr {$xc + 0.085}] [expr {$y1 - 0.06}]
+    }
+}
+
+proc draw_sink_pair {} {
+    load sink_pair
+    box 0 0 0 0
+
+    # device sizes
+    set sink_w          90.0
+    set sink_l          1.5
+    set sink_nf         6
+    set cascode_w       60.0
+    set cascode_l       0.5
+    set cascode_nf      4
+
+    # each sink is two units (ABBA) with a one-finger dummy at both row ends
+    set sink_finger     [expr {$sink_w / $sink_nf}]
+    set sink_unit_nf    [expr {$sink_nf / 2}]
+    set cascode_finger  [expr {$cascode_w / $cascode_nf}]
+    set sink_pitch      [expr {$sink_l + 0.29}]
+    set cascode_pitch   [expr {$cascode_l + 0.29}]
+    set sink_half       [expr {($sink_unit_nf * $sink_pitch + 0.29) / 2.0}]
+    set sink_dhalf      [expr {($sink_pitch + 0.29) / 2.0}]
+    set cascode_half    [expr {($cascode_nf * $cascode_pitch + 0.29) / 2.0}]
+    set gap             0.6
+
+    # column centers
+    set x0 [expr {2.4 + $sink_dhalf}]
+    set x1 [expr {$x0 + $sink_dhalf + $gap + $sink_half}]
+    set x2 [expr {$x1 + 2 * $sink_half + $gap}]
+    set x3 [expr {$x2 + 2 * $sink_half + $gap}]
+    set x4 [expr {$x3 + 2 * $sink_half + $gap}]
+    set x5 [expr {$x4 + $sink_half + $gap + $sink_dhalf}]
+    set xc [expr {$x5 + $sink_dhalf + 1.0 + $cascode_half}]
+    set right_diff [expr {$xc + $cascode_half}]
+    set right_edge [expr {$right_diff + 2.3}]
+
+    # row edges, the cascode fingers match the sink fingers
+    set bottom 2.0
+    set top    [expr {$bottom + $sink_finger}]
+    set y      [expr {($bottom + $top) / 2.0}]
+    set cascode_y [expr {$bottom + $cascode_finger / 2.0}]
+
+    # sink array
+    sink_pair_device XMND1  $sink_finger $sink_l 1             $x0 $y
+    sink_pair_device XMYS_1 $sink_finger $sink_l $sink_unit_nf $x1 $y
+    sink_pair_device XMXS_1 $sink_finger $sink_l $sink_unit_nf $x2 $y
+    sink_pair_device XMXS_2 $sink_finger $sink_l $sink_unit_nf $x3 $y
+    sink_pair_device XMYS_2 $sink_finger $sink_l $sink_unit_nf $x4 $y
+    sink_pair_device XMND2  $sink_finger $sink_l 1             $x5 $y
+
+    # X sink cascode
+    sink_pair_device XMXC $cascode_finger $cascode_l $cascode_nf $xc $cascode_y
+
+    # tap ring
+    set tap_left  1.3
+    set tap_right [expr {$right_diff + 0.6}]
+    set tap_top   [expr {$top + 2.4}]
+    sink_pair_tap $tap_left 0.375 [expr {$tap_right + 0.45}] 0.825
+    sink_pair_tap $tap_left $tap_top [expr {$tap_right + 0.45}] [expr {$tap_top + 0.45}]
+    sink_pair_tap $tap_left 0.375 [expr {$tap_left + 0.45}] [expr {$tap_top + 0.45}]
+    sink_pair_tap $tap_right 0.375 [expr {$tap_right + 0.45}] [expr {$tap_top + 0.45}]
+
+    # VSS rail and sheet
+    sink_pair_paint mcon   [expr {$tap_left + 0.3}] 0.515 [expr {$tap_right + 0.15}] 0.685
+    sink_pair_paint metal1 0 0 $right_edge 1.2
+    sink_pair_paint metal2 0 0 $right_edge 1.2
+    sink_pair_paint via1   0.3 0.8 [expr {$right_edge - 0.3}] 1.06
+    sink_pair_paint metal2 [expr {$x0 - $sink_dhalf}] 1.2 [expr {$x5 + $sink_dhalf}] [expr {$bottom + 1.1}]
+
+    # dummies
+    foreach x [list $x0 $x5] {
+        sink_pair_paint metal1 [expr {$x - $sink_dhalf + 0.03}] [expr {$bottom - 0.39}] \
+            [expr {$x + $sink_dhalf - 0.03}] [expr {$top + 0.39}]
+        sink_pair_via1 $x [expr {$bottom + 0.6}]
+    }
+
+    # sink sources and drains
+    # Left units have sources on even stripes, right units are mirrored.
+    set vss_y [expr {$bottom + 0.6}]
+    set y_y   [expr {$bottom + 1.9}]
+    set xs_y  [expr {$top - 2.0}]
+    set out_y [expr {$top - 0.9}]
+    foreach {x net flip} [list $x1 y 0 $x2 xs 0 $x3 xs 1 $x4 y 1] {
+        for {set k 0} {$k <= $sink_unit_nf} {incr k} {
+            set sx [sink_pair_stripe $x $sink_half $sink_l $k]
+            if {($k + $flip) % 2 == 0} {
+                sink_pair_via1 $sx $vss_y
+            } else {
+                sink_pair_via1 $sx [set ${net}_y]
+            }
+        }
+    }
+
+    # cascode sources and drains
+    for {set k 0} {$k <= $cascode_nf} {incr k} {
+        set sx [sink_pair_stripe $xc $cascode_half $cascode_l $k]
+        if {$k % 2 == 0} {
+            sink_pair_via1 $sx $xs_y
+        } else {
+            sink_pair_via1 $sx $out_y
+        }
+    }
+
+    # Y, xs and OUT straps
+    set last [expr {$sink_unit_nf - 1}]
+    sink_pair_paint metal2 0 [expr {$y_y - 0.3}] \
+        [expr {[sink_pair_stripe $x4 $sink_half $sink_l $last] + 0.2}] [expr {$y_y + 0.3}]
+    sink_pair_paint metal2 [expr {[sink_pair_stripe $x2 $sink_half $sink_l 1] - 0.2}] [expr {$xs_y - 0.3}] \
+        [expr {[sink_pair_stripe $xc $cascode_half $cascode_l $cascode_nf] + 0.2}] [expr {$xs_y + 0.3}]
+    sink_pair_paint metal2 [expr {[sink_pair_stripe $xc $cascode_half $cascode_l 1] - 0.2}] [expr {$out_y - 0.3}] \
+        $right_edge [expr {$out_y + 0.3}]
+
+    # sink gate bar
+    # The bar rises 0.2 um above the dummy pads so that it can pass them.
+    set nb_strip [expr {$top + 0.59}]
+    sink_pair_paint metal1 [expr {$x1 - $sink_half}] [expr {$top + 0.16}] \
+        [expr {$x4 + $sink_half}] [expr {$nb_strip + 0.3}]
+    sink_pair_paint metal1 0 $nb_strip [expr {$x1 - $sink_half}] [expr {$nb_strip + 0.3}]
+    sink_pair_via1 0.5 [expr {$nb_strip + 0.15}]
+
+    # cascode gate
+    set nc_y [expr {$top + 1.85}]
+    sink_pair_paint metal1 [expr {$xc - $cascode_half}] [expr {$top + 0.16}] \
+        [expr {$xc + $cascode_half}] [expr {$nc_y + 0.25}]
+    sink_pair_via1 $xc $nc_y
+    sink_pair_paint metal2 0 [expr {$nc_y - 0.25}] [expr {$xc + 0.3}] [expr {$nc_y + 0.25}]
+
+    # ports
+    set ports [list \
+        Y   0 [expr {$y_y - 0.5}] 1.0 [expr {$y_y + 0.5}] \
+        OUT [expr {$right_edge - 1.0}] [expr {$out_y - 0.5}] $right_edge [expr {$out_y + 0.5}] \
+        NB  0 [expr {$nb_strip - 0.35}] 1.0 [expr {$nb_strip + 0.65}] \
+        NC  0 [expr {$nc_y - 0.25}] 1.0 [expr {$nc_y + 0.75}] \
+        VSS 0 0 $right_edge 1.2]
+    set index 1
+    foreach {name px0 py0 px1 py1} $ports {
+        sink_pair_paint metal2 $px0 $py0 $px1 $py1
+        label $name c metal2
+        port make $index
+        incr index
+    }
+    select clear
+}
+
+# =============================================================================
+# Gain bank
+# =============================================================================
+
+# Setting the box takes lambda unless a unit is given, but reading it returns internal units
+proc gain_bank_grid {value} {
+    return [format %.3fum [expr {round($value / 0.005) * 0.005}]]
+}
+
+proc gain_bank_rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
+    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
+    box values [gain_bank_grid $x1] [gain_bank_grid $y1] [gain_bank_grid $x2] [gain_bank_grid $y2]
+    paint $layer
+}
+
+# Via1 with 0.03 um of both metals all round, so either enclosure rule holds
+proc gain_bank_via1 {x y} {
+    gain_bank_rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    gain_bank_rect metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    gain_bank_rect via1   [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc gain_bank_wire2 {x1 y1 x2 y2} {
+    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
+    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
+    gain_bank_rect metal2 [expr {$x1 - 0.16}] [expr {$y1 - 0.16}] [expr {$x2 + 0.16}] [expr {$y2 + 0.16}]
+}
+
+# Place a generated instance with its lower-left corner at (x, y); return its box in um
+proc gain_bank_place {name x y} {
+    select cell $name
+    move to [format %.3fum $x] [format %.3fum $y]
+    set bbox {}
+    foreach value [box values] {lappend bbox [expr {$value * 0.005}]}
+    select clear
+    return $bbox
+}
+
+proc gain_bank_size {name} {
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    select clear
+    return [list [expr {($x2 - $x1) * 0.005}] [expr {($y2 - $y1) * 0.005}]]
+}
+
+# Tap ring on li and metal1, (x1, y1) (x2, y2) being the outer edge of the diffusion
+proc gain_bank_ring {x1 y1 x2 y2} {
+    set width  0.17
+    set corner 0.3
+    foreach {left bottom right top} [list \
+            $x1 $y1 $x2 [expr {$y1 + $width}] \
+            $x1 [expr {$y2 - $width}] $x2 $y2 \
+            $x1 $y1 [expr {$x1 + $width}] $y2 \
+            [expr {$x2 - $width}] $y1 $x2 $y2] {
+        gain_bank_rect psd $left $bottom $right $top
+        gain_bank_rect li  $left $bottom $right $top
+        gain_bank_rect metal1 [expr {$left - 0.03}] [expr {$bottom - 0.03}] \
+            [expr {$right + 0.03}] [expr {$top + 0.03}]
+    }
+
+    # contacts stop short of the corners
+    foreach {left bottom right top} [list \
+            [expr {$x1 + $corner}] $y1 [expr {$x2 - $corner}] [expr {$y1 + $width}] \
+            [expr {$x1 + $corner}] [expr {$y2 - $width}] [expr {$x2 - $corner}] $y2 \
+            $x1 [expr {$y1 + $corner}] [expr {$x1 + $width}] [expr {$y2 - $corner}] \
+            [expr {$x2 - $width}] [expr {$y1 + $corner}] $x2 [expr {$y2 - $corner}]] {
+        gain_bank_rect psc   $left $bottom $right $top
+        gain_bank_rect viali $left $bottom $right $top
+    }
+}
+
+proc gain_bank_port {name index x1 y1 x2 y2} {
+    gain_bank_rect metal2 $x1 $y1 $x2 $y2
+    label $name c metal2
+    port make $index
+}
+
+proc draw_gain_bank {} {
+
+    # ------------------------------------------------------------------------
+    # Sizes
+    # ------------------------------------------------------------------------
+    set r1_width        2.85
+    set r1_length       15.04
+    set unit_width      1.41
+    set r2_length       7.77
+    set r3_length       7.824
+    set r4_length       7.969
+    set gate_length     0.15
+    set switch_width    27.5
+    set switch_fingers  5
+    set dummy_width     13.75
+    set dummy_fingers   3
+
+    # ------------------------------------------------------------------------
+    # Floorplan
+    # ------------------------------------------------------------------------
+    set rail_height     1.4
+    set mos_left        2.0
+    set mos_center      5.7
+    set ring_gap        0.4
+    set pair_gap        1.0
+    set strap_offset    1.0
+    set jog_offset      2.06
+    set res_space       0.48
+    set res_ring_left   0.125
+    set finger_pitch    0.48
+
+    load gain_bank
+    box values 0 0 0 0
+
+    # Fingers are rounded to 0.01 um so that a centred finger stays on the 5 nm grid.
+    # The dummy is drawn as 3 x 4.58 um for its 13.75 um.
+    set switch_finger [expr {round($switch_width / $switch_fingers / 0.01) * 0.01}]
+    set dummy_finger  [expr {round($dummy_width / $dummy_fingers / 0.01) * 0.01}]
+
+    # ------------------------------------------------------------------------
+    # Resistor string
+    # ------------------------------------------------------------------------
+    # XR1 is drawn as two halves in series, so the row keeps one segment length.
+    # LVS merges the halves back into one device.
+    set half_r1 [expr {$r1_length / 2.0}]
+    set segments [list \
+        RDL 2p85 $r1_width   $half_r1 \
+        R1A 2p85 $r1_width   $half_r1 \
+        R1B 2p85 $r1_width   $half_r1 \
+        R2  1p41 $unit_width $r2_length \
+        R3A 1p41 $unit_width $r3_length \
+        R3B 1p41 $unit_width $r3_length \
+        R4A 1p41 $unit_width $r4_length \
+        R4B 1p41 $unit_width $r4_length \
+        R4C 1p41 $unit_width $r4_length \
+        R4D 1p41 $unit_width $r4_length \
+        RDR 1p41 $unit_width $r4_length]
+
+    set res_ring_bottom [expr {$mos_center + 4.07}]
+    set row_bottom [expr {$res_ring_bottom + 0.17 + $res_space}]
+    set x [expr {$res_ring_left + 0.17 + $res_space}]
+    set order {}
+    foreach {name model width length} $segments {
+        box values [gain_bank_grid $x] [gain_bank_grid $row_bottom] [gain_bank_grid $x] [gain_bank_grid $row_bottom]
+        magic::gencell sky130::sky130_fd_pr__res_high_po_$model $name w $width l $length guard 0
+        set box($name) [gain_bank_place $name $x $row_bottom]
+        lappend order $name
+        set x [expr {[lindex $box($name) 2] + $res_space}]
+    }
+    set res_ring_right [expr {$x + 0.17}]
+    set row_top 0
+    foreach name $order {
+        if {[lindex $box($name) 3] > $row_top} {set row_top [lindex $box($name) 3]}
+    }
+    set res_ring_top [expr {$row_top + $res_space + 0.17}]
+    gain_bank_ring $res_ring_left $res_ring_bottom $res_ring_right $res_ring_top
+
+    foreach name $order {
+        lassign $box($name) x1 y1 x2 y2
+        set mid($name) [expr {($x1 + $x2) / 2.0}]
+    }
+
+    # string links, alternating bottom and top
+    set string {R1A R1B R2 R3A R3B R4A R4B R4C R4D}
+    for {set i 0} {$i < [llength $string] - 1} {incr i} {
+        set left  [lindex $string $i]
+        set right [lindex $string [expr {$i + 1}]]
+        if {$i % 2 == 0} {
+            set y1 [expr {$row_bottom + 0.4}]
+            set y2 [expr {$row_bottom + 1.6}]
+        } else {
+            set top [expr {min([lindex $box($left) 3], [lindex $box($right) 3])}]
+            set y1 [expr {$top - 1.6}]
+            set y2 [expr {$top - 0.4}]
+        }
+        gain_bank_rect metal1 $mid($left) $y1 $mid($right) $y2
+        set link_x($i) [expr {([lindex $box($left) 2] + [lindex $box($right) 0]) / 2.0}]
+        set link_y($i) [expr {($y1 + $y2) / 2.0}]
+    }
+
+    # end dummies on the ring
+    foreach {name side} {RDL left RDR right} {
+        lassign $box($name) x1 y1 x2 y2
+        if {$side eq "left"} {
+            set a [expr {$res_ring_left + 0.1}]
+            set b $mid($name)
+        } else {
+            set a $mid($name)
+            set b [expr {$res_ring_right - 0.1}]
+        }
+        gain_bank_rect metal1 $a [expr {$y1 + 0.4}] $b [expr {$y1 + 1.6}]
+        gain_bank_rect metal1 $a [expr {$y2 - 1.6}] $b [expr {$y2 - 0.4}]
+    }
+
+    # ------------------------------------------------------------------------
+    # Tap switches and charge dummies
+    # ------------------------------------------------------------------------
+    # Magic refuses to place a cell on an identical copy of itself, so each device
+    # is generated at its own spot before it is moved.
+    foreach k {1 2 3} {
+        box values [gain_bank_grid [expr {$k * 10.0}]] 0 [gain_bank_grid [expr {$k * 10.0}]] 0
+        magic::gencell sky130::sky130_fd_pr__nfet_01v8 MND$k \
+            w $dummy_finger l $gate_length nf $dummy_fingers viagb 100
+        box values [gain_bank_grid [expr {$k * 10.0 + 5.0}]] 0 [gain_bank_grid [expr {$k * 10.0 + 5.0}]] 0
+        magic::gencell sky130::sky130_fd_pr__nfet_01v8 MN$k \
+            w $switch_finger l $gate_length nf $switch_fingers viagb 100
+    }
+    lassign [gain_bank_size MND1] dummy_box_width dummy_box_height
+    lassign [gain_bank_size MN1]  switch_box_width switch_box_height
+
+    # The generator's ring sits 0.18 um inside the instance box (its pwell)
+    set dummy_ring_half  [expr {$dummy_box_width / 2.0 - 0.18}]
+    set switch_ring_half [expr {$switch_box_width / 2.0 - 0.18}]
+    set x [expr {$mos_left + $dummy_ring_half}]
+    foreach k {1 2 3} {
+        set dummy_x($k) $x
+        set switch_x($k) [expr {$x + $dummy_ring_half + $ring_gap + $switch_ring_half}]
+        set x [expr {$switch_x($k) + $switch_ring_half + $pair_gap + $dummy_ring_half}]
+        gain_bank_place MND$k [expr {$dummy_x($k) - $dummy_box_width / 2.0}] \
+            [expr {$mos_center - $dummy_box_height / 2.0}]
+        gain_bank_place MN$k [expr {$switch_x($k) - $switch_box_width / 2.0}] \
+            [expr {$mos_center - $switch_box_height / 2.0}]
+    }
+
+    # gate bars and side links
+    # At l = 0.15 um the generator alternates the gate contacts between the top
+    # and the bottom and leaves them apart, so both rows are strapped and joined.
+    foreach k {1 2 3} {
+        foreach {device center finger fingers side} [list \
+                MND$k $dummy_x($k)  $dummy_finger  $dummy_fingers  -1 \
+                MN$k  $switch_x($k) $switch_finger $switch_fingers  1] {
+            set half_width [expr {$finger / 2.0}]
+            set bar_low  [expr {ceil(($half_width + 0.16) / 0.005) * 0.005}]
+            set bar_high [expr {floor(($half_width + 0.39) / 0.005) * 0.005}]
+            set inner [expr {$center - $side * (($fingers - 1) / 2.0 * $finger_pitch + 0.145)}]
+            set outer_stripe [expr {$fingers / 2.0 * $finger_pitch}]
+            set link_near [expr {$center + $side * ($outer_stripe + 0.32)}]
+            set link_far  [expr {$center + $side * ($outer_stripe + 0.64)}]
+            foreach sign {1 -1} {
+                gain_bank_rect metal1 $inner [expr {$mos_center + $sign * $bar_low}] \
+                    $link_far [expr {$mos_center + $sign * $bar_high}]
+            }
+            gain_bank_rect metal1 $link_near [expr {$mos_center - $bar_high}] \
+                $link_far [expr {$mos_center + $bar_high}]
+            set gate_x($device) [expr {($link_near + $link_far) / 2.0}]
+            set gate_y($device) [expr {$mos_center - $bar_high + 0.16}]
+            gain_bank_via1 $gate_x($device) $gate_y($device)
+
+            # ring to rail
+            set tie_top [expr {$mos_center - $half_width - 0.75}]
+            gain_bank_rect metal1 [expr {$center - 0.6}] [expr {$rail_height - 0.1}] \
+                [expr {$center + 0.6}] $tie_top
+        }
+    }
+
+    # source and drain straps
+    set tap_y  [expr {$mos_center + $strap_offset}]
+    set vref_y [expr {$mos_center - $strap_offset}]
+    foreach k {1 2 3} {
+        for {set i 0} {$i <= $dummy_fingers} {incr i} {
+            set stripe_x [expr {$dummy_x($k) + ($i - $dummy_fingers / 2.0) * $finger_pitch}]
+            gain_bank_via1 $stripe_x $tap_y
+            if {$i == 0} {set strap_left($k) $stripe_x}
+        }
+        for {set i 0} {$i <= $switch_fingers} {incr i} {
+            set stripe_x [expr {$switch_x($k) + ($i - $switch_fingers / 2.0) * $finger_pitch}]
+            set y [expr {$i % 2 ? $tap_y : $vref_y}]
+            gain_bank_via1 $stripe_x $y
+            if {$i % 2} {set strap_right($k) $stripe_x}
+            if {$k == 1 && $i == 0} {set vref_left $stripe_x}
+        }
+        gain_bank_rect metal2 [expr {$strap_left($k) - 0.16}] [expr {$tap_y - 0.2}] \
+            [expr {$strap_right($k) + 0.16}] [expr {$tap_y + 0.2}]
+    }
+
+    # ------------------------------------------------------------------------
+    # Taps, VREF and X
+    # ------------------------------------------------------------------------
+    # tap drops, with a jog where the pair is not below its tap
+    set jog_y [expr {$mos_center + $jog_offset}]
+    foreach {k link} {1 1 2 2 3 4} {
+        set x $link_x($link)
+        set y $link_y($link)
+        gain_bank_via1 $x $y
+        set land [expr {min(max($x, $strap_left($k)), $strap_right($k))}]
+        if {$land == $x} {
+            gain_bank_wire2 $x $y $x $tap_y
+        } else {
+            gain_bank_wire2 $x $y $x $jog_y
+            gain_bank_wire2 $x $jog_y $land $jog_y
+            gain_bank_wire2 $land $jog_y $land $tap_y
+        }
+    }
+
+    # VREF from the last segment past the third switch
+    set port_width 1.0
+    set vref_x [expr {$gate_x(MN3) + $port_width + 0.4}]
+    set end_y [expr {$row_bottom + 1.0}]
+    gain_bank_via1 $mid(R4D) $end_y
+    gain_bank_wire2 $mid(R4D) $end_y $vref_x $end_y
+    gain_bank_wire2 $vref_x $end_y $vref_x $rail_height
+    gain_bank_rect metal2 [expr {$vref_left - 0.16}] [expr {$vref_y - 0.2}] \
+        [expr {$vref_x + 0.16}] [expr {$vref_y + 0.2}]
+
+    # X straight to the left edge
+    set x_top [expr {[lindex $box(R1A) 3] - 1.0}]
+    gain_bank_via1 $mid(R1A) $x_top
+    gain_bank_wire2 0.5 $x_top $mid(R1A) $x_top
+
+    # ------------------------------------------------------------------------
+    # Rail and ports
+    # ------------------------------------------------------------------------
+    set cell_right [expr {max($res_ring_right + 0.125, $vref_x + $port_width / 2.0)}]
+    gain_bank_rect metal1 0 0 $cell_right $rail_height
+
+    # ring sides to rail
+    foreach x [list [expr {$res_ring_left - 0.03}] [expr {$res_ring_right - 0.2}]] {
+        gain_bank_rect metal1 $x [expr {$rail_height - 0.1}] [expr {$x + 0.23}] [expr {$res_ring_bottom + 0.2}]
+    }
+
+    # gate drops
+    foreach device {MND1 MN1 MND2 MN2 MND3 MN3} {
+        gain_bank_wire2 $gate_x($device) $gate_y($device) $gate_x($device) $rail_height
+    }
+
+    # ports in subcircuit order
+    gain_bank_port X 1 0 [expr {$x_top - 0.5}] $port_width [expr {$x_top + 0.5}]
+    gain_bank_port VREF 2 [expr {$vref_x - $port_width / 2.0}] 0 \
+        [expr {$vref_x + $port_width / 2.0}] $rail_height
+    set index 3
+    foreach {device pin} {MN1 S1 MND1 S1B MN2 S2 MND2 S2B MN3 S3 MND3 S3B} {
+        gain_bank_port $pin $index [expr {$gate_x($device) - $port_width / 2.0}] 0 \
+            [expr {$gate_x($device) + $port_width / 2.0}] $rail_height
+        incr index
+    }
+    gain_bank_rect via1 0.1 0.15 1.1 1.25
+    gain_bank_port VSS 9 0 0 1.2 $rail_height
+
+    select clear
+    box values 0 0 0 0
+}
+
+# =============================================================================
+# Follower buffer
+# =============================================================================
+
+# -----------------------------------------------------------------------------
+# Drawing helpers
+# -----------------------------------------------------------------------------
+
+proc fvf_buffer_rect {layer x1 y1 x2 y2} {
+    set values {}
+    foreach value [list $x1 $y1 $x2 $y2] {
+        lappend values [format %.3fum [expr {round($value * 200) / 200.0}]]
+    }
+    box values {*}$values
+    paint $layer
+}
+
+proc fvf_buffer_mcon {x1 y1 x2 y2} {
+    fvf_buffer_rect viali $x1 $y1 $x2 $y2
+    if {$x2 - $x1 > $y2 - $y1} {
+        fvf_buffer_rect metal1 [expr {$x1 - 0.06}] [expr {$y1 - 0.03}] [expr {$x2 + 0.06}] [expr {$y2 + 0.03}]
+    } else {
+        fvf_buffer_rect metal1 [expr {$x1 - 0.03}] [expr {$y1 - 0.06}] [expr {$x2 + 0.03}] [expr {$y2 + 0.06}]
+    }
+}
+
+proc fvf_buffer_via1 {x y} {
+    fvf_buffer_rect via1   [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    fvf_buffer_rect metal1 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
+    fvf_buffer_rect metal2 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+}
+
+proc fvf_buffer_via2 {x y} {
+    fvf_buffer_rect via2   [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    fvf_buffer_rect metal2 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+    fvf_buffer_rect metal3 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+}
+
+proc fvf_buffer_via3 {x y} {
+    fvf_buffer_rect via3   [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    fvf_buffer_rect metal3 [expr {$x - 0.21}] [expr {$y - 0.21}] [expr {$x + 0.21}] [expr {$y + 0.21}]
+    fvf_buffer_rect metal4 [expr {$x - 0.21}] [expr {$y - 0.21}] [expr {$x + 0.21}] [expr {$y + 0.21}]
+}
+
+# The generator puts the lower left corner of FIXED_BBOX at the box, so
+# the device is moved until its origin (the ring centre) lands on x, y.
+proc fvf_buffer_device {device name x y args} {
+    box values 0 0 0 0
+    magic::gencell sky130::$device $name {*}$args
+    set fixed [cellname list property [instance list celldef $name] FIXED_BBOX]
+    select cell $name
+    set bbox [box values]
+    set left   [expr {[magic::i2u [lindex $bbox 0]] + $x + [magic::i2u [lindex $fixed 0]]}]
+    set bottom [expr {[magic::i2u [lindex $bbox 1]] + $y + [magic::i2u [lindex $fixed 1]]}]
+    move to [format %.3fum $left] [format %.3fum $bottom]
+    select clear
+}
+
+proc fvf_buffer_port {name index x1 y1 x2 y2} {
+    fvf_buffer_rect metal2 $x1 $y1 $x2 $y2
+    label $name c metal2
+    port make $index
+}
+
+# -----------------------------------------------------------------------------
+# fvf_buffer
+# -----------------------------------------------------------------------------
+
+proc draw_fvf_buffer {} {
+
+    # Generator widths are per finger, so each is the SPICE width over nf.
+    # XMP (w=290 nf=58) is drawn as two halves of 29 fingers.
+    #                finger  length  fingers
+    set size(XMS)  {  10      4       4  }
+    set size(XMK)  {   5      0.5     2  }
+    set size(XMN)  {   7.5    1.5     2  }
+    set size(XM1)  {  10      0.15   15  }
+    set size(XMPA) {   5      1      29  }
+    set size(XMPB) {   5      1      29  }
+    set size(XMG)  {   7.5    1.5     2  }
+    set size(XM2)  {  10      0.15    2  }
+    set res_width   1.41
+    set res_length  20.5
+    set res_units   11
+    set cap_side    10
+
+    # device origins
+    #                  x       y
+    set at(XMK)   {  4.16    3.835 }
+    set at(XMN)   {  8.56    5.085 }
+    set at(XMG)   { 15.80    5.085 }
+    set at(XM2)   { 20.50    6.335 }
+    set at(XM1)   { 31.77    8.085 }
+    set at(XR)    { 11.72   25.965 }
+    set at(XCX)   { 11.72   19.05  }
+    set at(XCB)   { 11.72   30.70  }
+    set at(XMS)   { 35.75   33.605 }
+    set at(XMPB)  { 22.90   43.015 }
+    set at(XMPA)  { 22.90   49.325 }
+
+    set width  45.6
+    set height 53.0
+
+    load fvf_buffer
+    select clear
+
+    # -------------------------------------------------------------------------
+    # Devices
+    # -------------------------------------------------------------------------
+
+    foreach {name device options} {
+        XMK  nfet_01v8 {}
+        XMN  nfet_01v8 {}
+        XMG  nfet_01v8 {}
+        XM2  nfet_01v8 {}
+        XM1  nfet_01v8 {}
+        XMS  pfet_01v8 {topc 0}
+        XMPB pfet_01v8 {botc 0}
+        XMPA pfet_01v8 {topc 0}
+    } {
+        lassign $size($name) w l nf
+        lassign $at($name) x y
+        fvf_buffer_device sky130_fd_pr__$device $name $x $y w $w l $l nf $nf {*}$options
+    }
+
+    lassign $at(XR) x y
+    fvf_buffer_device sky130_fd_pr__res_high_po_1p41 XR $x $y \
+        w $res_width l $res_length nx $res_units
+    foreach name {XCX XCB} {
+        lassign $at($name) x y
+        fvf_buffer_device sky130_fd_pr__cap_mim_m3_1 $name $x $y w $cap_side l $cap_side
+    }
+
+    # follower well
+    box values 26.0um 0.7um 37.54um 15.47um
+    sky130::deep_nwell_draw
+    fvf_buffer_mcon 37.485 7.1 37.655 7.9
+    fvf_buffer_rect metal1 37.3 7.0 $width 8.0
+
+    # -------------------------------------------------------------------------
+    # Rails
+    # -------------------------------------------------------------------------
+
+    # ground
+    fvf_buffer_rect metal1 0 0 $width 0.75
+    foreach {left right} {2.8 5.52  6.2 10.92  13.44 18.16  19.45 21.55} {
+        fvf_buffer_mcon [expr {$left + 0.1}] 0.465 [expr {$right - 0.1}] 0.635
+    }
+    fvf_buffer_rect metal1 0.3 0 1.1 13.215
+    fvf_buffer_rect metal2 27.0 0 44.0 1.0
+    for {set x 27.4} {$x < 44.0} {set x [expr {$x + 1.2}]} {
+        fvf_buffer_via1 $x 0.375
+    }
+
+    # supply
+    fvf_buffer_rect metal1 0 52.2 $width $height
+    fvf_buffer_rect metal2 0 52.0 $width $height
+    for {set x 0.6} {$x < $width - 0.3} {set x [expr {$x + 1.2}]} {
+        fvf_buffer_via1 $x 52.6
+    }
+    fvf_buffer_mcon 3.7 52.395 42.1 52.565
+    fvf_buffer_rect metal1 0.2 39.6 1.2 $height
+    fvf_buffer_rect metal1 44.6 7.0 $width $height
+    fvf_buffer_rect metal1 0.2 39.6 $width 40.12
+    fvf_buffer_rect metal1 26.0 39.0 $width 40.12
+    fvf_buffer_mcon 3.7 39.775 42.1 39.945
+    fvf_buffer_mcon 26.7 39.175 44.6 39.345
+    fvf_buffer_mcon 44.815 28.1 44.985 38.9
+    fvf_buffer_rect nwell 26.335 39.4 42.44 39.7
+
+    # -------------------------------------------------------------------------
+    # Current source XMP
+    # -------------------------------------------------------------------------
+
+    set pitch 1.29
+    for {set k 0} {$k <= 29} {incr k} {
+        set x [expr {22.9 + ($k - 14.5) * $pitch}]
+        if {$k % 2 == 0} {
+            fvf_buffer_rect metal1 [expr {$x - 0.115}] 39.9 [expr {$x + 0.115}] 40.4
+            fvf_buffer_rect metal1 [expr {$x - 0.115}] 51.9 [expr {$x + 0.115}] 52.3
+        } else {
+            fvf_buffer_via1 $x 43.9
+            fvf_buffer_via1 $x 48.1
+        }
+    }
+    fvf_buffer_rect metal2  5.305 43.6 21.145 44.2
+    fvf_buffer_rect metal2 23.365 43.6 41.785 44.2
+    fvf_buffer_rect metal2  5.305 47.8 41.785 48.4
+    foreach x {6.5 11.72 17.0 30.0 38.0} {
+        fvf_buffer_rect metal2 [expr {$x - 0.2}] 43.6 [expr {$x + 0.2}] 48.4
+    }
+
+    # gate bar, PB
+    fvf_buffer_rect metal1 4.3 45.54 41.5 46.8
+    fvf_buffer_via1 22.9 46.17
+    fvf_buffer_rect metal2 22.7 0 23.1 46.35
+
+    # -------------------------------------------------------------------------
+    # Shift source XMS
+    # -------------------------------------------------------------------------
+
+    foreach x {27.17 35.75 44.33} {
+        fvf_buffer_rect metal1 [expr {$x - 0.115}] 38.7 [expr {$x + 0.115}] 39.1
+    }
+    foreach x {31.46 40.04} {
+        fvf_buffer_via1 $x 29.7
+    }
+    fvf_buffer_rect metal2 25.84 29.4 40.22 30.0
+
+    # gate bar, PSH
+    fvf_buffer_rect metal1 24.32 28.35 44.1 28.58
+    fvf_buffer_via1 24.5 28.465
+    fvf_buffer_rect metal2 24.3 0 24.7 28.645
+
+    # -------------------------------------------------------------------------
+    # Shift resistors and capacitors
+    # -------------------------------------------------------------------------
+
+    # series links, unit k at 2.27 + 1.89 k
+    foreach {first second} {1 2  3 4  6 7  8 9} {
+        fvf_buffer_rect metal1 [expr {2.27 + 1.89 * $first - 0.655}] 36.3 \
+            [expr {2.27 + 1.89 * $second + 0.655}] 38.1
+    }
+    foreach {first second} {2 3  5 6  7 8} {
+        fvf_buffer_rect metal1 [expr {2.27 + 1.89 * $first - 0.655}] 13.8 \
+            [expr {2.27 + 1.89 * $second + 0.655}] 15.6
+    }
+
+    # dummies and ring
+    foreach x {2.27 21.17} {
+        fvf_buffer_rect metal1 [expr {$x - 0.655}] 38.2 [expr {$x + 0.655}] 39.005
+        fvf_buffer_mcon [expr {$x - 0.57}] 38.775 [expr {$x + 0.57}] 38.945
+        fvf_buffer_rect metal1 [expr {$x - 0.655}] 12.925 [expr {$x + 0.655}] 13.7
+    }
+    fvf_buffer_rect metal1 0.3 12.925 22.6 13.215
+    fvf_buffer_mcon 1.06 12.985 22.38 13.155
+
+    # X: R1D, top plate of XCX, drain of XMK
+    fvf_buffer_via1 4.16 14.3
+    fvf_buffer_via2 4.16 14.3
+    fvf_buffer_rect metal3 3.76 13.85 4.56 14.75
+    fvf_buffer_via3 4.16 14.3
+    fvf_buffer_rect metal4 3.76 13.85 6.6 14.75
+    fvf_buffer_rect metal2 3.96 5.72 4.36 14.48
+    fvf_buffer_rect metal2 0 13.8 4.36 14.8
+    fvf_buffer_via1 4.16 5.9
+
+    # XS: R1A, bottom plate of XCX, drain of XMS, gate of XM1
+    fvf_buffer_via1 9.83 15.5
+    fvf_buffer_rect metal2 9.63 15.32 10.03 29.85
+    fvf_buffer_rect metal2 9.63 19.8 16.81 20.2
+    fvf_buffer_via2 16.62 20.0
+    fvf_buffer_via1 9.83 29.7
+    fvf_buffer_rect metal1 9.65 29.55 26.18 29.85
+    fvf_buffer_via1 26.0 29.7
+    fvf_buffer_rect metal2 36.2 13.87 36.6 30.0
+
+    # A: R2A, top plate of XCB
+    fvf_buffer_via1 11.72 37.6
+    fvf_buffer_via2 11.72 37.6
+    fvf_buffer_rect metal3 11.32 37.15 12.12 38.05
+    fvf_buffer_via3 11.72 37.6
+    fvf_buffer_rect metal4 11.32 35.3 12.12 38.05
+    fvf_buffer_rect metal2 11.52 37.42 11.92 44.2
+
+    # G: R2E, bottom plate of XCB, drain of XMG, gate of XM2
+    fvf_buffer_via1 19.28 14.3
+    fvf_buffer_rect metal2 19.08 0.93 19.48 27.2
+    fvf_buffer_rect metal2 16.43 26.8 19.48 27.2
+    fvf_buffer_via2 16.62 27.0
+    fvf_buffer_via1 15.8 7.5
+    fvf_buffer_rect metal2 15.62 7.3 19.48 7.7
+
+    # -------------------------------------------------------------------------
+    # Sinks and shunt
+    # -------------------------------------------------------------------------
+
+    # sources to ring
+    foreach {left right} {6.2 6.77  10.35 10.92  13.44 14.01  17.59 18.16} {
+        fvf_buffer_rect locali $left 2.5 $right 8.0
+    }
+    foreach {left right} {19.45 20.02  20.98 21.55} {
+        fvf_buffer_rect locali $left 2.5 $right 10.0
+    }
+
+    # K
+    foreach x {3.37 4.95 8.56} {
+        fvf_buffer_via1 $x 2.0
+    }
+    fvf_buffer_rect metal2 3.21 1.8 8.72 2.2
+
+    # gate bars
+    fvf_buffer_rect metal1 2.02 0.945 4.785 1.175
+    fvf_buffer_via1 2.2 1.06
+    fvf_buffer_rect metal2 2.07 0 2.33 1.24
+    fvf_buffer_rect metal1 6.935 0.945 11.68 1.175
+    fvf_buffer_via1 11.5 1.06
+    fvf_buffer_rect metal2 11.37 0 11.63 1.24
+    fvf_buffer_rect metal1 12.72 0.945 17.425 1.175
+    fvf_buffer_via1 12.9 1.06
+    fvf_buffer_rect metal2 12.77 0 13.03 1.24
+    fvf_buffer_rect metal1 19.1 11.495 20.885 11.725
+    fvf_buffer_via1 19.28 11.61
+    fvf_buffer_rect metal1 19.1 0.945 20.405 1.175
+    fvf_buffer_via1 19.28 1.06
+
+    # -------------------------------------------------------------------------
+    # Follower XM1
+    # -------------------------------------------------------------------------
+
+    for {set k 0} {$k <= 15} {incr k} {
+        set x [expr {28.17 + 0.48 * $k}]
+        if {$k % 2 == 0} {
+            fvf_buffer_via1 $x 5.6
+        } else {
+            fvf_buffer_via1 $x 10.6
+        }
+    }
+    fvf_buffer_rect locali 27.6 4.0 28.17 12.0
+
+    # A
+    fvf_buffer_rect metal2 25.1 10.1 35.55 11.1
+    fvf_buffer_rect metal2 25.1 10.1 25.5 44.2
+
+    # Z
+    fvf_buffer_rect metal2 25.25 5.1 $width 6.1
+    fvf_buffer_via1 25.45 5.6
+    fvf_buffer_rect metal1 21.82 5.45 25.63 5.75
+    fvf_buffer_via1 22.0 5.6
+    fvf_buffer_rect metal2 20.32 5.35 22.18 5.85
+    fvf_buffer_via1 20.5 5.6
+
+    # gate bars and link
+    fvf_buffer_rect metal1 28.0 13.245 36.6 13.475
+    fvf_buffer_rect metal1 28.0 2.695 36.6 2.925
+    fvf_buffer_rect metal1 36.2 2.695 36.6 14.13
+    fvf_buffer_via1 36.4 14.0
+
+    # -------------------------------------------------------------------------
+    # Ports
+    # -------------------------------------------------------------------------
+
+    fvf_buffer_port X   1  0              13.8  1.0     14.8
+    fvf_buffer_port Z   2  [expr {$width - 1.0}] 5.1 $width 6.1
+    fvf_buffer_port VDD 3  0              52.0  $width  $height
+    fvf_buffer_port VSS 4  27.0           0     44.0    1.0
+    fvf_buffer_port PB  5  22.4           0     23.4    1.0
+    fvf_buffer_port NB  6  12.4           0     13.4    1.0
+    fvf_buffer_port NC  7  1.7            0     2.7     1.0
+    fvf_buffer_port PSH 8  24.0           0     25.0    1.0
+    fvf_buffer_port NSH 9  11.0           0     12.0    1.0
+
+    select clear
+}
+
+# =============================================================================
+# Core
+# =============================================================================
+
+# -----------------------------------------------------------------------------
+# Core assembly helpers
+# -----------------------------------------------------------------------------
+
+proc core_rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
+    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
+    set values {}
+    foreach value [list $x1 $y1 $x2 $y2] {
+        lappend values [format %.3fum [expr {round($value * 200) / 200.0}]]
+    }
+    box values {*}$values
+    paint $layer
+}
+
+proc core_via2 {x y} {
+    core_rect via2   [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    core_rect metal2 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+    core_rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+}
+
+proc core_via3 {x y} {
+    core_rect via3   [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    core_rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    core_rect metal4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+}
+
+# Straight wires, 0.5 um wide, centred on the line
+proc core_wire {layer x1 y1 x2 y2} {
+    core_rect $layer [expr {min($x1, $x2) - 0.25}] [expr {min($y1, $y2) - 0.25}] \
+        [expr {max($x1, $x2) + 0.25}] [expr {max($y1, $y2) + 0.25}]
+}
+
+proc core_place {cell x y} {
+    global core_origin
+    box values [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
+    getcell $cell
+    set core_origin($cell) [list $x $y]
+}
+
+# Port rectangle of a placed block, in the core's coordinates
+proc core_pin {cell name} {
+    global core_origin core_pins
+    if {![info exists core_pins($cell,$name)]} {
+        error "no port $name on $cell"
+    }
+    lassign $core_origin($cell) dx dy
+    lassign $core_pins($cell,$name) x1 y1 x2 y2
+    return [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
+}
+
+proc core_pin_centre {cell name} {
+    lassign [core_pin $cell $name] x1 y1 x2 y2
+    return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+}
+
+# Ports are read from the blocks' labels before the core is loaded
+proc core_read_pins {cell} {
+    global core_pins core_size
+    load $cell
+    select top cell
+    lassign [box values] x1 y1 x2 y2
+    set core_size($cell) [list [expr {($x2 - $x1) * 0.005}] [expr {($y2 - $y1) * 0.005}]]
+    set index [port first]
+    while {$index >= 0} {
+        set name [port $index name]
+        findlabel $name
+        set rect {}
+        foreach value [box values] {lappend rect [expr {$value * 0.005}]}
+        set core_pins($cell,$name) $rect
+        set index [port $index next]
+    }
+    select clear
+}
+
+proc core_label {name index layer x1 y1 x2 y2} {
+    core_rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make $index
+}
+
+# Metal2 stub from a block's port to a channel track, then a via2 onto metal3
+proc core_stub {cell name track} {
+    lassign [core_pin_centre $cell $name] x y
+    core_wire metal2 $x $y $track $y
+    core_via2 $track $y
+    return $y
+}
+
+# A port brought down a metal3 track to the core's lower edge and labelled there
+proc core_drop {cell name track portname index} {
+    global core_bottom
+    set y [core_stub $cell $name $track]
+    core_wire metal3 $track $y $track $core_bottom
+    if {$portname ne ""} {
+        core_label $portname $index metal3 [expr {$track - 0.25}] $core_bottom \
+            [expr {$track + 0.25}] [expr {$core_bottom + 0.5}]
+    }
+}
+
+# Metal4 join between two metal3 tracks at height y
+proc core_join {x1 x2 y} {
+    core_via3 $x1 $y
+    core_via3 $x2 $y
+    core_wire metal4 $x1 $y $x2 $y
+}
+
+proc draw_vcii_core {} {
+    global core_origin core_size core_bottom
+
+    foreach cell {rgc_buffer boost_amp pmos_mirror sink_pair gain_bank fvf_buffer} {
+        core_read_pins $cell
+    }
+    load vcii_core
+    box values 0 0 0 0
+
+    # floorplan
+    set pitch   1.2
+    set bottom  -10.0
+    set core_bottom $bottom
+    lassign $core_size(rgc_buffer)  rgc_w  rgc_h
+    lassign $core_size(boost_amp)   boost_w boost_h
+    lassign $core_size(pmos_mirror) mirror_w mirror_h
+    lassign $core_size(sink_pair)   sink_w  sink_h
+    lassign $core_size(gain_bank)   bank_w  bank_h
+    lassign $core_size(fvf_buffer)  fvf_w   fvf_h
+
+    # common-gate column, boost output straight above the common-gate gate
+    core_place rgc_buffer 0 0
+    lassign [core_pin rgc_buffer G] gx1 gy1 gx2 gy2
+    set out_x [expr {([lindex $::core_pins(boost_amp,OUT) 0] + [lindex $::core_pins(boost_amp,OUT) 2]) / 2.0}]
+    set boost_x [expr {($gx1 + $gx2) / 2.0 - $out_x}]
+    set boost_y [expr {$rgc_h + 1.0}]
+    core_place boost_amp $boost_x $boost_y
+    set column1 [expr {max($rgc_w, $boost_x + $boost_w)}]
+    set left    [expr {min(0.0, $boost_x)}]
+
+    # mirror over the sinks, right-aligned on the X strap
+    set sink_x   [expr {$column1 + 9.0}]
+    set right2   [expr {$sink_x + $sink_w}]
+    core_place sink_pair $sink_x 0
+    core_place pmos_mirror [expr {$right2 - $mirror_w}] [expr {$sink_h + 2.0}]
+
+    # gain bank under the follower
+    set x_strap  [expr {$right2 + 3.0}]
+    set column3  [expr {$right2 + 6.0}]
+    core_place gain_bank $column3 0
+    set fvf_y    [expr {$bank_h + 8.0}]
+    core_place fvf_buffer $column3 $fvf_y
+
+    set top [expr {max($boost_y + $boost_h, $sink_h + 2.0 + $mirror_h, $fvf_y + $fvf_h)}]
+    set right [expr {$column3 + max($bank_w, $fvf_w)}]
+
+    # X, one metal2 strap
+    set ylist {}
+    foreach {cell name} {sink_pair OUT pmos_mirror OUT gain_bank X fvf_buffer X} {
+        lappend ylist [core_stub_x $cell $name $x_strap]
+    }
+    core_wire metal2 $x_strap [tcl::mathfunc::min {*}$ylist] $x_strap [tcl::mathfunc::max {*}$ylist]
+
+    # common-gate gate, boost output to the gate in one metal2 piece
+    lassign [core_pin boost_amp OUT] ox1 oy1 ox2 oy2
+    core_rect metal2 [expr {max($gx1, $ox1)}] $gy2 [expr {min($gx2, $ox2)}] $oy1
+
+    # left channel, common-gate column ports
+    set track [expr {$left - 1.5}]
+    foreach {cell name port} {rgc_buffer Y Y rgc_buffer NT NT rgc_buffer PT PT
+                               boost_amp INN YS boost_amp INP VRY boost_amp PB PBT} {
+        set portname [expr {$port eq "Y" ? "" : $port}]
+        core_drop $cell $name $track $portname [core_index $port]
+        set left_track($port) $track
+        set track [expr {$track - $pitch}]
+    }
+    set vdd_left $track
+
+    # channel between the columns, mirror input and sink bias
+    set track [expr {$column1 + 1.5}]
+    set d_track $track
+    set y1 [core_stub rgc_buffer D $d_track]
+    set y2 [core_stub pmos_mirror IN $d_track]
+    core_wire metal3 $d_track $y1 $d_track $y2
+    set track [expr {$track + $pitch}]
+    foreach {cell name port} {sink_pair Y Y sink_pair NB NB sink_pair NC NC pmos_mirror PC PC} {
+        set portname [expr {$port eq "NC" ? "" : $port}]
+        core_drop $cell $name $track $portname [core_index $port]
+        set middle_track($port) $track
+        set track [expr {$track + $pitch}]
+    }
+
+    # gain bank ports, straight down
+    foreach name {VREF S1 S1B S2 S2B S3 S3B} {
+        lassign [core_pin_centre gain_bank $name] x y
+        core_via2 $x $y
+        core_wire metal3 $x $y $x $bottom
+        core_label $name [core_index $name] metal3 [expr {$x - 0.25}] $bottom [expr {$x + 0.25}] [expr {$bottom + 0.5}]
+    }
+
+    # follower bias, jogged past the right end of the gain bank
+    set track [expr {$column3 + $bank_w + 2.5}]
+    set jog   [expr {$fvf_y - 1.5}]
+    foreach {name port} {NC NC NSH NSH NB NBF PB PBF PSH PSH} {
+        lassign [core_pin_centre fvf_buffer $name] x y
+        core_via2 $x $y
+        core_wire metal3 $x $y $x $jog
+        core_join $x $track $jog
+        core_wire metal3 $track $jog $track $bottom
+        if {$port ne "NC"} {
+            core_label $port [core_index $port] metal3 [expr {$track - 0.25}] $bottom [expr {$track + 0.25}] [expr {$bottom + 0.5}]
+        }
+        set right_track($port) $track
+        set track [expr {$track + $pitch}]
+        set jog   [expr {$jog - 1.0}]
+    }
+    set vss_fvf $track
+
+    # nets with two legs, joined under the blocks
+    core_join $left_track(Y) $middle_track(Y) [expr {$bottom + 3.0}]
+    core_label Y [core_index Y] metal3 [expr {$middle_track(Y) - 0.25}] $bottom [expr {$middle_track(Y) + 0.25}] [expr {$bottom + 0.5}]
+    core_join $middle_track(NC) $right_track(NC) [expr {$bottom + 1.5}]
+    core_label NC [core_index NC] metal3 [expr {$right_track(NC) - 0.25}] $bottom [expr {$right_track(NC) + 0.25}] [expr {$bottom + 0.5}]
+
+    # output
+    lassign [core_pin_centre fvf_buffer Z] x y
+    set edge [expr {$right + 3.0}]
+    core_wire metal2 $x $y [expr {$x + 1.5}] $y
+    core_via2 [expr {$x + 1.5}] $y
+    core_wire metal3 [expr {$x + 1.5}] $y $edge $y
+    core_label Z [core_index Z] metal3 [expr {$edge - 0.5}] [expr {$y - 0.25}] $edge [expr {$y + 0.25}]
+
+    # ground bus under the blocks
+    set bus_low  [expr {$bottom + 4.5}]
+    set bus_high [expr {$bottom + 6.5}]
+    core_rect metal4 [expr {$vdd_left - 1.0}] $bus_low $edge $bus_high
+    core_label VSS [core_index VSS] metal4 [expr {$vdd_left - 1.0}] $bus_low [expr {$vdd_left}] $bus_high
+    set bus_y [expr {($bus_low + $bus_high) / 2.0}]
+    foreach cell {rgc_buffer sink_pair gain_bank} {
+        lassign [core_pin_centre $cell VSS] x y
+        core_via2 $x $y
+        core_wire metal3 $x $y $x $bus_y
+        core_via3 $x $bus_y
+    }
+    foreach {cell track} [list boost_amp [expr {$vdd_left - $pitch}] fvf_buffer $vss_fvf] {
+        set y [core_stub $cell VSS $track]
+        core_wire metal3 $track $y $track $bus_y
+        core_via3 $track $bus_y
+    }
+
+    # supply bus over the blocks
+    set vdd_low  [expr {$top + 2.0}]
+    set vdd_high [expr {$top + 4.0}]
+    set vdd_y    [expr {($vdd_low + $vdd_high) / 2.0}]
+    core_rect metal4 [expr {$vdd_left - 2.2}] $vdd_low $edge $vdd_high
+    core_label VDD [core_index VDD] metal4 [expr {$vdd_left - 2.2}] $vdd_low [expr {$vdd_left - 1.2}] $vdd_high
+    foreach cell {boost_amp pmos_mirror fvf_buffer} {
+        lassign [core_pin_centre $cell VDD] x y
+        core_via2 $x $y
+        core_wire metal3 $x $y $x $vdd_y
+        core_via3 $x $vdd_y
+    }
+    set y [core_stub rgc_buffer VDD $vdd_left]
+    core_wire metal3 $vdd_left $y $vdd_left $vdd_y
+    core_via3 $vdd_left $vdd_y
+
+    select top cell
+}
+
+proc core_stub_x {cell name x} {
+    lassign [core_pin_centre $cell $name] px y
+    core_wire metal2 $px $y $x $y
+    return $y
+}
+
+proc core_index {name} {
+    set ports {Y YS Z VREF S1 S1B S2 S2B S3 S3B NB NC PC VRY PSH NSH PBT PBF NBF NT PT VDD VSS}
+    set index [lsearch -exact $ports $name]
+    if {$index < 0} {error "not a core port: $name"}
+    return [expr {$index + 1}]
+}
+
+# =============================================================================
+# Build
+# =============================================================================
+
+foreach cell {rgc_buffer boost_amp pmos_mirror sink_pair gain_bank fvf_buffer} {
+    draw_$cell
+}
+draw_vcii_core
+load vcii_core
+gds write build/vcii_core.gds
+quit -noprompt
