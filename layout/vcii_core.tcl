@@ -263,13 +263,13 @@ proc draw_boost_amp {} {
     # ------------------------------------------------------------------------
     # Sizes
     # ------------------------------------------------------------------------
-    set tail_width      360.0
+    set tail_width      420.0
     set tail_length     1.0
-    set tail_fingers    36
+    set tail_fingers    30
     set pair_width      90.0
     set pair_length     0.7
     set pair_fingers    6
-    set load_width      12.0
+    set load_width      14.0
     set load_length     0.18
     set load_fingers    2
 
