@@ -25,6 +25,7 @@ layout: build/vcii_core.gds
 
 build/vcii_core.gds: layout/vcii_core.tcl
 	mkdir -p build
+	rm -f $@
 	$(MAGIC) layout/vcii_core.tcl </dev/null
 	test -s $@
 
@@ -37,6 +38,8 @@ plots: all
 	signoff sim signoff/sahtia.toml chain_train --corner tt
 	signoff sim signoff/sahtia.toml bandwidth --corner tt
 	$(PYTHON) doc/plots.py
+	klayout -zz -r doc/layout_png.py -rd gds=build/vcii_core.gds -rd png=doc/vcii_core_layout.png \
+	    -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
 # Runs outside CI, written to doc/crossings.rst
 crossings: all

@@ -3,43 +3,62 @@
 # =============================================================================
 
 # =============================================================================
-# Common-gate device and boost current
+# Drawing helpers
 # =============================================================================
 
-proc rgc_buffer_grid {value} {
+# Setting the box takes lambda unless a unit is given, but reading it returns
+# internal units (5 nm).
+proc layout_grid {value} {
     return [format %.3fum [expr {round($value / 0.005) * 0.005}]]
 }
 
-proc rgc_buffer_rect {layer x1 y1 x2 y2} {
+proc layout_rect {layer x1 y1 x2 y2} {
     if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
     if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
-    box values [rgc_buffer_grid $x1] [rgc_buffer_grid $y1] [rgc_buffer_grid $x2] [rgc_buffer_grid $y2]
+    box values [layout_grid $x1] [layout_grid $y1] [layout_grid $x2] [layout_grid $y2]
     paint $layer
 }
 
 # Via1 pads are 0.32 um, wider than a 0.23 um stripe
-proc rgc_buffer_via1 {x y} {
-    rgc_buffer_rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rgc_buffer_rect metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rgc_buffer_rect via1   [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+proc layout_via1 {x y} {
+    layout_rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    layout_rect metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    layout_rect via1   [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
 # Generate a device and centre its bounding box on (x, y)
-proc rgc_buffer_device {model name x y args} {
-    box values [rgc_buffer_grid $x] [rgc_buffer_grid $y] [rgc_buffer_grid $x] [rgc_buffer_grid $y]
+proc layout_device {model name x y args} {
+    box values [layout_grid $x] [layout_grid $y] [layout_grid $x] [layout_grid $y]
     magic::gencell sky130::sky130_fd_pr__$model $name {*}$args
     select cell $name
     lassign [box values] x1 y1 x2 y2
-    move to [rgc_buffer_grid [expr {$x - ($x2 - $x1) * 0.0025}]] \
-        [rgc_buffer_grid [expr {$y - ($y2 - $y1) * 0.0025}]]
+    move to [layout_grid [expr {$x - ($x2 - $x1) * 0.0025}]] \
+        [layout_grid [expr {$y - ($y2 - $y1) * 0.0025}]]
     select clear
 }
 
-proc rgc_buffer_port {name index x1 y1 x2 y2} {
-    rgc_buffer_rect metal2 $x1 $y1 $x2 $y2
+# Via2 and via3 with the metal3 pad given as a half width
+proc layout_via2 {x y {pad 0.19}} {
+    layout_rect via2   [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    layout_rect metal2 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+    layout_rect metal3 [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
+}
+
+proc layout_via3 {x y {pad 0.21}} {
+    layout_rect via3   [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    layout_rect metal3 [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
+    layout_rect metal4 [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
+}
+
+proc layout_port {name index x1 y1 x2 y2} {
+    layout_rect metal2 $x1 $y1 $x2 $y2
     label $name c metal2
     port make $index
 }
+
+# =============================================================================
+# Common-gate device and boost current
+# =============================================================================
 
 proc draw_rgc_buffer {} {
 
@@ -105,37 +124,37 @@ proc draw_rgc_buffer {} {
     # ------------------------------------------------------------------------
     # Boost sink XMYE
     # ------------------------------------------------------------------------
-    rgc_buffer_device nfet_01v8 XMYE $sink_x $sink_box_y \
+    layout_device nfet_01v8 XMYE $sink_x $sink_box_y \
         w $sink_finger l $sink_length nf $sink_fingers guard 1 botc 0 viagb 100
 
     for {set k 0} {$k <= $sink_fingers} {incr k} {
         set x [expr {$sink_x + ($k - $sink_fingers / 2.0) * $sink_pitch}]
         if {$k % 2 == 0} {
-            rgc_buffer_rect metal1 [expr {$x - 0.115}] [expr {$rail_height - 0.1}] \
+            layout_rect metal1 [expr {$x - 0.115}] [expr {$rail_height - 0.1}] \
                 [expr {$x + 0.115}] [expr {$sink_y - $sink_half + 0.1}]
         } else {
-            rgc_buffer_via1 $x $y_bus
+            layout_via1 $x $y_bus
         }
     }
 
     # NT bar on the top pads
     set nt_y [expr {$sink_y + $sink_half + 0.275}]
-    rgc_buffer_rect metal1 0 [expr {$nt_y - 0.115}] [expr {$sink_x + $sink_outer - 0.165}] [expr {$nt_y + 0.115}]
-    rgc_buffer_via1 [expr {$port_size / 2.0}] $nt_y
+    layout_rect metal1 0 [expr {$nt_y - 0.115}] [expr {$sink_x + $sink_outer - 0.165}] [expr {$nt_y + 0.115}]
+    layout_via1 [expr {$port_size / 2.0}] $nt_y
 
     # ------------------------------------------------------------------------
     # Boost source XMDE
     # ------------------------------------------------------------------------
-    rgc_buffer_device pfet_01v8 XMDE $source_x $source_box_y \
+    layout_device pfet_01v8 XMDE $source_x $source_box_y \
         w $source_finger l $source_length nf $source_fingers guard 1 topc 0 viagt 100
 
     for {set k 0} {$k <= $source_fingers} {incr k} {
         set x [expr {$source_x + ($k - $source_fingers / 2.0) * $source_pitch}]
         if {$k % 2 == 0} {
-            rgc_buffer_rect metal1 [expr {$x - 0.115}] [expr {$source_y + $source_half - 0.1}] \
+            layout_rect metal1 [expr {$x - 0.115}] [expr {$source_y + $source_half - 0.1}] \
                 [expr {$x + 0.115}] [expr {$rail_y + 0.1}]
         } else {
-            rgc_buffer_via1 $x $d_bus
+            layout_via1 $x $d_bus
             if {![info exists d_first]} {set d_first $x}
         }
     }
@@ -143,23 +162,23 @@ proc draw_rgc_buffer {} {
     # PT bar under the bottom pads, out over the sink in metal2
     set pt_y [expr {$source_y - $source_half - 0.32}]
     set pt_x [expr {$source_x - $source_outer + 0.145 + $source_length / 2.0}]
-    rgc_buffer_rect metal1 [expr {$source_x - $source_outer + 0.165}] [expr {$pt_y - 0.115}] \
+    layout_rect metal1 [expr {$source_x - $source_outer + 0.165}] [expr {$pt_y - 0.115}] \
         [expr {$source_x + $source_outer - 0.165}] [expr {$pt_y + 0.115}]
-    rgc_buffer_via1 $pt_x $pt_y
-    rgc_buffer_rect metal2 0 [expr {$pt_y - 0.2}] $pt_x [expr {$pt_y + 0.2}]
+    layout_via1 $pt_x $pt_y
+    layout_rect metal2 0 [expr {$pt_y - 0.2}] $pt_x [expr {$pt_y + 0.2}]
 
     # ------------------------------------------------------------------------
     # Common gate XMCG
     # ------------------------------------------------------------------------
-    rgc_buffer_device nfet_01v8 XMCG $cg_x $cg_y \
+    layout_device nfet_01v8 XMCG $cg_x $cg_y \
         w $cg_finger l $cg_length nf $cg_fingers guard 1 viagb 100
 
     for {set k 0} {$k <= $cg_fingers} {incr k} {
         set x [expr {$cg_x + ($k - $cg_fingers / 2.0) * $cg_pitch}]
         if {$k % 2 == 0} {
-            rgc_buffer_via1 $x $y_bus
+            layout_via1 $x $y_bus
         } else {
-            rgc_buffer_via1 $x $d_bus
+            layout_via1 $x $d_bus
         }
     }
 
@@ -170,43 +189,43 @@ proc draw_rgc_buffer {} {
     set link_near [expr {$cg_x + $cg_outer + 0.32}]
     set link_far  [expr {$cg_x + $cg_outer + 0.64}]
     foreach sign {1 -1} {
-        rgc_buffer_rect metal1 $inner [expr {$cg_y + $sign * ($cg_half + 0.16)}] \
+        layout_rect metal1 $inner [expr {$cg_y + $sign * ($cg_half + 0.16)}] \
             $link_far [expr {$cg_y + $sign * ($cg_half + 0.39)}]
     }
     set g_via_y [expr {$cg_y + $cg_half + 0.8}]
-    rgc_buffer_rect metal1 $link_near [expr {$cg_y - $cg_half - 0.39}] $link_far [expr {$g_via_y + 0.16}]
-    rgc_buffer_via1 $gate_x $g_via_y
-    rgc_buffer_rect metal2 [expr {$gate_x - 0.16}] $g_via_y [expr {$gate_x + 0.16}] $cell_height
+    layout_rect metal1 $link_near [expr {$cg_y - $cg_half - 0.39}] $link_far [expr {$g_via_y + 0.16}]
+    layout_via1 $gate_x $g_via_y
+    layout_rect metal2 [expr {$gate_x - 0.16}] $g_via_y [expr {$gate_x + 0.16}] $cell_height
 
     # ring strip down to the rail
-    rgc_buffer_rect metal1 [expr {$cg_x - 0.5}] [expr {$rail_height - 0.1}] \
+    layout_rect metal1 [expr {$cg_x - 0.5}] [expr {$rail_height - 0.1}] \
         [expr {$cg_x + 0.5}] [expr {$cg_y - $cg_half - 0.7}]
 
     # ------------------------------------------------------------------------
     # Y and D
     # ------------------------------------------------------------------------
-    rgc_buffer_rect metal2 0 [expr {$y_bus - 0.25}] [expr {$cg_x + $cg_outer + 0.16}] [expr {$y_bus + 0.25}]
-    rgc_buffer_rect metal2 [expr {$d_first - 0.16}] [expr {$d_bus - 0.25}] $cell_width [expr {$d_bus + 0.25}]
+    layout_rect metal2 0 [expr {$y_bus - 0.25}] [expr {$cg_x + $cg_outer + 0.16}] [expr {$y_bus + 0.25}]
+    layout_rect metal2 [expr {$d_first - 0.16}] [expr {$d_bus - 0.25}] $cell_width [expr {$d_bus + 0.25}]
 
     # ------------------------------------------------------------------------
     # Rails and ports
     # ------------------------------------------------------------------------
     set vdd_right [expr {$gate_x - $port_size / 2.0 - 0.6}]
-    rgc_buffer_rect metal1 0 0 $cell_width $rail_height
-    rgc_buffer_rect metal1 0 $rail_y $vdd_right $cell_height
-    rgc_buffer_rect via1 0.2 0.3 [expr {$cell_width - 0.2}] [expr {$rail_height - 0.3}]
-    rgc_buffer_rect via1 0.2 [expr {$rail_y + 0.3}] [expr {$vdd_right - 0.2}] [expr {$cell_height - 0.3}]
+    layout_rect metal1 0 0 $cell_width $rail_height
+    layout_rect metal1 0 $rail_y $vdd_right $cell_height
+    layout_rect via1 0.2 0.3 [expr {$cell_width - 0.2}] [expr {$rail_height - 0.3}]
+    layout_rect via1 0.2 [expr {$rail_y + 0.3}] [expr {$vdd_right - 0.2}] [expr {$cell_height - 0.3}]
 
     set half_port [expr {$port_size / 2.0}]
-    rgc_buffer_port Y   1 0 [expr {$y_bus - $half_port}] $port_size [expr {$y_bus + $half_port}]
-    rgc_buffer_port G   2 [expr {$gate_x - $half_port}] [expr {$cell_height - $port_size}] \
+    layout_port Y   1 0 [expr {$y_bus - $half_port}] $port_size [expr {$y_bus + $half_port}]
+    layout_port G   2 [expr {$gate_x - $half_port}] [expr {$cell_height - $port_size}] \
         [expr {$gate_x + $half_port}] $cell_height
-    rgc_buffer_port D   3 [expr {$cell_width - $port_size}] [expr {$d_bus - $half_port}] \
+    layout_port D   3 [expr {$cell_width - $port_size}] [expr {$d_bus - $half_port}] \
         $cell_width [expr {$d_bus + $half_port}]
-    rgc_buffer_port NT  4 0 [expr {$nt_y - $half_port}] $port_size [expr {$nt_y + $half_port}]
-    rgc_buffer_port PT  5 0 [expr {$pt_y - $half_port}] $port_size [expr {$pt_y + $half_port}]
-    rgc_buffer_port VDD 6 0 $rail_y $vdd_right $cell_height
-    rgc_buffer_port VSS 7 0 0 $cell_width $rail_height
+    layout_port NT  4 0 [expr {$nt_y - $half_port}] $port_size [expr {$nt_y + $half_port}]
+    layout_port PT  5 0 [expr {$pt_y - $half_port}] $port_size [expr {$pt_y + $half_port}]
+    layout_port VDD 6 0 $rail_y $vdd_right $cell_height
+    layout_port VSS 7 0 0 $cell_width $rail_height
 
     select clear
     box values 0 0 0 0
@@ -216,46 +235,11 @@ proc draw_rgc_buffer {} {
 # Boost amplifier
 # =============================================================================
 
-proc boost_amp_grid {value} {
-    return [format %.3fum [expr {round($value / 0.005) * 0.005}]]
-}
-
-proc boost_amp_rect {layer x1 y1 x2 y2} {
-    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
-    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
-    box values [boost_amp_grid $x1] [boost_amp_grid $y1] [boost_amp_grid $x2] [boost_amp_grid $y2]
-    paint $layer
-}
-
-# Via1 pads are 0.32 um, wider than a 0.23 um stripe
-proc boost_amp_via1 {x y} {
-    boost_amp_rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    boost_amp_rect metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    boost_amp_rect via1   [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-# Generate a device and centre its bounding box on (x, y)
-proc boost_amp_device {model name x y args} {
-    box values [boost_amp_grid $x] [boost_amp_grid $y] [boost_amp_grid $x] [boost_amp_grid $y]
-    magic::gencell sky130::sky130_fd_pr__$model $name {*}$args
-    select cell $name
-    lassign [box values] x1 y1 x2 y2
-    move to [boost_amp_grid [expr {$x - ($x2 - $x1) * 0.0025}]] \
-        [boost_amp_grid [expr {$y - ($y2 - $y1) * 0.0025}]]
-    select clear
-}
-
 # Horizontal n-tap strip, li only
 proc boost_amp_ntap {x1 x2 y} {
-    boost_amp_rect nsubdiff     $x1 [expr {$y - 0.21}] $x2 [expr {$y + 0.21}]
-    boost_amp_rect nsubdiffcont [expr {$x1 + 0.14}] [expr {$y - 0.085}] [expr {$x2 - 0.14}] [expr {$y + 0.085}]
-    boost_amp_rect locali       [expr {$x1 + 0.06}] [expr {$y - 0.085}] [expr {$x2 - 0.06}] [expr {$y + 0.085}]
-}
-
-proc boost_amp_port {name index x1 y1 x2 y2} {
-    boost_amp_rect metal2 $x1 $y1 $x2 $y2
-    label $name c metal2
-    port make $index
+    layout_rect nsubdiff     $x1 [expr {$y - 0.21}] $x2 [expr {$y + 0.21}]
+    layout_rect nsubdiffcont [expr {$x1 + 0.14}] [expr {$y - 0.085}] [expr {$x2 - 0.14}] [expr {$y + 0.085}]
+    layout_rect locali       [expr {$x1 + 0.06}] [expr {$y - 0.085}] [expr {$x2 - 0.06}] [expr {$y + 0.085}]
 }
 
 proc draw_boost_amp {} {
@@ -320,29 +304,29 @@ proc draw_boost_amp {} {
     # Tail source
     # ------------------------------------------------------------------------
     set tail_x [expr {$cell_width / 2.0}]
-    boost_amp_device pfet_01v8 XMPT $tail_x $tail_box_y \
+    layout_device pfet_01v8 XMPT $tail_x $tail_box_y \
         w $tail_finger l $tail_length nf $tail_fingers guard 1 topc 0 viagt 100
 
     set tail_bus_y [expr {$tail_y - $tail_bus_drop}]
     for {set k 0} {$k <= $tail_fingers} {incr k} {
         set x [expr {$tail_x + ($k - $tail_fingers / 2.0) * $tail_pitch}]
         if {$k % 2 == 0} {
-            boost_amp_rect metal1 [expr {$x - 0.115}] [expr {$tail_y + $tail_half - 0.1}] \
+            layout_rect metal1 [expr {$x - 0.115}] [expr {$tail_y + $tail_half - 0.1}] \
                 [expr {$x + 0.115}] [expr {$rail_y + 0.1}]
         } else {
-            boost_amp_via1 $x $tail_bus_y
+            layout_via1 $x $tail_bus_y
         }
     }
     set tail_first [expr {$tail_x - ($tail_fingers / 2.0 - 1) * $tail_pitch}]
     set tail_last  [expr {$tail_x + ($tail_fingers / 2.0 - 1) * $tail_pitch}]
-    boost_amp_rect metal2 [expr {$tail_first - 0.16}] [expr {$tail_bus_y - 0.25}] \
+    layout_rect metal2 [expr {$tail_first - 0.16}] [expr {$tail_bus_y - 0.25}] \
         [expr {$tail_last + 0.16}] [expr {$tail_bus_y + 0.25}]
 
     # PB bar under the gate pads, out to the left edge
     set pb_y [expr {$tail_y - $tail_half - 0.32}]
     set pad_right [expr {$tail_x + $tail_fingers / 2.0 * $tail_pitch - 0.165}]
-    boost_amp_rect metal1 0 [expr {$pb_y - 0.115}] $pad_right [expr {$pb_y + 0.115}]
-    boost_amp_via1 [expr {$port_size / 2.0}] $pb_y
+    layout_rect metal1 0 [expr {$pb_y - 0.115}] $pad_right [expr {$pb_y + 0.115}]
+    layout_via1 [expr {$port_size / 2.0}] $pb_y
 
     # ------------------------------------------------------------------------
     # Input pair
@@ -364,22 +348,22 @@ proc draw_boost_amp {} {
     set drop_x     [expr {$dummy1_x - $pair_pitch / 2.0 - $unit_gap}]
     set well_left  [expr {$drop_x - 0.6}]
 
-    boost_amp_device pfet_01v8 XMPD1  $dummy1_x $pair_y w $pair_finger l $pair_length nf 1 guard 0
-    boost_amp_device pfet_01v8 XMP1_1 $unit_x(A1) $pair_y w $pair_finger l $pair_length nf $unit_fingers guard 0
-    boost_amp_device pfet_01v8 XMP2_1 $unit_x(B1) $pair_y w $pair_finger l $pair_length nf $unit_fingers guard 0
-    boost_amp_device pfet_01v8 XMP2_2 $unit_x(B2) $pair_y w $pair_finger l $pair_length nf $unit_fingers guard 0
-    boost_amp_device pfet_01v8 XMP1_2 $unit_x(A2) $pair_y w $pair_finger l $pair_length nf $unit_fingers guard 0
-    boost_amp_device pfet_01v8 XMPD2  $dummy2_x $pair_y w $pair_finger l $pair_length nf 1 guard 0
+    layout_device pfet_01v8 XMPD1  $dummy1_x $pair_y w $pair_finger l $pair_length nf 1 guard 0
+    layout_device pfet_01v8 XMP1_1 $unit_x(A1) $pair_y w $pair_finger l $pair_length nf $unit_fingers guard 0
+    layout_device pfet_01v8 XMP2_1 $unit_x(B1) $pair_y w $pair_finger l $pair_length nf $unit_fingers guard 0
+    layout_device pfet_01v8 XMP2_2 $unit_x(B2) $pair_y w $pair_finger l $pair_length nf $unit_fingers guard 0
+    layout_device pfet_01v8 XMP1_2 $unit_x(A2) $pair_y w $pair_finger l $pair_length nf $unit_fingers guard 0
+    layout_device pfet_01v8 XMPD2  $dummy2_x $pair_y w $pair_finger l $pair_length nf 1 guard 0
 
     # tail well and taps
-    boost_amp_rect nwell $well_left [expr {$pair_y - $pair_half - $well_margin}] $well_right $well_top
+    layout_rect nwell $well_left [expr {$pair_y - $pair_half - $well_margin}] $well_right $well_top
     set tap_top    [expr {$pair_y + $pair_half + $tap_offset}]
     set tap_bottom [expr {$pair_y - $pair_half - $tap_offset}]
     boost_amp_ntap [expr {$well_left + 0.3}] [expr {$well_right - 0.3}] $tap_top
     boost_amp_ntap [expr {$well_left + 0.3}] [expr {$well_right - 0.3}] $tap_bottom
-    boost_amp_rect viali [expr {$drop_x - 0.085}] [expr {$tap_top - 0.085}] \
+    layout_rect viali [expr {$drop_x - 0.085}] [expr {$tap_top - 0.085}] \
         [expr {$drop_x + 0.085}] [expr {$tap_top + 0.085}]
-    boost_amp_via1 $drop_x $tap_top
+    layout_via1 $drop_x $tap_top
 
     # sources, drains and dummies
     set tail_pair_y [expr {$pair_y + $bus_step}]
@@ -389,23 +373,23 @@ proc draw_boost_amp {} {
         for {set k 0} {$k <= $unit_fingers} {incr k} {
             set x [expr {$unit_x($unit) + ($k - $unit_fingers / 2.0) * $pair_pitch}]
             if {($k + $flip) % 2 == 0} {
-                boost_amp_via1 $x $tail_pair_y
+                layout_via1 $x $tail_pair_y
             } else {
-                boost_amp_via1 $x $drain_y
+                layout_via1 $x $drain_y
                 if {![info exists drain_first($unit)]} {set drain_first($unit) $x}
             }
         }
     }
     foreach x [list $dummy1_x $dummy2_x] {
-        boost_amp_rect metal1 [expr {$x - $pair_pitch / 2.0 - 0.115}] [expr {$pair_y - $pair_half - 0.435}] \
+        layout_rect metal1 [expr {$x - $pair_pitch / 2.0 - 0.115}] [expr {$pair_y - $pair_half - 0.435}] \
             [expr {$x + $pair_pitch / 2.0 + 0.115}] [expr {$pair_y + $pair_half + 0.435}]
-        boost_amp_via1 $x $tail_pair_y
+        layout_via1 $x $tail_pair_y
     }
-    boost_amp_rect metal2 [expr {$drop_x - 0.16}] [expr {$tail_pair_y - 0.25}] \
+    layout_rect metal2 [expr {$drop_x - 0.16}] [expr {$tail_pair_y - 0.25}] \
         [expr {$dummy2_x + 0.16}] [expr {$tail_pair_y + 0.25}]
 
     # tail drop from the tail band
-    boost_amp_rect metal2 [expr {$drop_x - 0.2}] [expr {$tail_pair_y - 0.25}] \
+    layout_rect metal2 [expr {$drop_x - 0.2}] [expr {$tail_pair_y - 0.25}] \
         [expr {$drop_x + 0.2}] [expr {$tail_bus_y + 0.25}]
 
     # INP on the top pads of A, INN on the bottom pads of B
@@ -413,25 +397,25 @@ proc draw_boost_amp {} {
     set inp_y [expr {$pair_y + $pair_half + 0.95}]
     set inn_y [expr {$pair_y - $pair_half - 0.95}]
     foreach unit {A1 A2} {
-        boost_amp_rect metal1 [expr {$unit_x($unit) - $pad_reach}] [expr {$pair_y + $pair_half + 0.205}] \
+        layout_rect metal1 [expr {$unit_x($unit) - $pad_reach}] [expr {$pair_y + $pair_half + 0.205}] \
             [expr {$unit_x($unit) + $pad_reach}] [expr {$inp_y + 0.2}]
     }
     foreach unit {B1 B2} {
-        boost_amp_rect metal1 [expr {$unit_x($unit) - $pad_reach}] [expr {$pair_y - $pair_half - 0.205}] \
+        layout_rect metal1 [expr {$unit_x($unit) - $pad_reach}] [expr {$pair_y - $pair_half - 0.205}] \
             [expr {$unit_x($unit) + $pad_reach}] [expr {$inn_y - 0.2}]
     }
-    boost_amp_rect metal1 0 [expr {$inp_y - 0.2}] [expr {$unit_x(A2) + $pad_reach}] [expr {$inp_y + 0.2}]
-    boost_amp_rect metal1 0 [expr {$inn_y - 0.2}] [expr {$unit_x(B2) + $pad_reach}] [expr {$inn_y + 0.2}]
-    boost_amp_via1 [expr {$port_size / 2.0}] $inp_y
-    boost_amp_via1 [expr {$port_size / 2.0}] $inn_y
+    layout_rect metal1 0 [expr {$inp_y - 0.2}] [expr {$unit_x(A2) + $pad_reach}] [expr {$inp_y + 0.2}]
+    layout_rect metal1 0 [expr {$inn_y - 0.2}] [expr {$unit_x(B2) + $pad_reach}] [expr {$inn_y + 0.2}]
+    layout_via1 [expr {$port_size / 2.0}] $inp_y
+    layout_via1 [expr {$port_size / 2.0}] $inn_y
 
     # ------------------------------------------------------------------------
     # Mirror load
     # ------------------------------------------------------------------------
     # XMN1 has its gate link on the right and XMN2 on the left, so one metal1
     # bridge joins both gates.
-    boost_amp_device nfet_01v8 XMN1 $load1_x $load_y w $load_finger l $load_length nf $load_fingers guard 1 viagb 100
-    boost_amp_device nfet_01v8 XMN2 $load2_x $load_y w $load_finger l $load_length nf $load_fingers guard 1 viagb 100
+    layout_device nfet_01v8 XMN1 $load1_x $load_y w $load_finger l $load_length nf $load_fingers guard 1 viagb 100
+    layout_device nfet_01v8 XMN2 $load2_x $load_y w $load_finger l $load_length nf $load_fingers guard 1 viagb 100
 
     set outer [expr {$load_fingers / 2.0 * $load_pitch}]
     set inner [expr {($load_fingers - 1) / 2.0 * $load_pitch + 0.145}]
@@ -439,60 +423,60 @@ proc draw_boost_amp {} {
         set link_near [expr {$x + $side * ($outer + 0.32)}]
         set link_far  [expr {$x + $side * ($outer + 0.64)}]
         foreach sign {1 -1} {
-            boost_amp_rect metal1 [expr {$x - $side * $inner}] [expr {$load_y + $sign * ($load_half + 0.16)}] \
+            layout_rect metal1 [expr {$x - $side * $inner}] [expr {$load_y + $sign * ($load_half + 0.16)}] \
                 $link_far [expr {$load_y + $sign * ($load_half + 0.39)}]
         }
-        boost_amp_rect metal1 $link_near [expr {$load_y - $load_half - 0.39}] $link_far [expr {$load_y + $load_half + 0.39}]
+        layout_rect metal1 $link_near [expr {$load_y - $load_half - 0.39}] $link_far [expr {$load_y + $load_half + 0.39}]
         set link_x($side) [expr {($link_near + $link_far) / 2.0}]
 
         # sources to the rail, ring strip to the rail
         set source_y [expr {$load_y - $source_drop}]
-        boost_amp_via1 [expr {$x - $outer}] $source_y
-        boost_amp_via1 [expr {$x + $outer}] $source_y
-        boost_amp_rect metal2 [expr {$x - $outer - 0.16}] [expr {$source_y - 0.2}] \
+        layout_via1 [expr {$x - $outer}] $source_y
+        layout_via1 [expr {$x + $outer}] $source_y
+        layout_rect metal2 [expr {$x - $outer - 0.16}] [expr {$source_y - 0.2}] \
             [expr {$x + $outer + 0.16}] [expr {$source_y + 0.2}]
         set source_drop_x [expr {$x - $side * $outer}]
-        boost_amp_rect metal2 [expr {$source_drop_x - 0.16}] [expr {$rail_height - 0.1}] \
+        layout_rect metal2 [expr {$source_drop_x - 0.16}] [expr {$rail_height - 0.1}] \
             [expr {$source_drop_x + 0.16}] $source_y
-        boost_amp_rect metal1 [expr {$x - 1.0}] [expr {$rail_height - 0.1}] \
+        layout_rect metal1 [expr {$x - 1.0}] [expr {$rail_height - 0.1}] \
             [expr {$x + 1.0}] [expr {$load_y - $load_half - 0.7}]
     }
-    boost_amp_rect metal1 [expr {$link_x(1) - 0.16}] [expr {$load_y - 0.2}] \
+    layout_rect metal1 [expr {$link_x(1) - 0.16}] [expr {$load_y - 0.2}] \
         [expr {$link_x(-1) + 0.16}] [expr {$load_y + 0.2}]
 
     # dn from the pair to the diode
-    boost_amp_via1 $load1_x $dn_bus_y
-    boost_amp_via1 $link_x(1) $dn_bus_y
-    boost_amp_rect metal2 [expr {$drain_first(A1) - 0.16}] [expr {$dn_bus_y - 0.25}] \
+    layout_via1 $load1_x $dn_bus_y
+    layout_via1 $link_x(1) $dn_bus_y
+    layout_rect metal2 [expr {$drain_first(A1) - 0.16}] [expr {$dn_bus_y - 0.25}] \
         [expr {$link_x(1) + 0.16}] [expr {$dn_bus_y + 0.25}]
 
     # ------------------------------------------------------------------------
     # OUT
     # ------------------------------------------------------------------------
     # Kept on its own metal2 path down the right side, as it sets the boost pole.
-    boost_amp_via1 $load2_x $dn_bus_y
-    boost_amp_rect metal2 [expr {$load2_x - 0.16}] [expr {$dn_bus_y - 0.2}] \
+    layout_via1 $load2_x $dn_bus_y
+    layout_rect metal2 [expr {$load2_x - 0.16}] [expr {$dn_bus_y - 0.2}] \
         [expr {$out_x + 0.2}] [expr {$dn_bus_y + 0.2}]
-    boost_amp_rect metal2 [expr {$drain_first(B1) - 0.16}] [expr {$out_bus_y - 0.25}] \
+    layout_rect metal2 [expr {$drain_first(B1) - 0.16}] [expr {$out_bus_y - 0.25}] \
         [expr {$out_x + 0.2}] [expr {$out_bus_y + 0.25}]
-    boost_amp_rect metal2 [expr {$out_x - 0.2}] 0 [expr {$out_x + 0.2}] [expr {$out_bus_y + 0.25}]
+    layout_rect metal2 [expr {$out_x - 0.2}] 0 [expr {$out_x + 0.2}] [expr {$out_bus_y + 0.25}]
 
     # ------------------------------------------------------------------------
     # Rails and ports
     # ------------------------------------------------------------------------
     set vss_right [expr {$out_x - $port_size / 2.0 - 0.4}]
-    boost_amp_rect metal1 0 0 $vss_right $rail_height
-    boost_amp_rect metal1 0 $rail_y $cell_width $cell_height
-    boost_amp_rect via1 0.2 0.3 [expr {$vss_right - 0.2}] [expr {$rail_height - 0.3}]
-    boost_amp_rect via1 0.2 [expr {$rail_y + 0.3}] [expr {$cell_width - 0.2}] [expr {$cell_height - 0.3}]
+    layout_rect metal1 0 0 $vss_right $rail_height
+    layout_rect metal1 0 $rail_y $cell_width $cell_height
+    layout_rect via1 0.2 0.3 [expr {$vss_right - 0.2}] [expr {$rail_height - 0.3}]
+    layout_rect via1 0.2 [expr {$rail_y + 0.3}] [expr {$cell_width - 0.2}] [expr {$cell_height - 0.3}]
 
     set half_port [expr {$port_size / 2.0}]
-    boost_amp_port INP 1 0 [expr {$inp_y - $half_port}] $port_size [expr {$inp_y + $half_port}]
-    boost_amp_port INN 2 0 [expr {$inn_y - $half_port}] $port_size [expr {$inn_y + $half_port}]
-    boost_amp_port OUT 3 [expr {$out_x - $half_port}] 0 [expr {$out_x + $half_port}] $port_size
-    boost_amp_port PB  4 0 [expr {$pb_y - $half_port}] $port_size [expr {$pb_y + $half_port}]
-    boost_amp_port VDD 5 0 $rail_y $cell_width $cell_height
-    boost_amp_port VSS 6 0 0 $vss_right $rail_height
+    layout_port INP 1 0 [expr {$inp_y - $half_port}] $port_size [expr {$inp_y + $half_port}]
+    layout_port INN 2 0 [expr {$inn_y - $half_port}] $port_size [expr {$inn_y + $half_port}]
+    layout_port OUT 3 [expr {$out_x - $half_port}] 0 [expr {$out_x + $half_port}] $port_size
+    layout_port PB  4 0 [expr {$pb_y - $half_port}] $port_size [expr {$pb_y + $half_port}]
+    layout_port VDD 5 0 $rail_y $cell_width $cell_height
+    layout_port VSS 6 0 0 $vss_right $rail_height
 
     select clear
     box values 0 0 0 0
@@ -502,26 +486,27 @@ proc draw_boost_amp {} {
 # Cascoded mirror
 # =============================================================================
 
-# Generated pfets with guard 0 are symmetric about their bounding box, so
-# every coordinate below is taken from the unit centers. A gate pad sits
-# 0.205 to 0.435 um beyond each end of the diffusion.
+# Generated devices with guard 0 are symmetric about their bounding box, so
+# the mirror and the sinks take every coordinate from the unit centres. A gate
+# pad sits 0.205 to 0.435 um (pfet) or 0.16 to 0.39 um (nfet) beyond each end
+# of the diffusion.
 
-proc pmos_mirror_paint {layer x0 y0 x1 y1} {
+proc pair_paint {layer x0 y0 x1 y1} {
     box [format %.3fum $x0] [format %.3fum $y0] [format %.3fum $x1] [format %.3fum $y1]
     paint $layer
 }
 
 # The landing is 0.32 um tall because a 0.23 um stripe is narrower than the via.
-proc pmos_mirror_via1 {x y} {
+proc pair_via1 {x y} {
     foreach layer {metal1 metal2} {
-        pmos_mirror_paint $layer [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+        pair_paint $layer [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
     }
-    pmos_mirror_paint via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    pair_paint via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
-proc pmos_mirror_device {name width length fingers x y} {
+proc pair_device {model name width length fingers x y} {
     box 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__pfet_01v8 $name \
+    magic::gencell sky130::sky130_fd_pr__$model $name \
         w $width l $length nf $fingers guard 0
     select cell $name
     lassign [box values] llx lly urx ury
@@ -530,22 +515,22 @@ proc pmos_mirror_device {name width length fingers x y} {
     select clear
 }
 
-# x of source/drain stripe k of a unit centered at x
-proc pmos_mirror_stripe {x half length k} {
+# x of source/drain stripe k of a unit centred at x
+proc pair_stripe {x half length k} {
     expr {$x - $half + 0.145 + $k * ($length + 0.29)}
 }
 
-# n-tap strip with contacts and li along its long side
-proc pmos_mirror_tap {x0 y0 x1 y1} {
-    pmos_mirror_paint nsubdiff $x0 $y0 $x1 $y1
+# Tap strip (n or p) with contacts and li along its long side
+proc pair_tap {type x0 y0 x1 y1} {
+    pair_paint ${type}subdiff $x0 $y0 $x1 $y1
     if {$x1 - $x0 > $y1 - $y0} {
         set yc [expr {($y0 + $y1) / 2.0}]
-        pmos_mirror_paint nsubdiffcont [expr {$x0 + 0.14}] [expr {$yc - 0.085}] [expr {$x1 - 0.14}] [expr {$yc + 0.085}]
-        pmos_mirror_paint locali       [expr {$x0 + 0.06}] [expr {$yc - 0.085}] [expr {$x1 - 0.06}] [expr {$yc + 0.085}]
+        pair_paint ${type}subdiffcont [expr {$x0 + 0.14}] [expr {$yc - 0.085}] [expr {$x1 - 0.14}] [expr {$yc + 0.085}]
+        pair_paint locali             [expr {$x0 + 0.06}] [expr {$yc - 0.085}] [expr {$x1 - 0.06}] [expr {$yc + 0.085}]
     } else {
         set xc [expr {($x0 + $x1) / 2.0}]
-        pmos_mirror_paint nsubdiffcont [expr {$xc - 0.085}] [expr {$y0 + 0.14}] [expr {$xc + 0.085}] [expr {$y1 - 0.14}]
-        pmos_mirror_paint locali       [expr {$xc - 0.085}] [expr {$y0 + 0.06}] [expr {$xc + 0.085}] [expr {$y1 - 0.06}]
+        pair_paint ${type}subdiffcont [expr {$xc - 0.085}] [expr {$y0 + 0.14}] [expr {$xc + 0.085}] [expr {$y1 - 0.14}]
+        pair_paint locali             [expr {$xc - 0.085}] [expr {$y0 + 0.06}] [expr {$xc + 0.085}] [expr {$y1 - 0.06}]
     }
 }
 
@@ -594,47 +579,47 @@ proc draw_pmos_mirror {} {
     set mirror_y       [expr {($mirror_bottom + $mirror_top) / 2.0}]
 
     # mirror row
-    pmos_mirror_device XMPD1  $mirror_finger $mirror_l 1               $x0 $mirror_y
-    pmos_mirror_device XMPA_1 $mirror_finger $mirror_l $mirror_unit_nf $x1 $mirror_y
-    pmos_mirror_device XMPB_1 $mirror_finger $mirror_l $mirror_unit_nf $x2 $mirror_y
-    pmos_mirror_device XMPB_2 $mirror_finger $mirror_l $mirror_unit_nf $x3 $mirror_y
-    pmos_mirror_device XMPA_2 $mirror_finger $mirror_l $mirror_unit_nf $x4 $mirror_y
-    pmos_mirror_device XMPD2  $mirror_finger $mirror_l 1               $x5 $mirror_y
+    pair_device pfet_01v8 XMPD1  $mirror_finger $mirror_l 1               $x0 $mirror_y
+    pair_device pfet_01v8 XMPA_1 $mirror_finger $mirror_l $mirror_unit_nf $x1 $mirror_y
+    pair_device pfet_01v8 XMPB_1 $mirror_finger $mirror_l $mirror_unit_nf $x2 $mirror_y
+    pair_device pfet_01v8 XMPB_2 $mirror_finger $mirror_l $mirror_unit_nf $x3 $mirror_y
+    pair_device pfet_01v8 XMPA_2 $mirror_finger $mirror_l $mirror_unit_nf $x4 $mirror_y
+    pair_device pfet_01v8 XMPD2  $mirror_finger $mirror_l 1               $x5 $mirror_y
 
     # cascode row
-    pmos_mirror_device XMPD3   $cascode_finger $cascode_l 1                $x0 $cascode_y
-    pmos_mirror_device XMPAC_1 $cascode_finger $cascode_l $cascode_unit_nf $x1 $cascode_y
-    pmos_mirror_device XMPBC_1 $cascode_finger $cascode_l $cascode_unit_nf $x2 $cascode_y
-    pmos_mirror_device XMPBC_2 $cascode_finger $cascode_l $cascode_unit_nf $x3 $cascode_y
-    pmos_mirror_device XMPAC_2 $cascode_finger $cascode_l $cascode_unit_nf $x4 $cascode_y
-    pmos_mirror_device XMPD4   $cascode_finger $cascode_l 1                $x5 $cascode_y
+    pair_device pfet_01v8 XMPD3   $cascode_finger $cascode_l 1                $x0 $cascode_y
+    pair_device pfet_01v8 XMPAC_1 $cascode_finger $cascode_l $cascode_unit_nf $x1 $cascode_y
+    pair_device pfet_01v8 XMPBC_1 $cascode_finger $cascode_l $cascode_unit_nf $x2 $cascode_y
+    pair_device pfet_01v8 XMPBC_2 $cascode_finger $cascode_l $cascode_unit_nf $x3 $cascode_y
+    pair_device pfet_01v8 XMPAC_2 $cascode_finger $cascode_l $cascode_unit_nf $x4 $cascode_y
+    pair_device pfet_01v8 XMPD4   $cascode_finger $cascode_l 1                $x5 $cascode_y
 
     # well and tap ring
-    pmos_mirror_paint nwell 1.1 0 [expr {$right_diff + 1.25}] [expr {$mirror_top + 1.76}]
+    pair_paint nwell 1.1 0 [expr {$right_diff + 1.25}] [expr {$mirror_top + 1.76}]
     set tap_left  1.3
     set tap_right [expr {$right_diff + 0.6}]
     set tap_top   [expr {$mirror_top + 1.11}]
-    pmos_mirror_tap $tap_left 0.3 [expr {$tap_right + 0.45}] 0.75
-    pmos_mirror_tap $tap_left $tap_top [expr {$tap_right + 0.45}] [expr {$tap_top + 0.45}]
-    pmos_mirror_tap $tap_left 0.3 [expr {$tap_left + 0.45}] [expr {$tap_top + 0.45}]
-    pmos_mirror_tap $tap_right 0.3 [expr {$tap_right + 0.45}] [expr {$tap_top + 0.45}]
+    pair_tap n $tap_left 0.3 [expr {$tap_right + 0.45}] 0.75
+    pair_tap n $tap_left $tap_top [expr {$tap_right + 0.45}] [expr {$tap_top + 0.45}]
+    pair_tap n $tap_left 0.3 [expr {$tap_left + 0.45}] [expr {$tap_top + 0.45}]
+    pair_tap n $tap_right 0.3 [expr {$tap_right + 0.45}] [expr {$tap_top + 0.45}]
 
     # VDD rail and sheet
     set tap_y [expr {$tap_top + 0.225}]
-    pmos_mirror_paint mcon   [expr {$tap_left + 0.3}] [expr {$tap_y - 0.085}] [expr {$tap_right + 0.15}] [expr {$tap_y + 0.085}]
-    pmos_mirror_paint metal1 0 [expr {$mirror_top + 0.735}] $right_edge $top_edge
-    pmos_mirror_paint metal2 0 [expr {$mirror_top - 1.5}] $right_edge $top_edge
-    pmos_mirror_paint via1   0.3 [expr {$tap_y - 0.13}] [expr {$right_edge - 0.3}] [expr {$tap_y + 0.13}]
+    pair_paint mcon   [expr {$tap_left + 0.3}] [expr {$tap_y - 0.085}] [expr {$tap_right + 0.15}] [expr {$tap_y + 0.085}]
+    pair_paint metal1 0 [expr {$mirror_top + 0.735}] $right_edge $top_edge
+    pair_paint metal2 0 [expr {$mirror_top - 1.5}] $right_edge $top_edge
+    pair_paint via1   0.3 [expr {$tap_y - 0.13}] [expr {$right_edge - 0.3}] [expr {$tap_y + 0.13}]
 
     # dummies
     foreach x [list $x0 $x5] {
-        pmos_mirror_paint metal1 [expr {$x - $mirror_dhalf + 0.03}] [expr {$mirror_bottom - 0.435}] \
+        pair_paint metal1 [expr {$x - $mirror_dhalf + 0.03}] [expr {$mirror_bottom - 0.435}] \
             [expr {$x + $mirror_dhalf - 0.03}] [expr {$mirror_top + 0.435}]
-        pmos_mirror_paint metal1 [expr {$x - $cascode_dhalf + 0.03}] [expr {$cascode_bottom - 0.435}] \
+        pair_paint metal1 [expr {$x - $cascode_dhalf + 0.03}] [expr {$cascode_bottom - 0.435}] \
             [expr {$x + $cascode_dhalf - 0.03}] [expr {$cascode_top + 0.435}]
-        pmos_mirror_via1 $x [expr {$mirror_top - 1.0}]
-        pmos_mirror_via1 $x [expr {$cascode_top - 0.75}]
-        pmos_mirror_paint metal2 [expr {$x - 0.25}] [expr {$cascode_top - 1.0}] [expr {$x + 0.25}] [expr {$mirror_top - 1.0}]
+        pair_via1 $x [expr {$mirror_top - 1.0}]
+        pair_via1 $x [expr {$cascode_top - 0.75}]
+        pair_paint metal2 [expr {$x - 0.25}] [expr {$cascode_top - 1.0}] [expr {$x + 0.25}] [expr {$mirror_top - 1.0}]
     }
 
     # mirror sources and drains
@@ -643,20 +628,20 @@ proc draw_pmos_mirror {} {
     set b_y [expr {$mirror_top - 3.4}]
     foreach {x net flip} [list $x1 a 0 $x2 b 0 $x3 b 1 $x4 a 1] {
         for {set k 0} {$k <= $mirror_unit_nf} {incr k} {
-            set sx [pmos_mirror_stripe $x $mirror_half $mirror_l $k]
+            set sx [pair_stripe $x $mirror_half $mirror_l $k]
             if {($k + $flip) % 2 == 0} {
-                pmos_mirror_via1 $sx [expr {$mirror_top - 1.0}]
+                pair_via1 $sx [expr {$mirror_top - 1.0}]
             } else {
-                pmos_mirror_via1 $sx [set ${net}_y]
+                pair_via1 $sx [set ${net}_y]
             }
         }
     }
-    set a_left  [expr {[pmos_mirror_stripe $x1 $mirror_half $mirror_l 1] - 0.2}]
-    set a_right [expr {[pmos_mirror_stripe $x4 $mirror_half $mirror_l [expr {$mirror_unit_nf - 1}]] + 0.2}]
-    set b_left  [expr {[pmos_mirror_stripe $x2 $mirror_half $mirror_l 1] - 0.2}]
-    set b_right [expr {[pmos_mirror_stripe $x3 $mirror_half $mirror_l [expr {$mirror_unit_nf - 1}]] + 0.2}]
-    pmos_mirror_paint metal2 $a_left [expr {$a_y - 0.3}] $a_right [expr {$a_y + 0.3}]
-    pmos_mirror_paint metal2 $b_left [expr {$b_y - 0.3}] $b_right [expr {$b_y + 0.3}]
+    set a_left  [expr {[pair_stripe $x1 $mirror_half $mirror_l 1] - 0.2}]
+    set a_right [expr {[pair_stripe $x4 $mirror_half $mirror_l [expr {$mirror_unit_nf - 1}]] + 0.2}]
+    set b_left  [expr {[pair_stripe $x2 $mirror_half $mirror_l 1] - 0.2}]
+    set b_right [expr {[pair_stripe $x3 $mirror_half $mirror_l [expr {$mirror_unit_nf - 1}]] + 0.2}]
+    pair_paint metal2 $a_left [expr {$a_y - 0.3}] $a_right [expr {$a_y + 0.3}]
+    pair_paint metal2 $b_left [expr {$b_y - 0.3}] $b_right [expr {$b_y + 0.3}]
 
     # cascode sources and drains
     set ca_y  [expr {$cascode_top - 1.65}]
@@ -665,53 +650,53 @@ proc draw_pmos_mirror {} {
     set out_y [expr {$cascode_bottom + 0.8}]
     foreach {x source drain flip} [list $x1 ca in 0 $x2 cb out 0 $x3 cb out 1 $x4 ca in 1] {
         for {set k 0} {$k <= $cascode_unit_nf} {incr k} {
-            set sx [pmos_mirror_stripe $x $cascode_half $cascode_l $k]
+            set sx [pair_stripe $x $cascode_half $cascode_l $k]
             if {($k + $flip) % 2 == 0} {
-                pmos_mirror_via1 $sx [set ${source}_y]
+                pair_via1 $sx [set ${source}_y]
             } else {
-                pmos_mirror_via1 $sx [set ${drain}_y]
+                pair_via1 $sx [set ${drain}_y]
             }
         }
     }
     set last $cascode_unit_nf
     foreach {x flip} [list $x1 0 $x4 1] {
-        set left  [expr {[pmos_mirror_stripe $x $cascode_half $cascode_l $flip] - 0.2}]
-        set right [expr {[pmos_mirror_stripe $x $cascode_half $cascode_l [expr {$last - 1 + $flip}]] + 0.2}]
-        pmos_mirror_paint metal2 $left [expr {$ca_y - 0.25}] $right [expr {$ca_y + 0.25}]
+        set left  [expr {[pair_stripe $x $cascode_half $cascode_l $flip] - 0.2}]
+        set right [expr {[pair_stripe $x $cascode_half $cascode_l [expr {$last - 1 + $flip}]] + 0.2}]
+        pair_paint metal2 $left [expr {$ca_y - 0.25}] $right [expr {$ca_y + 0.25}]
     }
-    pmos_mirror_paint metal2 [expr {[pmos_mirror_stripe $x2 $cascode_half $cascode_l 0] - 0.2}] [expr {$cb_y - 0.25}] \
-        [expr {[pmos_mirror_stripe $x3 $cascode_half $cascode_l $last] + 0.2}] [expr {$cb_y + 0.25}]
-    pmos_mirror_paint metal2 0 [expr {$in_y - 0.25}] \
-        [expr {[pmos_mirror_stripe $x4 $cascode_half $cascode_l [expr {$last - 1}]] + 0.2}] [expr {$in_y + 0.25}]
-    pmos_mirror_paint metal2 [expr {[pmos_mirror_stripe $x2 $cascode_half $cascode_l 1] - 0.2}] [expr {$out_y - 0.25}] \
+    pair_paint metal2 [expr {[pair_stripe $x2 $cascode_half $cascode_l 0] - 0.2}] [expr {$cb_y - 0.25}] \
+        [expr {[pair_stripe $x3 $cascode_half $cascode_l $last] + 0.2}] [expr {$cb_y + 0.25}]
+    pair_paint metal2 0 [expr {$in_y - 0.25}] \
+        [expr {[pair_stripe $x4 $cascode_half $cascode_l [expr {$last - 1}]] + 0.2}] [expr {$in_y + 0.25}]
+    pair_paint metal2 [expr {[pair_stripe $x2 $cascode_half $cascode_l 1] - 0.2}] [expr {$out_y - 0.25}] \
         $right_edge [expr {$out_y + 0.25}]
 
     # a and b between rows
     foreach x [list $x1 $x4] {
-        pmos_mirror_paint metal2 [expr {$x - 0.25}] [expr {$ca_y - 0.25}] [expr {$x + 0.25}] [expr {$a_y + 0.3}]
+        pair_paint metal2 [expr {$x - 0.25}] [expr {$ca_y - 0.25}] [expr {$x + 0.25}] [expr {$a_y + 0.3}]
     }
     set xb [expr {($x2 + $x3) / 2.0}]
-    pmos_mirror_paint metal2 [expr {$xb - 0.25}] [expr {$cb_y - 0.25}] [expr {$xb + 0.25}] [expr {$b_y + 0.3}]
+    pair_paint metal2 [expr {$xb - 0.25}] [expr {$cb_y - 0.25}] [expr {$xb + 0.25}] [expr {$b_y + 0.3}]
 
     # mirror gate bar
     # The bar drops 0.2 um below the dummy pads so that it can pass them.
     set in_strip [expr {$cascode_top + 0.635}]
-    pmos_mirror_paint metal1 [expr {$x1 - $mirror_half}] $in_strip \
+    pair_paint metal1 [expr {$x1 - $mirror_half}] $in_strip \
         [expr {$x4 + $mirror_half}] [expr {$mirror_bottom - 0.205}]
-    pmos_mirror_paint metal1 0 $in_strip [expr {$x1 - $mirror_half}] [expr {$in_strip + 0.3}]
-    pmos_mirror_via1 0.5 [expr {$in_strip + 0.15}]
-    pmos_mirror_paint metal2 0 [expr {$in_y - 0.25}] 1.0 [expr {$in_strip + 0.3}]
+    pair_paint metal1 0 $in_strip [expr {$x1 - $mirror_half}] [expr {$in_strip + 0.3}]
+    pair_via1 0.5 [expr {$in_strip + 0.15}]
+    pair_paint metal2 0 [expr {$in_y - 0.25}] 1.0 [expr {$in_strip + 0.3}]
 
     # cascode gate bar
     set pc_strip [expr {$cascode_bottom - 0.935}]
-    pmos_mirror_paint metal1 [expr {$x1 - $cascode_half}] $pc_strip \
+    pair_paint metal1 [expr {$x1 - $cascode_half}] $pc_strip \
         [expr {$x4 + $cascode_half}] [expr {$cascode_bottom - 0.205}]
-    pmos_mirror_paint metal1 0 $pc_strip [expr {$x1 - $cascode_half}] [expr {$pc_strip + 0.3}]
-    pmos_mirror_via1 0.5 [expr {$pc_strip + 0.15}]
-    pmos_mirror_paint metal2 0 [expr {$pc_strip - 0.35}] 1.0 [expr {$pc_strip + 0.65}]
+    pair_paint metal1 0 $pc_strip [expr {$x1 - $cascode_half}] [expr {$pc_strip + 0.3}]
+    pair_via1 0.5 [expr {$pc_strip + 0.15}]
+    pair_paint metal2 0 [expr {$pc_strip - 0.35}] 1.0 [expr {$pc_strip + 0.65}]
 
     # The top pads of short cascode gates are below the minimum metal1 area, so join them.
-    pmos_mirror_paint metal1 [expr {$x1 - $cascode_half}] [expr {$cascode_top + 0.205}] \
+    pair_paint metal1 [expr {$x1 - $cascode_half}] [expr {$cascode_top + 0.205}] \
         [expr {$x4 + $cascode_half}] [expr {$cascode_top + 0.435}]
 
     # ports
@@ -722,7 +707,7 @@ proc draw_pmos_mirror {} {
         VDD 0 [expr {$mirror_top + 0.735}] $right_edge $top_edge]
     set index 1
     foreach {name px0 py0 px1 py1} $ports {
-        pmos_mirror_paint metal2 $px0 $py0 $px1 $py1
+        pair_paint metal2 $px0 $py0 $px1 $py1
         label $name c metal2
         port make $index
         incr index
@@ -733,53 +718,6 @@ proc draw_pmos_mirror {} {
 # =============================================================================
 # Matched sinks
 # =============================================================================
-
-# Generated nfets with guard 0 are symmetric about their bounding box, so
-# every coordinate below is taken from the unit centers. A gate pad sits
-# 0.16 to 0.39 um beyond each end of the diffusion.
-
-proc sink_pair_paint {layer x0 y0 x1 y1} {
-    box [format %.3fum $x0] [format %.3fum $y0] [format %.3fum $x1] [format %.3fum $y1]
-    paint $layer
-}
-
-# The landing is 0.32 um tall because a 0.23 um stripe is narrower than the via.
-proc sink_pair_via1 {x y} {
-    foreach layer {metal1 metal2} {
-        sink_pair_paint $layer [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    }
-    sink_pair_paint via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc sink_pair_device {name width length fingers x y} {
-    box 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__nfet_01v8 $name \
-        w $width l $length nf $fingers guard 0
-    select cell $name
-    lassign [box values] llx lly urx ury
-    move to [format %.3fum [expr {$x - ($urx - $llx) / 400.0}]] \
-            [format %.3fum [expr {$y - ($ury - $lly) / 400.0}]]
-    select clear
-}
-
-# x of source/drain stripe k of a unit centered at x
-proc sink_pair_stripe {x half length k} {
-    expr {$x - $half + 0.145 + $k * ($length + 0.29)}
-}
-
-# p-tap strip with contacts and li along its long side
-proc sink_pair_tap {x0 y0 x1 y1} {
-    sink_pair_paint psubdiff $x0 $y0 $x1 $y1
-    if {$x1 - $x0 > $y1 - $y0} {
-        set yc [expr {($y0 + $y1) / 2.0}]
-        sink_pair_paint psubdiffcont [expr {$x0 + 0.14}] [expr {$yc - 0.085}] [expr {$x1 - 0.14}] [expr {$yc + 0.085}]
-        sink_pair_paint locali       [expr {$x0 + 0.06}] [expr {$yc - 0.085}] [expr {$x1 - 0.06}] [expr {$yc + 0.085}]
-    } else {
-        set xc [expr {($x0 + $x1) / 2.0}]
-        sink_pair_paint psubdiffcont [expr {$xc - 0.085}] [expr {$y0 + 0.14}] [expr {$xc + 0.085}] [expr {$y1 - 0.14}]
-        sink_pair_paint locali       [expr {$xc - 0.085}] [expr {$y0 + 0.06}] [expr {$xc + 0.085}] [expr {$y1 - 0.06}]
-    }
-}
 
 proc draw_sink_pair {} {
     load sink_pair
@@ -822,37 +760,37 @@ proc draw_sink_pair {} {
     set cascode_y [expr {$bottom + $cascode_finger / 2.0}]
 
     # sink array
-    sink_pair_device XMND1  $sink_finger $sink_l 1             $x0 $y
-    sink_pair_device XMYS_1 $sink_finger $sink_l $sink_unit_nf $x1 $y
-    sink_pair_device XMXS_1 $sink_finger $sink_l $sink_unit_nf $x2 $y
-    sink_pair_device XMXS_2 $sink_finger $sink_l $sink_unit_nf $x3 $y
-    sink_pair_device XMYS_2 $sink_finger $sink_l $sink_unit_nf $x4 $y
-    sink_pair_device XMND2  $sink_finger $sink_l 1             $x5 $y
+    pair_device nfet_01v8 XMND1  $sink_finger $sink_l 1             $x0 $y
+    pair_device nfet_01v8 XMYS_1 $sink_finger $sink_l $sink_unit_nf $x1 $y
+    pair_device nfet_01v8 XMXS_1 $sink_finger $sink_l $sink_unit_nf $x2 $y
+    pair_device nfet_01v8 XMXS_2 $sink_finger $sink_l $sink_unit_nf $x3 $y
+    pair_device nfet_01v8 XMYS_2 $sink_finger $sink_l $sink_unit_nf $x4 $y
+    pair_device nfet_01v8 XMND2  $sink_finger $sink_l 1             $x5 $y
 
     # X sink cascode
-    sink_pair_device XMXC $cascode_finger $cascode_l $cascode_nf $xc $cascode_y
+    pair_device nfet_01v8 XMXC $cascode_finger $cascode_l $cascode_nf $xc $cascode_y
 
     # tap ring
     set tap_left  1.3
     set tap_right [expr {$right_diff + 0.6}]
     set tap_top   [expr {$top + 2.4}]
-    sink_pair_tap $tap_left 0.375 [expr {$tap_right + 0.45}] 0.825
-    sink_pair_tap $tap_left $tap_top [expr {$tap_right + 0.45}] [expr {$tap_top + 0.45}]
-    sink_pair_tap $tap_left 0.375 [expr {$tap_left + 0.45}] [expr {$tap_top + 0.45}]
-    sink_pair_tap $tap_right 0.375 [expr {$tap_right + 0.45}] [expr {$tap_top + 0.45}]
+    pair_tap p $tap_left 0.375 [expr {$tap_right + 0.45}] 0.825
+    pair_tap p $tap_left $tap_top [expr {$tap_right + 0.45}] [expr {$tap_top + 0.45}]
+    pair_tap p $tap_left 0.375 [expr {$tap_left + 0.45}] [expr {$tap_top + 0.45}]
+    pair_tap p $tap_right 0.375 [expr {$tap_right + 0.45}] [expr {$tap_top + 0.45}]
 
     # VSS rail and sheet
-    sink_pair_paint mcon   [expr {$tap_left + 0.3}] 0.515 [expr {$tap_right + 0.15}] 0.685
-    sink_pair_paint metal1 0 0 $right_edge 1.2
-    sink_pair_paint metal2 0 0 $right_edge 1.2
-    sink_pair_paint via1   0.3 0.8 [expr {$right_edge - 0.3}] 1.06
-    sink_pair_paint metal2 [expr {$x0 - $sink_dhalf}] 1.2 [expr {$x5 + $sink_dhalf}] [expr {$bottom + 1.1}]
+    pair_paint mcon   [expr {$tap_left + 0.3}] 0.515 [expr {$tap_right + 0.15}] 0.685
+    pair_paint metal1 0 0 $right_edge 1.2
+    pair_paint metal2 0 0 $right_edge 1.2
+    pair_paint via1   0.3 0.8 [expr {$right_edge - 0.3}] 1.06
+    pair_paint metal2 [expr {$x0 - $sink_dhalf}] 1.2 [expr {$x5 + $sink_dhalf}] [expr {$bottom + 1.1}]
 
     # dummies
     foreach x [list $x0 $x5] {
-        sink_pair_paint metal1 [expr {$x - $sink_dhalf + 0.03}] [expr {$bottom - 0.39}] \
+        pair_paint metal1 [expr {$x - $sink_dhalf + 0.03}] [expr {$bottom - 0.39}] \
             [expr {$x + $sink_dhalf - 0.03}] [expr {$top + 0.39}]
-        sink_pair_via1 $x [expr {$bottom + 0.6}]
+        pair_via1 $x [expr {$bottom + 0.6}]
     }
 
     # sink sources and drains
@@ -863,48 +801,48 @@ proc draw_sink_pair {} {
     set out_y [expr {$top - 0.9}]
     foreach {x net flip} [list $x1 y 0 $x2 xs 0 $x3 xs 1 $x4 y 1] {
         for {set k 0} {$k <= $sink_unit_nf} {incr k} {
-            set sx [sink_pair_stripe $x $sink_half $sink_l $k]
+            set sx [pair_stripe $x $sink_half $sink_l $k]
             if {($k + $flip) % 2 == 0} {
-                sink_pair_via1 $sx $vss_y
+                pair_via1 $sx $vss_y
             } else {
-                sink_pair_via1 $sx [set ${net}_y]
+                pair_via1 $sx [set ${net}_y]
             }
         }
     }
 
     # cascode sources and drains
     for {set k 0} {$k <= $cascode_nf} {incr k} {
-        set sx [sink_pair_stripe $xc $cascode_half $cascode_l $k]
+        set sx [pair_stripe $xc $cascode_half $cascode_l $k]
         if {$k % 2 == 0} {
-            sink_pair_via1 $sx $xs_y
+            pair_via1 $sx $xs_y
         } else {
-            sink_pair_via1 $sx $out_y
+            pair_via1 $sx $out_y
         }
     }
 
     # Y, xs and OUT straps
     set last [expr {$sink_unit_nf - 1}]
-    sink_pair_paint metal2 0 [expr {$y_y - 0.3}] \
-        [expr {[sink_pair_stripe $x4 $sink_half $sink_l $last] + 0.2}] [expr {$y_y + 0.3}]
-    sink_pair_paint metal2 [expr {[sink_pair_stripe $x2 $sink_half $sink_l 1] - 0.2}] [expr {$xs_y - 0.3}] \
-        [expr {[sink_pair_stripe $xc $cascode_half $cascode_l $cascode_nf] + 0.2}] [expr {$xs_y + 0.3}]
-    sink_pair_paint metal2 [expr {[sink_pair_stripe $xc $cascode_half $cascode_l 1] - 0.2}] [expr {$out_y - 0.3}] \
+    pair_paint metal2 0 [expr {$y_y - 0.3}] \
+        [expr {[pair_stripe $x4 $sink_half $sink_l $last] + 0.2}] [expr {$y_y + 0.3}]
+    pair_paint metal2 [expr {[pair_stripe $x2 $sink_half $sink_l 1] - 0.2}] [expr {$xs_y - 0.3}] \
+        [expr {[pair_stripe $xc $cascode_half $cascode_l $cascode_nf] + 0.2}] [expr {$xs_y + 0.3}]
+    pair_paint metal2 [expr {[pair_stripe $xc $cascode_half $cascode_l 1] - 0.2}] [expr {$out_y - 0.3}] \
         $right_edge [expr {$out_y + 0.3}]
 
     # sink gate bar
     # The bar rises 0.2 um above the dummy pads so that it can pass them.
     set nb_strip [expr {$top + 0.59}]
-    sink_pair_paint metal1 [expr {$x1 - $sink_half}] [expr {$top + 0.16}] \
+    pair_paint metal1 [expr {$x1 - $sink_half}] [expr {$top + 0.16}] \
         [expr {$x4 + $sink_half}] [expr {$nb_strip + 0.3}]
-    sink_pair_paint metal1 0 $nb_strip [expr {$x1 - $sink_half}] [expr {$nb_strip + 0.3}]
-    sink_pair_via1 0.5 [expr {$nb_strip + 0.15}]
+    pair_paint metal1 0 $nb_strip [expr {$x1 - $sink_half}] [expr {$nb_strip + 0.3}]
+    pair_via1 0.5 [expr {$nb_strip + 0.15}]
 
     # cascode gate
     set nc_y [expr {$top + 1.85}]
-    sink_pair_paint metal1 [expr {$xc - $cascode_half}] [expr {$top + 0.16}] \
+    pair_paint metal1 [expr {$xc - $cascode_half}] [expr {$top + 0.16}] \
         [expr {$xc + $cascode_half}] [expr {$nc_y + 0.25}]
-    sink_pair_via1 $xc $nc_y
-    sink_pair_paint metal2 0 [expr {$nc_y - 0.25}] [expr {$xc + 0.3}] [expr {$nc_y + 0.25}]
+    pair_via1 $xc $nc_y
+    pair_paint metal2 0 [expr {$nc_y - 0.25}] [expr {$xc + 0.3}] [expr {$nc_y + 0.25}]
 
     # ports
     set ports [list \
@@ -915,7 +853,7 @@ proc draw_sink_pair {} {
         VSS 0 0 $right_edge 1.2]
     set index 1
     foreach {name px0 py0 px1 py1} $ports {
-        sink_pair_paint metal2 $px0 $py0 $px1 $py1
+        pair_paint metal2 $px0 $py0 $px1 $py1
         label $name c metal2
         port make $index
         incr index
@@ -927,29 +865,10 @@ proc draw_sink_pair {} {
 # Gain bank
 # =============================================================================
 
-# Setting the box takes lambda unless a unit is given, but reading it returns internal units
-proc gain_bank_grid {value} {
-    return [format %.3fum [expr {round($value / 0.005) * 0.005}]]
-}
-
-proc gain_bank_rect {layer x1 y1 x2 y2} {
-    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
-    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
-    box values [gain_bank_grid $x1] [gain_bank_grid $y1] [gain_bank_grid $x2] [gain_bank_grid $y2]
-    paint $layer
-}
-
-# Via1 with 0.03 um of both metals all round, so either enclosure rule holds
-proc gain_bank_via1 {x y} {
-    gain_bank_rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    gain_bank_rect metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    gain_bank_rect via1   [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
 proc gain_bank_wire2 {x1 y1 x2 y2} {
     if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
     if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
-    gain_bank_rect metal2 [expr {$x1 - 0.16}] [expr {$y1 - 0.16}] [expr {$x2 + 0.16}] [expr {$y2 + 0.16}]
+    layout_rect metal2 [expr {$x1 - 0.16}] [expr {$y1 - 0.16}] [expr {$x2 + 0.16}] [expr {$y2 + 0.16}]
 }
 
 # Place a generated instance with its lower-left corner at (x, y); return its box in um
@@ -978,9 +897,9 @@ proc gain_bank_ring {x1 y1 x2 y2} {
             $x1 [expr {$y2 - $width}] $x2 $y2 \
             $x1 $y1 [expr {$x1 + $width}] $y2 \
             [expr {$x2 - $width}] $y1 $x2 $y2] {
-        gain_bank_rect psd $left $bottom $right $top
-        gain_bank_rect li  $left $bottom $right $top
-        gain_bank_rect metal1 [expr {$left - 0.03}] [expr {$bottom - 0.03}] \
+        layout_rect psd $left $bottom $right $top
+        layout_rect li  $left $bottom $right $top
+        layout_rect metal1 [expr {$left - 0.03}] [expr {$bottom - 0.03}] \
             [expr {$right + 0.03}] [expr {$top + 0.03}]
     }
 
@@ -990,15 +909,9 @@ proc gain_bank_ring {x1 y1 x2 y2} {
             [expr {$x1 + $corner}] [expr {$y2 - $width}] [expr {$x2 - $corner}] $y2 \
             $x1 [expr {$y1 + $corner}] [expr {$x1 + $width}] [expr {$y2 - $corner}] \
             [expr {$x2 - $width}] [expr {$y1 + $corner}] $x2 [expr {$y2 - $corner}]] {
-        gain_bank_rect psc   $left $bottom $right $top
-        gain_bank_rect viali $left $bottom $right $top
+        layout_rect psc   $left $bottom $right $top
+        layout_rect viali $left $bottom $right $top
     }
-}
-
-proc gain_bank_port {name index x1 y1 x2 y2} {
-    gain_bank_rect metal2 $x1 $y1 $x2 $y2
-    label $name c metal2
-    port make $index
 }
 
 proc draw_gain_bank {} {
@@ -1064,7 +977,7 @@ proc draw_gain_bank {} {
     set x [expr {$res_ring_left + 0.17 + $res_space}]
     set order {}
     foreach {name model width length} $segments {
-        box values [gain_bank_grid $x] [gain_bank_grid $row_bottom] [gain_bank_grid $x] [gain_bank_grid $row_bottom]
+        box values [layout_grid $x] [layout_grid $row_bottom] [layout_grid $x] [layout_grid $row_bottom]
         magic::gencell sky130::sky130_fd_pr__res_high_po_$model $name w $width l $length guard 0
         set box($name) [gain_bank_place $name $x $row_bottom]
         lappend order $name
@@ -1096,7 +1009,7 @@ proc draw_gain_bank {} {
             set y1 [expr {$top - 1.6}]
             set y2 [expr {$top - 0.4}]
         }
-        gain_bank_rect metal1 $mid($left) $y1 $mid($right) $y2
+        layout_rect metal1 $mid($left) $y1 $mid($right) $y2
         set link_x($i) [expr {([lindex $box($left) 2] + [lindex $box($right) 0]) / 2.0}]
         set link_y($i) [expr {($y1 + $y2) / 2.0}]
     }
@@ -1111,8 +1024,8 @@ proc draw_gain_bank {} {
             set a $mid($name)
             set b [expr {$res_ring_right - 0.1}]
         }
-        gain_bank_rect metal1 $a [expr {$y1 + 0.4}] $b [expr {$y1 + 1.6}]
-        gain_bank_rect metal1 $a [expr {$y2 - 1.6}] $b [expr {$y2 - 0.4}]
+        layout_rect metal1 $a [expr {$y1 + 0.4}] $b [expr {$y1 + 1.6}]
+        layout_rect metal1 $a [expr {$y2 - 1.6}] $b [expr {$y2 - 0.4}]
     }
 
     # ------------------------------------------------------------------------
@@ -1121,10 +1034,10 @@ proc draw_gain_bank {} {
     # Magic refuses to place a cell on an identical copy of itself, so each device
     # is generated at its own spot before it is moved.
     foreach k {1 2 3} {
-        box values [gain_bank_grid [expr {$k * 10.0}]] 0 [gain_bank_grid [expr {$k * 10.0}]] 0
+        box values [layout_grid [expr {$k * 10.0}]] 0 [layout_grid [expr {$k * 10.0}]] 0
         magic::gencell sky130::sky130_fd_pr__nfet_01v8 MND$k \
             w $dummy_finger l $gate_length nf $dummy_fingers viagb 100
-        box values [gain_bank_grid [expr {$k * 10.0 + 5.0}]] 0 [gain_bank_grid [expr {$k * 10.0 + 5.0}]] 0
+        box values [layout_grid [expr {$k * 10.0 + 5.0}]] 0 [layout_grid [expr {$k * 10.0 + 5.0}]] 0
         magic::gencell sky130::sky130_fd_pr__nfet_01v8 MN$k \
             w $switch_finger l $gate_length nf $switch_fingers viagb 100
     }
@@ -1160,18 +1073,18 @@ proc draw_gain_bank {} {
             set link_near [expr {$center + $side * ($outer_stripe + 0.32)}]
             set link_far  [expr {$center + $side * ($outer_stripe + 0.64)}]
             foreach sign {1 -1} {
-                gain_bank_rect metal1 $inner [expr {$mos_center + $sign * $bar_low}] \
+                layout_rect metal1 $inner [expr {$mos_center + $sign * $bar_low}] \
                     $link_far [expr {$mos_center + $sign * $bar_high}]
             }
-            gain_bank_rect metal1 $link_near [expr {$mos_center - $bar_high}] \
+            layout_rect metal1 $link_near [expr {$mos_center - $bar_high}] \
                 $link_far [expr {$mos_center + $bar_high}]
             set gate_x($device) [expr {($link_near + $link_far) / 2.0}]
             set gate_y($device) [expr {$mos_center - $bar_high + 0.16}]
-            gain_bank_via1 $gate_x($device) $gate_y($device)
+            layout_via1 $gate_x($device) $gate_y($device)
 
             # ring to rail
             set tie_top [expr {$mos_center - $half_width - 0.75}]
-            gain_bank_rect metal1 [expr {$center - 0.6}] [expr {$rail_height - 0.1}] \
+            layout_rect metal1 [expr {$center - 0.6}] [expr {$rail_height - 0.1}] \
                 [expr {$center + 0.6}] $tie_top
         }
     }
@@ -1182,17 +1095,17 @@ proc draw_gain_bank {} {
     foreach k {1 2 3} {
         for {set i 0} {$i <= $dummy_fingers} {incr i} {
             set stripe_x [expr {$dummy_x($k) + ($i - $dummy_fingers / 2.0) * $finger_pitch}]
-            gain_bank_via1 $stripe_x $tap_y
+            layout_via1 $stripe_x $tap_y
             if {$i == 0} {set strap_left($k) $stripe_x}
         }
         for {set i 0} {$i <= $switch_fingers} {incr i} {
             set stripe_x [expr {$switch_x($k) + ($i - $switch_fingers / 2.0) * $finger_pitch}]
             set y [expr {$i % 2 ? $tap_y : $vref_y}]
-            gain_bank_via1 $stripe_x $y
+            layout_via1 $stripe_x $y
             if {$i % 2} {set strap_right($k) $stripe_x}
             if {$k == 1 && $i == 0} {set vref_left $stripe_x}
         }
-        gain_bank_rect metal2 [expr {$strap_left($k) - 0.16}] [expr {$tap_y - 0.2}] \
+        layout_rect metal2 [expr {$strap_left($k) - 0.16}] [expr {$tap_y - 0.2}] \
             [expr {$strap_right($k) + 0.16}] [expr {$tap_y + 0.2}]
     }
 
@@ -1204,7 +1117,7 @@ proc draw_gain_bank {} {
     foreach {k link} {1 1 2 2 3 4} {
         set x $link_x($link)
         set y $link_y($link)
-        gain_bank_via1 $x $y
+        layout_via1 $x $y
         set land [expr {min(max($x, $strap_left($k)), $strap_right($k))}]
         if {$land == $x} {
             gain_bank_wire2 $x $y $x $tap_y
@@ -1219,26 +1132,26 @@ proc draw_gain_bank {} {
     set port_width 1.0
     set vref_x [expr {$gate_x(MN3) + $port_width + 0.4}]
     set end_y [expr {$row_bottom + 1.0}]
-    gain_bank_via1 $mid(R4D) $end_y
+    layout_via1 $mid(R4D) $end_y
     gain_bank_wire2 $mid(R4D) $end_y $vref_x $end_y
     gain_bank_wire2 $vref_x $end_y $vref_x $rail_height
-    gain_bank_rect metal2 [expr {$vref_left - 0.16}] [expr {$vref_y - 0.2}] \
+    layout_rect metal2 [expr {$vref_left - 0.16}] [expr {$vref_y - 0.2}] \
         [expr {$vref_x + 0.16}] [expr {$vref_y + 0.2}]
 
     # X straight to the left edge
     set x_top [expr {[lindex $box(R1A) 3] - 1.0}]
-    gain_bank_via1 $mid(R1A) $x_top
+    layout_via1 $mid(R1A) $x_top
     gain_bank_wire2 0.5 $x_top $mid(R1A) $x_top
 
     # ------------------------------------------------------------------------
     # Rail and ports
     # ------------------------------------------------------------------------
     set cell_right [expr {max($res_ring_right + 0.125, $vref_x + $port_width / 2.0)}]
-    gain_bank_rect metal1 0 0 $cell_right $rail_height
+    layout_rect metal1 0 0 $cell_right $rail_height
 
     # ring sides to rail
     foreach x [list [expr {$res_ring_left - 0.03}] [expr {$res_ring_right - 0.2}]] {
-        gain_bank_rect metal1 $x [expr {$rail_height - 0.1}] [expr {$x + 0.23}] [expr {$res_ring_bottom + 0.2}]
+        layout_rect metal1 $x [expr {$rail_height - 0.1}] [expr {$x + 0.23}] [expr {$res_ring_bottom + 0.2}]
     }
 
     # gate drops
@@ -1247,17 +1160,17 @@ proc draw_gain_bank {} {
     }
 
     # ports in subcircuit order
-    gain_bank_port X 1 0 [expr {$x_top - 0.5}] $port_width [expr {$x_top + 0.5}]
-    gain_bank_port VREF 2 [expr {$vref_x - $port_width / 2.0}] 0 \
+    layout_port X 1 0 [expr {$x_top - 0.5}] $port_width [expr {$x_top + 0.5}]
+    layout_port VREF 2 [expr {$vref_x - $port_width / 2.0}] 0 \
         [expr {$vref_x + $port_width / 2.0}] $rail_height
     set index 3
     foreach {device pin} {MN1 S1 MND1 S1B MN2 S2 MND2 S2B MN3 S3 MND3 S3B} {
-        gain_bank_port $pin $index [expr {$gate_x($device) - $port_width / 2.0}] 0 \
+        layout_port $pin $index [expr {$gate_x($device) - $port_width / 2.0}] 0 \
             [expr {$gate_x($device) + $port_width / 2.0}] $rail_height
         incr index
     }
-    gain_bank_rect via1 0.1 0.15 1.1 1.25
-    gain_bank_port VSS 9 0 0 1.2 $rail_height
+    layout_rect via1 0.1 0.15 1.1 1.25
+    layout_port VSS 9 0 0 1.2 $rail_height
 
     select clear
     box values 0 0 0 0
@@ -1267,44 +1180,19 @@ proc draw_gain_bank {} {
 # Follower buffer
 # =============================================================================
 
-# -----------------------------------------------------------------------------
-# Drawing helpers
-# -----------------------------------------------------------------------------
-
-proc fvf_buffer_rect {layer x1 y1 x2 y2} {
-    set values {}
-    foreach value [list $x1 $y1 $x2 $y2] {
-        lappend values [format %.3fum [expr {round($value * 200) / 200.0}]]
-    }
-    box values {*}$values
-    paint $layer
-}
-
 proc fvf_buffer_mcon {x1 y1 x2 y2} {
-    fvf_buffer_rect viali $x1 $y1 $x2 $y2
+    layout_rect viali $x1 $y1 $x2 $y2
     if {$x2 - $x1 > $y2 - $y1} {
-        fvf_buffer_rect metal1 [expr {$x1 - 0.06}] [expr {$y1 - 0.03}] [expr {$x2 + 0.06}] [expr {$y2 + 0.03}]
+        layout_rect metal1 [expr {$x1 - 0.06}] [expr {$y1 - 0.03}] [expr {$x2 + 0.06}] [expr {$y2 + 0.03}]
     } else {
-        fvf_buffer_rect metal1 [expr {$x1 - 0.03}] [expr {$y1 - 0.06}] [expr {$x2 + 0.03}] [expr {$y2 + 0.06}]
+        layout_rect metal1 [expr {$x1 - 0.03}] [expr {$y1 - 0.06}] [expr {$x2 + 0.03}] [expr {$y2 + 0.06}]
     }
 }
 
 proc fvf_buffer_via1 {x y} {
-    fvf_buffer_rect via1   [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    fvf_buffer_rect metal1 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
-    fvf_buffer_rect metal2 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
-}
-
-proc fvf_buffer_via2 {x y} {
-    fvf_buffer_rect via2   [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-    fvf_buffer_rect metal2 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
-    fvf_buffer_rect metal3 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
-}
-
-proc fvf_buffer_via3 {x y} {
-    fvf_buffer_rect via3   [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    fvf_buffer_rect metal3 [expr {$x - 0.21}] [expr {$y - 0.21}] [expr {$x + 0.21}] [expr {$y + 0.21}]
-    fvf_buffer_rect metal4 [expr {$x - 0.21}] [expr {$y - 0.21}] [expr {$x + 0.21}] [expr {$y + 0.21}]
+    layout_rect via1   [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    layout_rect metal1 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
+    layout_rect metal2 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
 }
 
 # The generator puts the lower left corner of FIXED_BBOX at the box, so
@@ -1319,12 +1207,6 @@ proc fvf_buffer_device {device name x y args} {
     set bottom [expr {[magic::i2u [lindex $bbox 1]] + $y + [magic::i2u [lindex $fixed 1]]}]
     move to [format %.3fum $left] [format %.3fum $bottom]
     select clear
-}
-
-proc fvf_buffer_port {name index x1 y1 x2 y2} {
-    fvf_buffer_rect metal2 $x1 $y1 $x2 $y2
-    label $name c metal2
-    port make $index
 }
 
 # -----------------------------------------------------------------------------
@@ -1400,38 +1282,38 @@ proc draw_fvf_buffer {} {
     box values 26.0um 0.7um 37.54um 15.47um
     sky130::deep_nwell_draw
     fvf_buffer_mcon 37.485 7.1 37.655 7.9
-    fvf_buffer_rect metal1 37.3 7.0 $width 8.0
+    layout_rect metal1 37.3 7.0 $width 8.0
 
     # -------------------------------------------------------------------------
     # Rails
     # -------------------------------------------------------------------------
 
     # ground
-    fvf_buffer_rect metal1 0 0 $width 0.75
+    layout_rect metal1 0 0 $width 0.75
     foreach {left right} {2.8 5.52  6.2 10.92  13.44 18.16  19.45 21.55} {
         fvf_buffer_mcon [expr {$left + 0.1}] 0.465 [expr {$right - 0.1}] 0.635
     }
-    fvf_buffer_rect metal1 0.3 0 1.1 13.215
-    fvf_buffer_rect metal2 27.0 0 44.0 1.0
+    layout_rect metal1 0.3 0 1.1 13.215
+    layout_rect metal2 27.0 0 44.0 1.0
     for {set x 27.4} {$x < 44.0} {set x [expr {$x + 1.2}]} {
         fvf_buffer_via1 $x 0.375
     }
 
     # supply
-    fvf_buffer_rect metal1 0 52.2 $width $height
-    fvf_buffer_rect metal2 0 52.0 $width $height
+    layout_rect metal1 0 52.2 $width $height
+    layout_rect metal2 0 52.0 $width $height
     for {set x 0.6} {$x < $width - 0.3} {set x [expr {$x + 1.2}]} {
         fvf_buffer_via1 $x 52.6
     }
     fvf_buffer_mcon 3.7 52.395 42.1 52.565
-    fvf_buffer_rect metal1 0.2 39.6 1.2 $height
-    fvf_buffer_rect metal1 44.6 7.0 $width $height
-    fvf_buffer_rect metal1 0.2 39.6 $width 40.12
-    fvf_buffer_rect metal1 26.0 39.0 $width 40.12
+    layout_rect metal1 0.2 39.6 1.2 $height
+    layout_rect metal1 44.6 7.0 $width $height
+    layout_rect metal1 0.2 39.6 $width 40.12
+    layout_rect metal1 26.0 39.0 $width 40.12
     fvf_buffer_mcon 3.7 39.775 42.1 39.945
     fvf_buffer_mcon 26.7 39.175 44.6 39.345
     fvf_buffer_mcon 44.815 28.1 44.985 38.9
-    fvf_buffer_rect nwell 26.335 39.4 42.44 39.7
+    layout_rect nwell 26.335 39.4 42.44 39.7
 
     # -------------------------------------------------------------------------
     # Current source XMP
@@ -1441,41 +1323,41 @@ proc draw_fvf_buffer {} {
     for {set k 0} {$k <= 29} {incr k} {
         set x [expr {22.9 + ($k - 14.5) * $pitch}]
         if {$k % 2 == 0} {
-            fvf_buffer_rect metal1 [expr {$x - 0.115}] 39.9 [expr {$x + 0.115}] 40.4
-            fvf_buffer_rect metal1 [expr {$x - 0.115}] 51.9 [expr {$x + 0.115}] 52.3
+            layout_rect metal1 [expr {$x - 0.115}] 39.9 [expr {$x + 0.115}] 40.4
+            layout_rect metal1 [expr {$x - 0.115}] 51.9 [expr {$x + 0.115}] 52.3
         } else {
             fvf_buffer_via1 $x 43.9
             fvf_buffer_via1 $x 48.1
         }
     }
-    fvf_buffer_rect metal2  5.305 43.6 21.145 44.2
-    fvf_buffer_rect metal2 23.365 43.6 41.785 44.2
-    fvf_buffer_rect metal2  5.305 47.8 41.785 48.4
+    layout_rect metal2  5.305 43.6 21.145 44.2
+    layout_rect metal2 23.365 43.6 41.785 44.2
+    layout_rect metal2  5.305 47.8 41.785 48.4
     foreach x {6.5 11.72 17.0 30.0 38.0} {
-        fvf_buffer_rect metal2 [expr {$x - 0.2}] 43.6 [expr {$x + 0.2}] 48.4
+        layout_rect metal2 [expr {$x - 0.2}] 43.6 [expr {$x + 0.2}] 48.4
     }
 
     # gate bar, PB
-    fvf_buffer_rect metal1 4.3 45.54 41.5 46.8
+    layout_rect metal1 4.3 45.54 41.5 46.8
     fvf_buffer_via1 22.9 46.17
-    fvf_buffer_rect metal2 22.7 0 23.1 46.35
+    layout_rect metal2 22.7 0 23.1 46.35
 
     # -------------------------------------------------------------------------
     # Shift source XMS
     # -------------------------------------------------------------------------
 
     foreach x {27.17 35.75 44.33} {
-        fvf_buffer_rect metal1 [expr {$x - 0.115}] 38.7 [expr {$x + 0.115}] 39.1
+        layout_rect metal1 [expr {$x - 0.115}] 38.7 [expr {$x + 0.115}] 39.1
     }
     foreach x {31.46 40.04} {
         fvf_buffer_via1 $x 29.7
     }
-    fvf_buffer_rect metal2 25.84 29.4 40.22 30.0
+    layout_rect metal2 25.84 29.4 40.22 30.0
 
     # gate bar, PSH
-    fvf_buffer_rect metal1 24.32 28.35 44.1 28.58
+    layout_rect metal1 24.32 28.35 44.1 28.58
     fvf_buffer_via1 24.5 28.465
-    fvf_buffer_rect metal2 24.3 0 24.7 28.645
+    layout_rect metal2 24.3 0 24.7 28.645
 
     # -------------------------------------------------------------------------
     # Shift resistors and capacitors
@@ -1483,58 +1365,58 @@ proc draw_fvf_buffer {} {
 
     # series links, unit k at 2.27 + 1.89 k
     foreach {first second} {1 2  3 4  6 7  8 9} {
-        fvf_buffer_rect metal1 [expr {2.27 + 1.89 * $first - 0.655}] 36.3 \
+        layout_rect metal1 [expr {2.27 + 1.89 * $first - 0.655}] 36.3 \
             [expr {2.27 + 1.89 * $second + 0.655}] 38.1
     }
     foreach {first second} {2 3  5 6  7 8} {
-        fvf_buffer_rect metal1 [expr {2.27 + 1.89 * $first - 0.655}] 13.8 \
+        layout_rect metal1 [expr {2.27 + 1.89 * $first - 0.655}] 13.8 \
             [expr {2.27 + 1.89 * $second + 0.655}] 15.6
     }
 
     # dummies and ring
     foreach x {2.27 21.17} {
-        fvf_buffer_rect metal1 [expr {$x - 0.655}] 38.2 [expr {$x + 0.655}] 39.005
+        layout_rect metal1 [expr {$x - 0.655}] 38.2 [expr {$x + 0.655}] 39.005
         fvf_buffer_mcon [expr {$x - 0.57}] 38.775 [expr {$x + 0.57}] 38.945
-        fvf_buffer_rect metal1 [expr {$x - 0.655}] 12.925 [expr {$x + 0.655}] 13.7
+        layout_rect metal1 [expr {$x - 0.655}] 12.925 [expr {$x + 0.655}] 13.7
     }
-    fvf_buffer_rect metal1 0.3 12.925 22.6 13.215
+    layout_rect metal1 0.3 12.925 22.6 13.215
     fvf_buffer_mcon 1.06 12.985 22.38 13.155
 
     # X: R1D, top plate of XCX, drain of XMK
     fvf_buffer_via1 4.16 14.3
-    fvf_buffer_via2 4.16 14.3
-    fvf_buffer_rect metal3 3.76 13.85 4.56 14.75
-    fvf_buffer_via3 4.16 14.3
-    fvf_buffer_rect metal4 3.76 13.85 6.6 14.75
-    fvf_buffer_rect metal2 3.96 5.72 4.36 14.48
-    fvf_buffer_rect metal2 0 13.8 4.36 14.8
+    layout_via2 4.16 14.3
+    layout_rect metal3 3.76 13.85 4.56 14.75
+    layout_via3 4.16 14.3
+    layout_rect metal4 3.76 13.85 6.6 14.75
+    layout_rect metal2 3.96 5.72 4.36 14.48
+    layout_rect metal2 0 13.8 4.36 14.8
     fvf_buffer_via1 4.16 5.9
 
     # XS: R1A, bottom plate of XCX, drain of XMS, gate of XM1
     fvf_buffer_via1 9.83 15.5
-    fvf_buffer_rect metal2 9.63 15.32 10.03 29.85
-    fvf_buffer_rect metal2 9.63 19.8 16.81 20.2
-    fvf_buffer_via2 16.62 20.0
+    layout_rect metal2 9.63 15.32 10.03 29.85
+    layout_rect metal2 9.63 19.8 16.81 20.2
+    layout_via2 16.62 20.0
     fvf_buffer_via1 9.83 29.7
-    fvf_buffer_rect metal1 9.65 29.55 26.18 29.85
+    layout_rect metal1 9.65 29.55 26.18 29.85
     fvf_buffer_via1 26.0 29.7
-    fvf_buffer_rect metal2 36.2 13.87 36.6 30.0
+    layout_rect metal2 36.2 13.87 36.6 30.0
 
     # A: R2A, top plate of XCB
     fvf_buffer_via1 11.72 37.6
-    fvf_buffer_via2 11.72 37.6
-    fvf_buffer_rect metal3 11.32 37.15 12.12 38.05
-    fvf_buffer_via3 11.72 37.6
-    fvf_buffer_rect metal4 11.32 35.3 12.12 38.05
-    fvf_buffer_rect metal2 11.52 37.42 11.92 44.2
+    layout_via2 11.72 37.6
+    layout_rect metal3 11.32 37.15 12.12 38.05
+    layout_via3 11.72 37.6
+    layout_rect metal4 11.32 35.3 12.12 38.05
+    layout_rect metal2 11.52 37.42 11.92 44.2
 
     # G: R2E, bottom plate of XCB, drain of XMG, gate of XM2
     fvf_buffer_via1 19.28 14.3
-    fvf_buffer_rect metal2 19.08 0.93 19.48 27.2
-    fvf_buffer_rect metal2 16.43 26.8 19.48 27.2
-    fvf_buffer_via2 16.62 27.0
+    layout_rect metal2 19.08 0.93 19.48 27.2
+    layout_rect metal2 16.43 26.8 19.48 27.2
+    layout_via2 16.62 27.0
     fvf_buffer_via1 15.8 7.5
-    fvf_buffer_rect metal2 15.62 7.3 19.48 7.7
+    layout_rect metal2 15.62 7.3 19.48 7.7
 
     # -------------------------------------------------------------------------
     # Sinks and shunt
@@ -1542,31 +1424,31 @@ proc draw_fvf_buffer {} {
 
     # sources to ring
     foreach {left right} {6.2 6.77  10.35 10.92  13.44 14.01  17.59 18.16} {
-        fvf_buffer_rect locali $left 2.5 $right 8.0
+        layout_rect locali $left 2.5 $right 8.0
     }
     foreach {left right} {19.45 20.02  20.98 21.55} {
-        fvf_buffer_rect locali $left 2.5 $right 10.0
+        layout_rect locali $left 2.5 $right 10.0
     }
 
     # K
     foreach x {3.37 4.95 8.56} {
         fvf_buffer_via1 $x 2.0
     }
-    fvf_buffer_rect metal2 3.21 1.8 8.72 2.2
+    layout_rect metal2 3.21 1.8 8.72 2.2
 
     # gate bars
-    fvf_buffer_rect metal1 2.02 0.945 4.785 1.175
+    layout_rect metal1 2.02 0.945 4.785 1.175
     fvf_buffer_via1 2.2 1.06
-    fvf_buffer_rect metal2 2.07 0 2.33 1.24
-    fvf_buffer_rect metal1 6.935 0.945 11.68 1.175
+    layout_rect metal2 2.07 0 2.33 1.24
+    layout_rect metal1 6.935 0.945 11.68 1.175
     fvf_buffer_via1 11.5 1.06
-    fvf_buffer_rect metal2 11.37 0 11.63 1.24
-    fvf_buffer_rect metal1 12.72 0.945 17.425 1.175
+    layout_rect metal2 11.37 0 11.63 1.24
+    layout_rect metal1 12.72 0.945 17.425 1.175
     fvf_buffer_via1 12.9 1.06
-    fvf_buffer_rect metal2 12.77 0 13.03 1.24
-    fvf_buffer_rect metal1 19.1 11.495 20.885 11.725
+    layout_rect metal2 12.77 0 13.03 1.24
+    layout_rect metal1 19.1 11.495 20.885 11.725
     fvf_buffer_via1 19.28 11.61
-    fvf_buffer_rect metal1 19.1 0.945 20.405 1.175
+    layout_rect metal1 19.1 0.945 20.405 1.175
     fvf_buffer_via1 19.28 1.06
 
     # -------------------------------------------------------------------------
@@ -1581,39 +1463,39 @@ proc draw_fvf_buffer {} {
             fvf_buffer_via1 $x 10.6
         }
     }
-    fvf_buffer_rect locali 27.6 4.0 28.17 12.0
+    layout_rect locali 27.6 4.0 28.17 12.0
 
     # A
-    fvf_buffer_rect metal2 25.1 10.1 35.55 11.1
-    fvf_buffer_rect metal2 25.1 10.1 25.5 44.2
+    layout_rect metal2 25.1 10.1 35.55 11.1
+    layout_rect metal2 25.1 10.1 25.5 44.2
 
     # Z
-    fvf_buffer_rect metal2 25.25 5.1 $width 6.1
+    layout_rect metal2 25.25 5.1 $width 6.1
     fvf_buffer_via1 25.45 5.6
-    fvf_buffer_rect metal1 21.82 5.45 25.63 5.75
+    layout_rect metal1 21.82 5.45 25.63 5.75
     fvf_buffer_via1 22.0 5.6
-    fvf_buffer_rect metal2 20.32 5.35 22.18 5.85
+    layout_rect metal2 20.32 5.35 22.18 5.85
     fvf_buffer_via1 20.5 5.6
 
     # gate bars and link
-    fvf_buffer_rect metal1 28.0 13.245 36.6 13.475
-    fvf_buffer_rect metal1 28.0 2.695 36.6 2.925
-    fvf_buffer_rect metal1 36.2 2.695 36.6 14.13
+    layout_rect metal1 28.0 13.245 36.6 13.475
+    layout_rect metal1 28.0 2.695 36.6 2.925
+    layout_rect metal1 36.2 2.695 36.6 14.13
     fvf_buffer_via1 36.4 14.0
 
     # -------------------------------------------------------------------------
     # Ports
     # -------------------------------------------------------------------------
 
-    fvf_buffer_port X   1  0              13.8  1.0     14.8
-    fvf_buffer_port Z   2  [expr {$width - 1.0}] 5.1 $width 6.1
-    fvf_buffer_port VDD 3  0              52.0  $width  $height
-    fvf_buffer_port VSS 4  27.0           0     44.0    1.0
-    fvf_buffer_port PB  5  22.4           0     23.4    1.0
-    fvf_buffer_port NB  6  12.4           0     13.4    1.0
-    fvf_buffer_port NC  7  1.7            0     2.7     1.0
-    fvf_buffer_port PSH 8  24.0           0     25.0    1.0
-    fvf_buffer_port NSH 9  11.0           0     12.0    1.0
+    layout_port X   1  0              13.8  1.0     14.8
+    layout_port Z   2  [expr {$width - 1.0}] 5.1 $width 6.1
+    layout_port VDD 3  0              52.0  $width  $height
+    layout_port VSS 4  27.0           0     44.0    1.0
+    layout_port PB  5  22.4           0     23.4    1.0
+    layout_port NB  6  12.4           0     13.4    1.0
+    layout_port NC  7  1.7            0     2.7     1.0
+    layout_port PSH 8  24.0           0     25.0    1.0
+    layout_port NSH 9  11.0           0     12.0    1.0
 
     select clear
 }
@@ -1626,32 +1508,9 @@ proc draw_fvf_buffer {} {
 # Core assembly helpers
 # -----------------------------------------------------------------------------
 
-proc core_rect {layer x1 y1 x2 y2} {
-    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
-    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
-    set values {}
-    foreach value [list $x1 $y1 $x2 $y2] {
-        lappend values [format %.3fum [expr {round($value * 200) / 200.0}]]
-    }
-    box values {*}$values
-    paint $layer
-}
-
-proc core_via2 {x y} {
-    core_rect via2   [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-    core_rect metal2 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
-    core_rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-}
-
-proc core_via3 {x y} {
-    core_rect via3   [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    core_rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    core_rect metal4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-}
-
 # Straight wires, 0.5 um wide, centred on the line
 proc core_wire {layer x1 y1 x2 y2} {
-    core_rect $layer [expr {min($x1, $x2) - 0.25}] [expr {min($y1, $y2) - 0.25}] \
+    layout_rect $layer [expr {min($x1, $x2) - 0.25}] [expr {min($y1, $y2) - 0.25}] \
         [expr {max($x1, $x2) + 0.25}] [expr {max($y1, $y2) + 0.25}]
 }
 
@@ -1698,7 +1557,7 @@ proc core_read_pins {cell} {
 }
 
 proc core_label {name index layer x1 y1 x2 y2} {
-    core_rect $layer $x1 $y1 $x2 $y2
+    layout_rect $layer $x1 $y1 $x2 $y2
     label $name c $layer
     port make $index
 }
@@ -1707,7 +1566,7 @@ proc core_label {name index layer x1 y1 x2 y2} {
 proc core_stub {cell name track} {
     lassign [core_pin_centre $cell $name] x y
     core_wire metal2 $x $y $track $y
-    core_via2 $track $y
+    layout_via2 $track $y 0.25
     return $y
 }
 
@@ -1724,8 +1583,8 @@ proc core_drop {cell name track portname index} {
 
 # Metal4 join between two metal3 tracks at height y
 proc core_join {x1 x2 y} {
-    core_via3 $x1 $y
-    core_via3 $x2 $y
+    layout_via3 $x1 $y 0.25
+    layout_via3 $x2 $y 0.25
     core_wire metal4 $x1 $y $x2 $y
 }
 
@@ -1784,7 +1643,7 @@ proc draw_vcii_core {} {
 
     # common-gate gate, boost output to the gate in one metal2 piece
     lassign [core_pin boost_amp OUT] ox1 oy1 ox2 oy2
-    core_rect metal2 [expr {max($gx1, $ox1)}] $gy2 [expr {min($gx2, $ox2)}] $oy1
+    layout_rect metal2 [expr {max($gx1, $ox1)}] $gy2 [expr {min($gx2, $ox2)}] $oy1
 
     # left channel, common-gate column ports
     set track [expr {$left - 1.5}]
@@ -1814,7 +1673,7 @@ proc draw_vcii_core {} {
     # gain bank ports, straight down
     foreach name {VREF S1 S1B S2 S2B S3 S3B} {
         lassign [core_pin_centre gain_bank $name] x y
-        core_via2 $x $y
+        layout_via2 $x $y 0.25
         core_wire metal3 $x $y $x $bottom
         core_label $name [core_index $name] metal3 [expr {$x - 0.25}] $bottom [expr {$x + 0.25}] [expr {$bottom + 0.5}]
     }
@@ -1824,7 +1683,7 @@ proc draw_vcii_core {} {
     set jog   [expr {$fvf_y - 1.5}]
     foreach {name port} {NC NC NSH NSH NB NBF PB PBF PSH PSH} {
         lassign [core_pin_centre fvf_buffer $name] x y
-        core_via2 $x $y
+        layout_via2 $x $y 0.25
         core_wire metal3 $x $y $x $jog
         core_join $x $track $jog
         core_wire metal3 $track $jog $track $bottom
@@ -1847,43 +1706,43 @@ proc draw_vcii_core {} {
     lassign [core_pin_centre fvf_buffer Z] x y
     set edge [expr {$right + 3.0}]
     core_wire metal2 $x $y [expr {$x + 1.5}] $y
-    core_via2 [expr {$x + 1.5}] $y
+    layout_via2 [expr {$x + 1.5}] $y 0.25
     core_wire metal3 [expr {$x + 1.5}] $y $edge $y
     core_label Z [core_index Z] metal3 [expr {$edge - 0.5}] [expr {$y - 0.25}] $edge [expr {$y + 0.25}]
 
     # ground bus under the blocks
     set bus_low  [expr {$bottom + 4.5}]
     set bus_high [expr {$bottom + 6.5}]
-    core_rect metal4 [expr {$vdd_left - 1.0}] $bus_low $edge $bus_high
+    layout_rect metal4 [expr {$vdd_left - 1.0}] $bus_low $edge $bus_high
     core_label VSS [core_index VSS] metal4 [expr {$vdd_left - 1.0}] $bus_low [expr {$vdd_left}] $bus_high
     set bus_y [expr {($bus_low + $bus_high) / 2.0}]
     foreach cell {rgc_buffer sink_pair gain_bank} {
         lassign [core_pin_centre $cell VSS] x y
-        core_via2 $x $y
+        layout_via2 $x $y 0.25
         core_wire metal3 $x $y $x $bus_y
-        core_via3 $x $bus_y
+        layout_via3 $x $bus_y 0.25
     }
     foreach {cell track} [list boost_amp [expr {$vdd_left - $pitch}] fvf_buffer $vss_fvf] {
         set y [core_stub $cell VSS $track]
         core_wire metal3 $track $y $track $bus_y
-        core_via3 $track $bus_y
+        layout_via3 $track $bus_y 0.25
     }
 
     # supply bus over the blocks
     set vdd_low  [expr {$top + 2.0}]
     set vdd_high [expr {$top + 4.0}]
     set vdd_y    [expr {($vdd_low + $vdd_high) / 2.0}]
-    core_rect metal4 [expr {$vdd_left - 2.2}] $vdd_low $edge $vdd_high
+    layout_rect metal4 [expr {$vdd_left - 2.2}] $vdd_low $edge $vdd_high
     core_label VDD [core_index VDD] metal4 [expr {$vdd_left - 2.2}] $vdd_low [expr {$vdd_left - 1.2}] $vdd_high
     foreach cell {boost_amp pmos_mirror fvf_buffer} {
         lassign [core_pin_centre $cell VDD] x y
-        core_via2 $x $y
+        layout_via2 $x $y 0.25
         core_wire metal3 $x $y $x $vdd_y
-        core_via3 $x $vdd_y
+        layout_via3 $x $vdd_y 0.25
     }
     set y [core_stub rgc_buffer VDD $vdd_left]
     core_wire metal3 $vdd_left $y $vdd_left $vdd_y
-    core_via3 $vdd_left $vdd_y
+    layout_via3 $vdd_left $vdd_y 0.25
 
     select top cell
 }
