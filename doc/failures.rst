@@ -100,3 +100,145 @@ Symptom. The plan lets the shifted node XS reach 1.56 V at slow_cold, but the sh
 Cause. The L = 4 um source at 0.5 uA per um has a saturation voltage of 0.19 to 0.23 V, not 0.15 V.
 
 Fix. The first shift is 0.39 V (19.5 kOhm at 20 uA), which holds XS under 1.49 V at the two-photon peak. The two_photon bench prints the source's drain-source voltage, 288 mV at slow_cold.
+
+1.11 Bandwidth short at slow_hot
+--------------------------------
+
+Symptom. With slow_hot (ss, 1.71 V, 85 C, resistors high) added to the corners, the first cut gave 8.04 MHz at code 11 and 48.3 Ohm at Y, against 17.4 Ohm at slow_cold (``signoff run signoff/sahtia.toml`` on the first cut's schematic). The boost loop gain was 19.3 dB there and 27.3 dB at slow_cold.
+
+Cause. The boost output device sat near triode. Its drain-source voltage is the PMOS pair's source-gate voltage less the common-gate gate-source voltage, and the PMOS threshold falls faster with temperature than the common-gate voltage does. An operating point at slow_hot (``signoff sim`` of a scratch deck) gave 0.21 V against a 0.175 V saturation voltage, and a gm/gds of 12.9 against 40 at slow_cold. Every bias scales from IREF alike, so no bias change alone could lower Y hot without lowering it cold.
+
+Fix. The input pair is L = 0.7 um at W = 90 um, which adds about 70 mV of threshold (0.838 V to 0.905 V of source-gate less saturation voltage at 130 uA, slow_hot). The common-gate branch gets a current that rises with temperature (note 1.13). The pair's output device then keeps 0.31 V against 0.22 V at slow_hot, and Y is 28.8 Ohm at slow_hot and 18.7 Ohm at tt on the extracted core.
+
+1.12 Boost loop margin lost as Y fell
+-------------------------------------
+
+Symptom. With the longer pair, Y fell to 10.4 Ohm at slow_cold and the boost loop kept only 30.6 degrees at 60 pF there (``signoff sim`` of boost_loop on the schematic).
+
+Cause. The crossing at 60 pF sits near 1/(2 pi R_Y C_det), so a lower Y moves it toward the boost output pole. The longer pair also put more drain capacitance on the boost output.
+
+Fix. The load devices are L = 0.18 um, which cuts the boost gain to about 23 dB cold, and the tail carries 420 uA, which raises the output pole. The extracted core keeps 54.7 degrees at 60 pF at tt, its worst corner.
+
+1.13 Boost current with a broken PMOS branch, then an X offset
+--------------------------------------------------------------
+
+Symptom. The first beta multiplier left its PMOS gate line at VDD, so the extra source into the mirror input was off and X rested at 1.58 V. The next version ran 25 uA per unit instead of 10 uA, and put X 75 mV below its rest at fast_hot, code 11 (operating points from ``signoff sim`` of a scratch deck).
+
+Cause. The PMOS diode of the first version had no device to pull its current down, which was a wiring error. In the second, the Y copy of the NMOS unit ran at a saturation voltage of 0.28 V with only 0.22 to 0.28 V across it, so it entered triode and drew less than the PMOS copy gave back at the mirror input. The difference flowed through the gain resistor.
+
+Fix. The beta multiplier is a plain NMOS unit (W/L of 8 at L = 3 um), four NMOS units over one 5 kOhm res_high_po, and a 1:1 PMOS mirror. The Y copy is six units (W = 144 um, L = 3 um), with a saturation voltage of 0.10 to 0.15 V. X now rests within 14 mV of its level without the extra current, at every corner and code. The boost current is 69 uA at tt, 68 uA at slow_hot and 96 uA at fast_hot.
+
+1.14 Start-up of the boost current
+----------------------------------
+
+Symptom. A beta multiplier has a stable state with no current. Z does not show it, because with no extra current the mirror still carries 120 uA, so the startup rows passed with the branch forced off.
+
+Cause. The startup bench judged Z alone.
+
+Fix. The bias tree has a start-up device that pulls the PMOS gate line down while the NMOS line is low. The startup bench prints the NMOS gate line after the supply ramp against its running level, and the row ``startup_boost_bias`` holds it within 5 mV. A planted fault that moves the start-up device onto the wrong line reads -644 mV there.
+
+1.15 Input noise near its limit
+-------------------------------
+
+Symptom. The input-referred noise rose from 0.62 uA to 0.91 uA at fast_hot after the boost amplifier was changed (``signoff run`` on the schematic).
+
+Cause. A ``.noise`` run with the contribution of every device showed 93% of the output noise power from the flicker noise of the two boost load devices, which are now 0.18 um long.
+
+Fix. The load devices were widened from 10 um to 14 um, which also sets the gain. The noise is 0.885 uA at fast_hot on the extracted core. It is not lowered further, because a longer load costs boost loop margin.
+
+1.16 Transimpedance high at slow_hot after extraction
+-----------------------------------------------------
+
+Symptom. The first extracted core gave +23.7% at slow_hot, code 00, and +5.0% at tt, against -1.8% on the schematic.
+
+Cause. The gain bank draws its first 2 kOhm segment as two 2.85 um wide pieces in series, so that the row keeps one segment length. Each piece has its own contact ends, which added about 157 Ohm that the schematic did not have.
+
+Fix. The schematic carries the two pieces (XR1A and XR1B), and every length was trimmed again on the extracted core. Each code now sits 1.9% below nominal at tt, which centres the window between slow_hot (+15.7% at worst) and fast_hot (-15.1% at worst).
+
+1.17 Probes of inner nodes lost in the extracted core
+-----------------------------------------------------
+
+Symptom. The transimpedance and two_photon benches stopped with an ngspice error on the extracted core.
+
+Cause. They probed nets inside a block (``xcore.xsinks.xs``), and the flat extracted core names such a net with an underscore, so the path no longer exists.
+
+Fix. The X sink source, the shifted X and the follower's node A are named in ``vcii_core`` itself (XSINK, XSHIFT, FA), so one name serves the schematic and the extracted core.
+
+1.18 Boost loop margin lost in extraction
+-----------------------------------------
+
+Symptom. The boost loop fell from 57.0 degrees on the schematic to 50.9 degrees on the extracted core at tt, 60 pF.
+
+Cause. The boost output carries about 19 fF of wiring, most of it between the drain and source stripes of the interdigitated pair.
+
+Fix. The tail current was raised to 420 uA and the loads widened to 14 um. The schematic then gives 61.0 degrees and the extracted core 54.7 degrees.
+
+1.19 Bandwidth at slow_hot under the 12 MHz aim
+-----------------------------------------------
+
+Symptom. The extracted core gives 11.28 MHz at slow_hot, code 11, against the row's 10 MHz and an aim of 12 MHz for margin.
+
+Cause. The beta multiplier's current rises as mobility falls, but its resistor is high at the slow corners, so at slow_hot the two cancel (68 uA against 69 uA at tt). Lowering Y hot by more current everywhere would lower it at tt too, where the boost loop is at its worst.
+
+Fix. None yet. The row holds with 1.3 MHz to spare, and the case is kept in this note.
+
+1.20 X offset above its budget
+------------------------------
+
+Symptom. The X rest level at code 11 has a sigma of 28 to 33 mV over 30 mismatch samples at slow_cold and slow_hot (``make mismatch``, extracted core), against the plan's 15 mV.
+
+Cause. The kit's pfet_01v8 mismatch is about twice the plan's Pelgrom estimate at the mirror's bias, where gm/I is near 12 per volt. A schematic run with the mirror pair at four times its area (W = 400 um, L = 1.4 um) brought the sigma from 27.7 mV to 22.1 mV at slow_hot, so the mirror pair alone gives about 19 mV. The sinks and the boost-current copies give most of the rest.
+
+Fix. None. Every mismatch sample keeps the transimpedance within 20% (17.0% at worst, slow_hot, code 00) and the two-photon ratio within 1.93 to 2.00, and the follower keeps its saturation at the two-photon peak. A mirror of four times the area at the same W/L would put four times the gate capacitance on the mirror input, whose pole near 90 MHz is already in the bandwidth budget.
+
+1.21 Code-change glitch grown
+-----------------------------
+
+Symptom. The largest code-change glitch at Z in the pulse train is 2.76 mV at tt on the schematic and 2.75 mV on the extracted core (``signoff run``, chain_train), against 1.2 mV in the first cut. It is the third change of the train.
+
+Cause. Not traced yet. The decoder's edge delays were set against the first cut, and the gain string, the X capacitance and the boost loop have changed since.
+
+Fix. None yet. No row judges the glitch, and the four codes hold in the train. The edges must be timed again when the decode is synthesised and the switch driver is drawn.
+
+1.22 Margin for extraction at X and at the common-gate gate
+-----------------------------------------------------------
+
+Symptom. The first cut lost the bandwidth ratio at slow_cold with 60 fF more at X (0.737 to 0.680) and boost loop margin with 18 fF more at the common-gate gate (50.2 to 46.4 degrees at 60 pF).
+
+Cause. X carried about 0.43 pF, and the boost output pole sat close to the loop's crossing at 60 pF.
+
+Fix. After the changes above, ``bandwidth_ratio``, ``boost_loop`` and ``bandwidth`` were run with ``signoff sim --schematic`` on a copy of the circuit with 60 fF added at X and 20 fF at the common-gate gate. That run was made after the core was drawn, on the circuit as drawn, and outside CI. The table below compares it with the schematic without the added capacitance and with the extracted core.
+
+.. list-table:: Margin for extraction
+   :header-rows: 1
+
+   * - Figure
+     - Schematic
+     - Schematic, 60 fF at X, 20 fF at the gate
+     - Extracted core
+   * - bandwidth ratio, slow_cold
+     - 0.849
+     - 0.791
+     - 0.772
+   * - bandwidth ratio, slow_hot
+     - 0.878
+     - 0.830
+     - 0.813
+   * - boost loop, 60 pF, tt
+     - 61.0 deg
+     - 56.3 deg
+     - 54.7 deg
+   * - boost loop, 60 pF, slow_cold
+     - 65.0 deg
+     - 60.5 deg
+     - 58.8 deg
+   * - boost loop, 60 pF, slow_hot
+     - 73.5 deg
+     - 69.7 deg
+     - 68.4 deg
+   * - bandwidth, code 11, slow_hot
+     - 12.56 MHz
+     - 12.02 MHz
+     - 11.28 MHz
+
+The extracted core lands below the run with added capacitance, so the drawn core adds more than 60 fF at X and 20 fF at the gate in effect.

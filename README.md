@@ -8,22 +8,25 @@ The detector is read at its cathode, so a photon draws current out of Y, and X a
 
 ```
  SiPM --> Y [rgc_buffer + boost_amp] --> pmos_mirror --> X --+--> fvf_buffer --> Z  (6 pF, next stage)
-            Y sink                        X sink            |
-                                                            gain_bank 2/4/8/16 k --> VREF 0.5 V
+            sink_pair (Y sink)            sink_pair (X sink)  |
+                                                              gain_bank 2/4/8/16 k --> VREF 0.5 V
  IREF --> bias_tree --> bias lines        G1 G0 --> gain_decoder --> gain_bank switches
 ```
 
+The common-gate current is the mirror's 120 uA plus a boost current from a beta multiplier in the bias tree, which rises with temperature as the common-gate gm falls. The boost current is drawn from Y and given back at the mirror input, so the mirror and the X sink keep 120 uA. The cells are listed in the following table.
+
 | Cell | File | Contents |
 |---|---|---|
-| rgc_buffer | spice/rgc_buffer.spice | common-gate NMOS at L = 0.15 um and the Y sink |
-| boost_amp | spice/boost_amp.spice | PMOS-input pair with NMOS mirror load, 300 uA |
-| pmos_mirror | spice/pmos_mirror.spice | low-voltage cascode PMOS mirror and the cascoded X sink |
+| rgc_buffer | spice/rgc_buffer.spice | common-gate NMOS at L = 0.15 um, the boost-current copies at Y and at the mirror input |
+| boost_amp | spice/boost_amp.spice | PMOS-input pair at L = 0.7 um with NMOS mirror load, 420 uA tail |
+| pmos_mirror | spice/pmos_mirror.spice | low-voltage cascode PMOS mirror |
+| sink_pair | spice/sink_pair.spice | matched Y and X sinks in one array, X sink cascode |
 | gain_bank | spice/gain_bank.spice | res_high_po string with NMOS tap switches and half-size dummies |
 | fvf_buffer | spice/fvf_buffer.spice | level shift of X and a flipped voltage follower with an in-loop shift |
-| bias_tree | spice/bias_tree.spice | decoupled bias lines from IREF, shift current VREF over a res_high_po, filtered 0.30 V boost reference |
+| vcii_core | spice/vcii_core.spice | parent of the six cells above, drawn as one layout |
+| bias_tree | spice/bias_tree.spice | decoupled bias lines from IREF, shift current VREF over a res_high_po, filtered 0.25 V boost reference, beta multiplier with start-up |
 | gain_decoder | spice/gain_decoder.spice | static CMOS decoder with weak pull-downs on the pins |
-| vcii_core | spice/vcii_core.spice | parent, wires every block but the bias tree and decoder |
-| sahtia_top | spice/sahtia_top.spice | parent, the top cell |
+| sahtia_top | spice/sahtia_top.spice | top cell, the core with the bias tree and the decoder |
 
 ## 2. Ports
 
@@ -32,47 +35,82 @@ The top cell `sahtia_top` has the following ports.
 | Port | Direction | Level | Function |
 |---|---|---|---|
 | VDD, VSS | supply | 1.71 to 1.89 V | one supply, -10 to 85 C |
-| Y | input | 0.29 V rest at tt | detector cathode, current drawn out |
-| Z | output | 0.30 V rest at tt, rising | drives 6 pF and the next stage |
+| Y | input | 0.24 V rest at tt | detector cathode, current drawn out |
+| Z | output | 0.27 V rest at tt, rising | drives 6 pF and the next stage |
 | VREF | input | 0.5 V | return of the gain bank and reference of the shift current |
 | IREF | input | 20 uA into the pin | reference current of the bias tree |
 | G1, G0 | input | CMOS 1.8 V, weak pull-down | gain code 00 2 k, 01 4 k, 10 8 k, 11 16 k |
 
 ## 3. Results
 
-The table below gives the figures of one `signoff run signoff/sahtia.toml` on the schematic netlists, with junction areas and estimated wire loads, at the corners tt (tt, 1.80 V, 27 C), slow_cold (ss, 1.71 V, -10 C, high resistors and capacitors) and fast_hot (ff, 1.89 V, 85 C, low). The worst column is the worst over the three corners, and every figure is from the schematic. Nothing has been drawn or extracted yet, and no figure comes from a model.
+The table below gives the worst figure of each row over the four CI corners, tt (tt, 1.80 V, 27 C), slow_cold (ss, 1.71 V, -10 C, resistors and capacitors high), slow_hot (ss, 1.71 V, 85 C, high) and fast_hot (ff, 1.89 V, 85 C, low). The extracted column comes from `signoff run signoff/sahtia.toml` on the drawn and extracted `vcii_core` with the bias tree and the decoder as schematics, with junction areas and estimated wire loads. The schematic column comes from the same command on a copy of the project whose configuration had no layout for `vcii_core`, so every block was its schematic. No figure comes from a model. The follower row is judged on the follower alone, from its schematic (section 3.1).
 
-| Row | Limit | tt | Worst (corner) |
+| Row | Limit | Schematic, worst (corner) | Extracted, worst (corner) |
 |---|---|---|---|
-| transimpedance error, codes 00 to 11 | within 20% | -0.08 to -0.02% | -13.1% (fast_hot, code 11) |
-| bandwidth, 320 pF, 6 pF load | 10 MHz or more | 13.9 MHz (code 11) | 11.95 MHz (fast_hot, code 11) |
-| bandwidth at 16 k over 2 k | 0.7 or more | 0.807 | 0.737 (slow_cold) |
-| input noise, 1 kHz to 10 MHz, 16 k | 1.0 uA or less | 0.58 uA | 0.62 uA (fast_hot) |
-| two photons over one, 16 k | 1.8 to 2.2 | 1.991 | 1.975 (slow_cold) |
-| the same over 10 mismatch samples | 1.8 to 2.2 | 1.987 to 1.998 | tt only |
-| recovery to 1%, 16 k | 120 ns or less | 51 ns | 60 ns (fast_hot) |
-| idle power | 3 mW or less at tt | 1.69 mW | tt only |
-| pulse train, codes that hold | 4 | 4 | tt only |
-| single photons, codes within 0.6 to 1.2 of R x 16 uA | 4 | 4 | 4 (each corner) |
-| boost loop phase margin, 60, 320, 1280 pF | 45 deg or more | 57 deg (60 pF) | 50 deg (slow_cold, 60 pF) |
-| follower overshoot, 6 pF | 20% or less | 0% | 0% (each corner) |
-| shift-current loop phase margin (own row) | 45 deg or more | 72 deg | 68 deg (slow_cold) |
-| start-up after a 10 us ramp | 10 us or less | 4.7 us | 6.3 us (slow_cold) |
-| Z after the ramp against the running level (own row) | within 5 mV | 0.0004 mV | 0.006 mV (slow_cold) |
-| first photon after the ramp over R x 16 uA (own row) | 0.6 to 1.2 | 0.92 | 0.76 (fast_hot) |
-| bandwidth at 1280 pF (stretch) | 3 MHz or more | 5.5 MHz | 3.86 MHz (fast_hot) |
-| transimpedance sigma/mean, 30 samples (stretch) | 1.5% or less | 1.27% (code 00) | tt only |
-| Y input resistance at 1 MHz (reported) | 40 Ohm or less | 21.7 Ohm | 32.0 Ohm (fast_hot) |
+| transimpedance error, codes 00 to 11 | within 20% | +15.7% (slow_hot, code 00) | +15.7% (slow_hot, code 00), -15.1% (fast_hot, code 11) |
+| bandwidth, 320 pF, 6 pF load | 10 MHz or more | 12.55 MHz (slow_hot, code 11) | 11.28 MHz (slow_hot, code 11) |
+| bandwidth at 16 k over 2 k | 0.7 or more | 0.849 (slow_cold) | 0.772 (slow_cold) |
+| input noise, 1 kHz to 10 MHz, 16 k | 1.0 uA or less | 0.884 uA (fast_hot) | 0.885 uA (fast_hot) |
+| two photons over one, 16 k | 1.8 to 2.2 | 1.960 (slow_hot) | 1.975 (slow_hot) |
+| the same over 10 mismatch samples, tt | 1.8 to 2.2 | 1.975 | 1.981 |
+| recovery to 1%, 16 k | 120 ns or less | 56.9 ns (slow_hot) | 63.2 ns (slow_hot) |
+| idle power, tt | 3 mW or less | 2.03 mW | 2.03 mW |
+| pulse train, codes that hold, tt | 4 | 4 | 4 |
+| single photons, codes within 0.6 to 1.2 of R x 16 uA | 4 | 4 (each corner) | 4 (each corner) |
+| boost loop phase margin, 60, 320, 1280 pF | 45 deg or more | 61.0 deg (tt, 60 pF) | 54.7 deg (tt, 60 pF) |
+| follower overshoot, 6 pF | 20% or less | 0% (each corner) | not extracted (3.1) |
+| shift-current loop phase margin (own row) | 45 deg or more | 67.5 deg (slow_cold) | 67.8 deg (slow_cold) |
+| start-up after a 10 us ramp | 10 us or less | 6.24 us (slow_hot) | 6.25 us (slow_hot) |
+| Z after the ramp against the running level (own row) | within 5 mV | 0.010 mV (slow_hot) | 0.011 mV (slow_hot) |
+| first photon after the ramp over R x 16 uA (own row) | 0.6 to 1.2 | 1.040 (slow_cold) | 0.787 (fast_hot) |
+| boost-current gate line after the ramp (own row) | within 5 mV | 0.0004 mV | 0.0004 mV |
+| bandwidth at 1280 pF (stretch) | 3 MHz or more | 4.28 MHz (slow_hot) | 4.19 MHz (slow_hot) |
+| transimpedance sigma/mean, 30 samples, tt (stretch) | 1.5% or less | 0.63% | 0.92% (code 01) |
+| Y input resistance at 1 MHz (stretch, reported) | 40 Ohm or less | 28.5 Ohm (slow_hot) | 28.8 Ohm (slow_hot) |
 
-Rows marked own are the project's own rows in `signoff/sahtia.toml`, beside the locked ones. The same run printed the headroom at the two-photon peak at 16 kOhm. The common-gate drain-source voltage falls to 216 mV at slow_cold (its saturation voltage is about 75 mV), the shift source keeps 288 mV at slow_cold, and the follower's drain node A stays 59 to 147 mV below its gate. At tt, the code changes of the pulse train put at most 1.2 mV on Z.
+Rows marked own are the project's own rows in `signoff/sahtia.toml`, beside the locked ones. `signoff run signoff/vcii_core.toml` on the drawn core gives zero DRC errors in the KLayout and Magic decks, an LVS match (48 devices and 23 ports after merging), 11.28 MHz for `core_bandwidth` at slow_hot, code 11, and SIGNOFF PASS. The core measures 16,101 um2 (`vcii_core.area_um2`) with 1,250 fF of extracted wiring.
 
-Not built yet, and so open in `signoff/pending`: the Verilog-A model and its agreement row, the decoder's RTL, bench, reset test and flow, the drawn and extracted core with its analog configuration, the datasheet, and three of the four planted faults. The block runs at the specification's crossings outside CI have not been run.
+### 3.1 Printed figures and limits of the benches
 
-The plots in `doc/` are generated by `make plots` (doc/plots.py) from typical-corner runs of the schematic: the transimpedance of each code (doc/transimpedance_tt.png) and the pulse train through the four codes (doc/chain_train_tt.png).
+The same extracted run printed the figures below, which no row judges.
+
+| Figure | Value | Bench |
+|---|---|---|
+| common-gate drain-source voltage at the two-photon peak | 275 mV at slow_cold | two_photon |
+| shift source drain-source voltage at the two-photon peak | 298 mV at slow_cold | two_photon |
+| follower node A against its gate, least | 157 mV below at fast_hot | two_photon |
+| X sink cascode drain-source voltage, code 11 | 211 mV at slow_hot (saturation voltage 112 mV in a schematic operating point) | transimpedance |
+| X rest level, code 11 | 485 to 495 mV | transimpedance |
+| X capacitance estimated from the X pole | 406 to 450 fF (313 fF on the schematic at slow_cold) | bandwidth_ratio |
+| code-change glitch at Z in the pulse train | 2.75 mV at worst, tt | chain_train |
+| Y input resistance at 1 MHz | 18.7 Ohm at tt, 20.2 at slow_cold, 28.8 at slow_hot, 24.0 at fast_hot | y_impedance |
+
+The supply rejection has no limit. The `supply_rejection` bench drives VDD with an AC source and gives Z over VDD at 16 kOhm, and the input current that 10 mV of ripple stands for. The following figures come from `signoff sim signoff/sahtia.toml supply_rejection` at each corner on the extracted core, because `signoff run` runs only benches that a row judges.
+
+| Corner | Z/VDD at 1 MHz | Z/VDD at 10 MHz | 10 mV at 1 MHz as input current | 10 mV at 10 MHz as input current |
+|---|---|---|---|---|
+| tt | -14.5 dB | +2.7 dB | 0.12 uA | 1.02 uA |
+| slow_cold | -12.7 dB | +6.1 dB | 0.13 uA | 1.40 uA |
+| slow_hot | -13.6 dB | +3.5 dB | 0.11 uA | 1.08 uA |
+| fast_hot | -13.3 dB | +4.3 dB | 0.16 uA | 1.44 uA |
+
+The follower row runs `follower_step`, which drives the follower alone from its schematic through 2 kOhm, because the core's X is no port of the drawn cell. The follower inside the extracted core is exercised by the two_photon, recovery and chain rows.
+
+The crossings of the specification's ranges and the mismatch runs at slow_cold and slow_hot are recorded in `doc/crossings.rst`, made by `make crossings` and `make mismatch` outside CI. Every row held there, and every mismatch sample kept the transimpedance within 20% (17.0% at worst, slow_hot, code 00). The X offset at code 11 has a sigma of about 30 mV, twice the plan's budget (`doc/failures.rst`, note 1.20).
+
+Not built yet, and so open in `signoff/pending`: the Verilog-A model and its agreement row, the decoder's RTL, bench, reset test and flow, the datasheet, and the planted faults that wait for the model and the logic.
+
+The plots in `doc/` are generated by `make plots` (doc/plots.py and doc/layout_png.py): the transimpedance of each code at tt (doc/transimpedance_tt.png), the pulse train through the four codes at tt (doc/chain_train_tt.png) and the drawn core (doc/vcii_core_layout.png, from the GDS that `make layout` builds).
+
+![drawn core](doc/vcii_core_layout.png)
 
 ## 4. Use
 
-The project needs these tools on the machine: ngspice 45, the sky130A kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on this machine, which runs every bench at every corner and judges each figure against the specification's locked limits in `signoff/sahtia.limits.toml`. Only a run that ends SIGNOFF PASS is signed off. While rows or parts stand in `signoff/pending`, a clean run ends SIGNOFF OPEN.
+The project needs these tools on the machine: ngspice 45, Magic, Netgen and KLayout, the sky130A kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on this machine. It builds the layout, runs every bench at every corner, checks DRC and LVS of the drawn core, and judges each figure against the specification's locked limits in `signoff/sahtia.limits.toml` and `signoff/vcii_core.limits.toml`. Only a run that ends SIGNOFF PASS is signed off. While rows or parts stand in `signoff/pending`, a clean run ends SIGNOFF OPEN.
+
+Build the stimuli and draw the core into `build/vcii_core.gds`:
+
+    make all
 
 Simulate the whole circuit at typical and print its results:
 
@@ -86,11 +124,15 @@ Run the tests, which run pytest and then `signoff run` whole on each configurati
 
 ## 5. Layout of the repository
 
+The repository holds the following folders.
+
 | Path | Contents |
 |---|---|
 | spice/ | one hand-written subcircuit a block |
+| layout/ | vcii_core.tcl, the Magic script that draws the core from the kit's device generators |
 | benches/ | plain ngspice decks, one a bench, with the detector model (detector.inc), the next stage (load.inc) and the harness; the two stimulus includes are generated by `make stimulus` |
 | sahtia_meas/ | measurement package: bandwidth, peak ratio, recovery, the whole-circuit analyses and the stimulus schedules |
 | tests/ | pytest tests, their self-made decks in tests/cases/ and the planted fault patches in tests/faults/ |
-| signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | design review table, design failures, plots |
+| signoff/ | the configurations, the locked limits and the pending list |
+| crossings/ | the crossing corners and the runner of `make crossings` and `make mismatch` |
+| doc/ | design review table, design failures, crossing runs, plots |
