@@ -242,3 +242,30 @@ Fix. After the changes above, ``bandwidth_ratio``, ``boost_loop`` and ``bandwidt
      - 11.28 MHz
 
 The extracted core lands below the run with added capacitance, so the drawn core adds more than 60 fF at X and 20 fF at the gate in effect.
+
+1.23 Follower gate on X
+-----------------------
+
+Symptom. The first cut held a bandwidth ratio of 0.737 at slow_cold, with about 0.43 pF at X.
+
+Cause. The follower M1 (300 um) hung on X through the 0.2 pF bypass capacitor from X to its gate, and M1 runs in weak inversion, where its width buys no gm.
+
+Fix. M1 is 150 um (15 fingers in deep n-well), which costs about 25 mV of gate-source voltage. The bandwidth_ratio bench now prints an X capacitance estimated from the X pole at code 11, 313 fF on the schematic and 425 fF on the extracted core at slow_cold.
+
+1.24 Devices the generators cannot draw
+---------------------------------------
+
+Symptom. The first cut used res_high_po at w = 1 um and MIM capacitors of 32 to 50 um a side, which the kit's Magic generators do not draw.
+
+Cause. The first cut was sized on the models alone.
+
+Fix. The shift resistor, the shift-current resistor, the cascode reference and the boost reference are 5 kOhm units (w = 1.41 um, l = 20.5 um), so the resistors whose ratio sets a voltage share one width and unit. The 100 kOhm filter stays at 0.35 um, and every MIM capacitor is tiled at 30 um a side.
+
+1.25 X sink cascode at high resistors and 85 C
+----------------------------------------------
+
+Symptom. The X sink cascode's source sat at 10 uA times 30 kOhm of res_high_po, 0.34 V at slow_hot, which left it 0.16 V against a saturation voltage of 0.15 to 0.18 V.
+
+Cause. The reference followed the resistor corner, which is high at the slow corners.
+
+Fix. The reference is five 5 kOhm units, 0.25 V at tt, and the boost reference for Y moved to 0.25 V with it, so the Y and X sinks keep equal drain voltages. The transimpedance bench prints the cascode's drain-source voltage, 211 mV at slow_hot, code 11, on the extracted core.
