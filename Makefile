@@ -26,8 +26,8 @@ layout: build/vcii_core.gds
 build/vcii_core.gds: layout/vcii_core.tcl
 	mkdir -p build
 	rm -f $@
-	$(MAGIC) layout/vcii_core.tcl </dev/null
-	test -s $@
+	$(MAGIC) layout/vcii_core.tcl </dev/null >build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
+	@test -s $@ || { tail -20 build/layout.log; echo "layout/vcii_core.tcl wrote no GDS" >&2; exit 1; }
 
 # Whole circuit at typical
 sim: all

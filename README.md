@@ -68,7 +68,7 @@ The table below gives the worst figure of each row over the four CI corners, tt 
 | transimpedance sigma/mean, 30 samples, tt (stretch) | 1.5% or less | 0.63% | 0.92% (code 01) |
 | Y input resistance at 1 MHz (stretch, reported) | 40 Ohm or less | 28.5 Ohm (slow_hot) | 28.8 Ohm (slow_hot) |
 
-Rows marked own are the project's own rows in `signoff/sahtia.toml`, beside the locked ones. `signoff run signoff/vcii_core.toml` on the drawn core gives zero DRC errors in the KLayout and Magic decks, an LVS match (48 devices and 23 ports after merging), 11.28 MHz for `core_bandwidth` at slow_hot, code 11, and SIGNOFF PASS. The core measures 16,101 um2 (`vcii_core.area_um2`) with 1,250 fF of extracted wiring.
+Rows marked own are the project's own rows in `signoff/sahtia.toml`, beside the locked ones. `signoff run signoff/vcii_core.toml` on the drawn core gives zero DRC errors in the KLayout and Magic decks, an LVS match (48 devices and 23 ports after merging), 11.28 MHz for `core_bandwidth` at slow_hot, code 11, and SIGNOFF PASS. The core measures 16,072 um2 (`vcii_core.area_um2`, 163 by 99 um) with 1,250 fF of extracted wiring.
 
 ### 3.1 Printed figures and limits of the benches
 
