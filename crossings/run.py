@@ -109,8 +109,9 @@ def write(crossings, mismatch, path):
                     lines.append([bench, name, verdict, detail])
                     if verdict != "met":
                         misses.append((corner, name, detail))
-                if code != 0 or errors:
-                    lines.append([bench, "(run)", "failed", "; ".join(errors)[:300] or f"exit {code}"])
+                if code != 0 or errors or not rows:
+                    reason = "; ".join(errors)[:300] or (f"exit {code}" if code else "no row printed")
+                    lines.append([bench, "(run)", "failed", reason])
                     misses.append((corner, bench, "the run failed"))
             text.append(f"The table below gives the rows at {corner}.")
             text.append("")
@@ -136,7 +137,7 @@ def write(crossings, mismatch, path):
                 lines.append([bench, f"row {name}", f"{verdict}, {detail}"])
                 if verdict != "met":
                     misses.append((corner, name, detail))
-            if code != 0 or errors:
+            if code != 0 or errors or not rows:
                 lines.append([bench, corner, "the run failed"])
                 misses.append((corner, bench, "the run failed"))
         text.append("The table below gives the mismatch runs.")
@@ -181,7 +182,8 @@ def load(part):
 
 def main():
     parser = argparse.ArgumentParser(description="run the crossings or the mismatch runs")
-    parser.add_argument("part", choices=["crossings", "mismatch"])
+    parser.add_argument("part", choices=["crossings", "mismatch", "write"],
+                        help="runs to make, or write to rewrite the document from the saved runs")
     parser.add_argument("--jobs", type=int, default=max(1, (os.cpu_count() or 2) // 2))
     parser.add_argument("--out", default=str(ROOT / "doc" / "crossings.rst"))
     parser.add_argument("--schematic", action="store_true")
@@ -189,10 +191,11 @@ def main():
     source = ("the schematic" if options.schematic
               else "the extracted core with schematic bias and decoder")
 
-    results = run_part(options.part, options.jobs, options.schematic)
-    path = ROOT / "build" / "crossings" / f"{options.part}.json"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps({"source": source, "results": results}))
+    if options.part != "write":
+        results = run_part(options.part, options.jobs, options.schematic)
+        path = ROOT / "build" / "crossings" / f"{options.part}.json"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(json.dumps({"source": source, "results": results}))
 
     crossings, mismatch = load("crossings"), load("mismatch")
     misses = write(crossings, mismatch, options.out)
