@@ -534,6 +534,37 @@ proc pair_tap {type x0 y0 x1 y1} {
     }
 }
 
+# Column centres of a dummy, A, B, B, A, dummy row starting at x = left
+proc pair_columns {left dhalf half gap} {
+    set x0 [expr {$left + $dhalf}]
+    set x1 [expr {$x0 + $dhalf + $gap + $half}]
+    set x2 [expr {$x1 + 2 * $half + $gap}]
+    set x3 [expr {$x2 + 2 * $half + $gap}]
+    set x4 [expr {$x3 + 2 * $half + $gap}]
+    set x5 [expr {$x4 + $half + $gap + $dhalf}]
+    return [list $x0 $x1 $x2 $x3 $x4 $x5]
+}
+
+# One common-centroid row, names in column order, one-finger dummies at the ends
+proc pair_row {model names finger length unit_fingers columns y} {
+    foreach name $names x $columns fingers [list 1 $unit_fingers $unit_fingers $unit_fingers $unit_fingers 1] {
+        pair_device $model $name $finger $length $fingers $x $y
+    }
+}
+
+# Source and drain vias of the four units. Left units have sources on even
+# stripes, right units are mirrored.
+proc pair_unit_vias {columns half length unit_fingers a_source a_drain b_source b_drain} {
+    lassign $columns x0 x1 x2 x3 x4
+    foreach {x source drain flip} [list $x1 $a_source $a_drain 0 $x2 $b_source $b_drain 0 \
+                                        $x3 $b_source $b_drain 1 $x4 $a_source $a_drain 1] {
+        for {set k 0} {$k <= $unit_fingers} {incr k} {
+            set sx [pair_stripe $x $half $length $k]
+            pair_via1 $sx [expr {($k + $flip) % 2 == 0 ? $source : $drain}]
+        }
+    }
+}
+
 proc draw_pmos_mirror {} {
     load pmos_mirror
     box 0 0 0 0
@@ -560,12 +591,8 @@ proc draw_pmos_mirror {} {
     set gap             0.6
 
     # column centers
-    set x0 [expr {2.4 + $mirror_dhalf}]
-    set x1 [expr {$x0 + $mirror_dhalf + $gap + $mirror_half}]
-    set x2 [expr {$x1 + 2 * $mirror_half + $gap}]
-    set x3 [expr {$x2 + 2 * $mirror_half + $gap}]
-    set x4 [expr {$x3 + 2 * $mirror_half + $gap}]
-    set x5 [expr {$x4 + $mirror_half + $gap + $mirror_dhalf}]
+    set columns [pair_columns 2.4 $mirror_dhalf $mirror_half $gap]
+    lassign $columns x0 x1 x2 x3 x4 x5
     set right_diff [expr {$x5 + $mirror_dhalf}]
     set right_edge [expr {$right_diff + 2.3}]
 
@@ -578,21 +605,11 @@ proc draw_pmos_mirror {} {
     set cascode_y      [expr {($cascode_bottom + $cascode_top) / 2.0}]
     set mirror_y       [expr {($mirror_bottom + $mirror_top) / 2.0}]
 
-    # mirror row
-    pair_device pfet_01v8 XMPD1  $mirror_finger $mirror_l 1               $x0 $mirror_y
-    pair_device pfet_01v8 XMPA_1 $mirror_finger $mirror_l $mirror_unit_nf $x1 $mirror_y
-    pair_device pfet_01v8 XMPB_1 $mirror_finger $mirror_l $mirror_unit_nf $x2 $mirror_y
-    pair_device pfet_01v8 XMPB_2 $mirror_finger $mirror_l $mirror_unit_nf $x3 $mirror_y
-    pair_device pfet_01v8 XMPA_2 $mirror_finger $mirror_l $mirror_unit_nf $x4 $mirror_y
-    pair_device pfet_01v8 XMPD2  $mirror_finger $mirror_l 1               $x5 $mirror_y
-
-    # cascode row
-    pair_device pfet_01v8 XMPD3   $cascode_finger $cascode_l 1                $x0 $cascode_y
-    pair_device pfet_01v8 XMPAC_1 $cascode_finger $cascode_l $cascode_unit_nf $x1 $cascode_y
-    pair_device pfet_01v8 XMPBC_1 $cascode_finger $cascode_l $cascode_unit_nf $x2 $cascode_y
-    pair_device pfet_01v8 XMPBC_2 $cascode_finger $cascode_l $cascode_unit_nf $x3 $cascode_y
-    pair_device pfet_01v8 XMPAC_2 $cascode_finger $cascode_l $cascode_unit_nf $x4 $cascode_y
-    pair_device pfet_01v8 XMPD4   $cascode_finger $cascode_l 1                $x5 $cascode_y
+    # mirror and cascode rows
+    pair_row pfet_01v8 {XMPD1 XMPA_1 XMPB_1 XMPB_2 XMPA_2 XMPD2} \
+        $mirror_finger $mirror_l $mirror_unit_nf $columns $mirror_y
+    pair_row pfet_01v8 {XMPD3 XMPAC_1 XMPBC_1 XMPBC_2 XMPAC_2 XMPD4} \
+        $cascode_finger $cascode_l $cascode_unit_nf $columns $cascode_y
 
     # well and tap ring
     pair_paint nwell 1.1 0 [expr {$right_diff + 1.25}] [expr {$mirror_top + 1.76}]
@@ -623,19 +640,10 @@ proc draw_pmos_mirror {} {
     }
 
     # mirror sources and drains
-    # Left units have sources on even stripes, right units are mirrored.
     set a_y [expr {$mirror_top - 2.3}]
     set b_y [expr {$mirror_top - 3.4}]
-    foreach {x net flip} [list $x1 a 0 $x2 b 0 $x3 b 1 $x4 a 1] {
-        for {set k 0} {$k <= $mirror_unit_nf} {incr k} {
-            set sx [pair_stripe $x $mirror_half $mirror_l $k]
-            if {($k + $flip) % 2 == 0} {
-                pair_via1 $sx [expr {$mirror_top - 1.0}]
-            } else {
-                pair_via1 $sx [set ${net}_y]
-            }
-        }
-    }
+    set vdd_y [expr {$mirror_top - 1.0}]
+    pair_unit_vias $columns $mirror_half $mirror_l $mirror_unit_nf $vdd_y $a_y $vdd_y $b_y
     set a_left  [expr {[pair_stripe $x1 $mirror_half $mirror_l 1] - 0.2}]
     set a_right [expr {[pair_stripe $x4 $mirror_half $mirror_l [expr {$mirror_unit_nf - 1}]] + 0.2}]
     set b_left  [expr {[pair_stripe $x2 $mirror_half $mirror_l 1] - 0.2}]
@@ -648,16 +656,7 @@ proc draw_pmos_mirror {} {
     set cb_y  [expr {$cascode_top - 2.55}]
     set in_y  [expr {$cascode_top - 3.45}]
     set out_y [expr {$cascode_bottom + 0.8}]
-    foreach {x source drain flip} [list $x1 ca in 0 $x2 cb out 0 $x3 cb out 1 $x4 ca in 1] {
-        for {set k 0} {$k <= $cascode_unit_nf} {incr k} {
-            set sx [pair_stripe $x $cascode_half $cascode_l $k]
-            if {($k + $flip) % 2 == 0} {
-                pair_via1 $sx [set ${source}_y]
-            } else {
-                pair_via1 $sx [set ${drain}_y]
-            }
-        }
-    }
+    pair_unit_vias $columns $cascode_half $cascode_l $cascode_unit_nf $ca_y $in_y $cb_y $out_y
     set last $cascode_unit_nf
     foreach {x flip} [list $x1 0 $x4 1] {
         set left  [expr {[pair_stripe $x $cascode_half $cascode_l $flip] - 0.2}]
@@ -707,9 +706,7 @@ proc draw_pmos_mirror {} {
         VDD 0 [expr {$mirror_top + 0.735}] $right_edge $top_edge]
     set index 1
     foreach {name px0 py0 px1 py1} $ports {
-        pair_paint metal2 $px0 $py0 $px1 $py1
-        label $name c metal2
-        port make $index
+        layout_port $name $index $px0 $py0 $px1 $py1
         incr index
     }
     select clear
@@ -743,12 +740,8 @@ proc draw_sink_pair {} {
     set gap             0.6
 
     # column centers
-    set x0 [expr {2.4 + $sink_dhalf}]
-    set x1 [expr {$x0 + $sink_dhalf + $gap + $sink_half}]
-    set x2 [expr {$x1 + 2 * $sink_half + $gap}]
-    set x3 [expr {$x2 + 2 * $sink_half + $gap}]
-    set x4 [expr {$x3 + 2 * $sink_half + $gap}]
-    set x5 [expr {$x4 + $sink_half + $gap + $sink_dhalf}]
+    set columns [pair_columns 2.4 $sink_dhalf $sink_half $gap]
+    lassign $columns x0 x1 x2 x3 x4 x5
     set xc [expr {$x5 + $sink_dhalf + 1.0 + $cascode_half}]
     set right_diff [expr {$xc + $cascode_half}]
     set right_edge [expr {$right_diff + 2.3}]
@@ -760,12 +753,8 @@ proc draw_sink_pair {} {
     set cascode_y [expr {$bottom + $cascode_finger / 2.0}]
 
     # sink array
-    pair_device nfet_01v8 XMND1  $sink_finger $sink_l 1             $x0 $y
-    pair_device nfet_01v8 XMYS_1 $sink_finger $sink_l $sink_unit_nf $x1 $y
-    pair_device nfet_01v8 XMXS_1 $sink_finger $sink_l $sink_unit_nf $x2 $y
-    pair_device nfet_01v8 XMXS_2 $sink_finger $sink_l $sink_unit_nf $x3 $y
-    pair_device nfet_01v8 XMYS_2 $sink_finger $sink_l $sink_unit_nf $x4 $y
-    pair_device nfet_01v8 XMND2  $sink_finger $sink_l 1             $x5 $y
+    pair_row nfet_01v8 {XMND1 XMYS_1 XMXS_1 XMXS_2 XMYS_2 XMND2} \
+        $sink_finger $sink_l $sink_unit_nf $columns $y
 
     # X sink cascode
     pair_device nfet_01v8 XMXC $cascode_finger $cascode_l $cascode_nf $xc $cascode_y
@@ -794,21 +783,11 @@ proc draw_sink_pair {} {
     }
 
     # sink sources and drains
-    # Left units have sources on even stripes, right units are mirrored.
     set vss_y [expr {$bottom + 0.6}]
     set y_y   [expr {$bottom + 1.9}]
     set xs_y  [expr {$top - 2.0}]
     set out_y [expr {$top - 0.9}]
-    foreach {x net flip} [list $x1 y 0 $x2 xs 0 $x3 xs 1 $x4 y 1] {
-        for {set k 0} {$k <= $sink_unit_nf} {incr k} {
-            set sx [pair_stripe $x $sink_half $sink_l $k]
-            if {($k + $flip) % 2 == 0} {
-                pair_via1 $sx $vss_y
-            } else {
-                pair_via1 $sx [set ${net}_y]
-            }
-        }
-    }
+    pair_unit_vias $columns $sink_half $sink_l $sink_unit_nf $vss_y $y_y $vss_y $xs_y
 
     # cascode sources and drains
     for {set k 0} {$k <= $cascode_nf} {incr k} {
@@ -853,9 +832,7 @@ proc draw_sink_pair {} {
         VSS 0 0 $right_edge 1.2]
     set index 1
     foreach {name px0 py0 px1 py1} $ports {
-        pair_paint metal2 $px0 $py0 $px1 $py1
-        label $name c metal2
-        port make $index
+        layout_port $name $index $px0 $py0 $px1 $py1
         incr index
     }
     select clear
