@@ -43,7 +43,7 @@ def simulate(config, bench, corner, samples=0, schematic=False):
     if samples:
         command += ["--samples", str(samples)]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    return bench, corner, done.returncode, done.stdout + done.stderr
+    return done.returncode, done.stdout + done.stderr
 
 
 def parse(text):
@@ -166,18 +166,19 @@ def run_part(part, jobs_count, schematic):
         futures = {pool.submit(simulate, *job): job for job in jobs}
         for future in concurrent.futures.as_completed(futures):
             _, bench, corner, samples, _ = futures[future]
-            _, _, code, text = future.result()
+            code, text = future.result()
             results[f"{bench} {corner}"] = (code,) + parse(text)
             print(f"{part}: {bench} {corner}: exit {code}", flush=True)
     return results
 
 
+def saved(part):
+    return ROOT / "build" / "crossings" / f"{part}.json"
+
+
 def load(part):
-    path = ROOT / "build" / "crossings" / f"{part}.json"
-    if not path.exists():
-        return None
-    saved = json.loads(path.read_text())
-    return saved
+    path = saved(part)
+    return json.loads(path.read_text()) if path.exists() else None
 
 
 def main():
@@ -193,7 +194,7 @@ def main():
 
     if options.part != "write":
         results = run_part(options.part, options.jobs, options.schematic)
-        path = ROOT / "build" / "crossings" / f"{options.part}.json"
+        path = saved(options.part)
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(json.dumps({"source": source, "results": results}))
 

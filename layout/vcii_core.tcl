@@ -50,9 +50,9 @@ proc layout_via3 {x y {pad 0.21}} {
     layout_rect metal4 [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
 }
 
-proc layout_port {name index x1 y1 x2 y2} {
-    layout_rect metal2 $x1 $y1 $x2 $y2
-    label $name c metal2
+proc layout_port {name index x1 y1 x2 y2 {layer metal2}} {
+    layout_rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
     port make $index
 }
 
@@ -1533,10 +1533,24 @@ proc core_read_pins {cell} {
     select clear
 }
 
-proc core_label {name index layer x1 y1 x2 y2} {
-    layout_rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make $index
+# Core port on the lower end of a metal3 track
+proc core_bottom_port {name track} {
+    global core_bottom
+    layout_port $name [core_index $name] [expr {$track - 0.25}] $core_bottom \
+        [expr {$track + 0.25}] [expr {$core_bottom + 0.5}] metal3
+}
+
+proc core_stub_x {cell name x} {
+    lassign [core_pin_centre $cell $name] px y
+    core_wire metal2 $px $y $x $y
+    return $y
+}
+
+proc core_index {name} {
+    set ports {Y YS Z VREF S1 S1B S2 S2B S3 S3B NB NC PC VRY PSH NSH PBT PBF NBF NT PT VDD VSS}
+    set index [lsearch -exact $ports $name]
+    if {$index < 0} {error "not a core port: $name"}
+    return [expr {$index + 1}]
 }
 
 # Metal2 stub from a block's port to a channel track, then a via2 onto metal3
@@ -1547,14 +1561,14 @@ proc core_stub {cell name track} {
     return $y
 }
 
-# A port brought down a metal3 track to the core's lower edge and labelled there
-proc core_drop {cell name track portname index} {
+# A block port brought down a metal3 track to the core's lower edge, and
+# labelled there unless the net has another leg
+proc core_drop {cell name track {portname ""}} {
     global core_bottom
     set y [core_stub $cell $name $track]
     core_wire metal3 $track $y $track $core_bottom
     if {$portname ne ""} {
-        core_label $portname $index metal3 [expr {$track - 0.25}] $core_bottom \
-            [expr {$track + 0.25}] [expr {$core_bottom + 0.5}]
+        core_bottom_port $portname $track
     }
 }
 
@@ -1566,7 +1580,7 @@ proc core_join {x1 x2 y} {
 }
 
 proc draw_vcii_core {} {
-    global core_origin core_size core_bottom
+    global core_size core_bottom
 
     foreach cell {rgc_buffer boost_amp pmos_mirror sink_pair gain_bank fvf_buffer} {
         core_read_pins $cell
@@ -1626,8 +1640,7 @@ proc draw_vcii_core {} {
     set track [expr {$left - 1.5}]
     foreach {cell name port} {rgc_buffer Y Y rgc_buffer NT NT rgc_buffer PT PT
                                boost_amp INN YS boost_amp INP VRY boost_amp PB PBT} {
-        set portname [expr {$port eq "Y" ? "" : $port}]
-        core_drop $cell $name $track $portname [core_index $port]
+        core_drop $cell $name $track [expr {$port eq "Y" ? "" : $port}]
         set left_track($port) $track
         set track [expr {$track - $pitch}]
     }
@@ -1641,18 +1654,14 @@ proc draw_vcii_core {} {
     core_wire metal3 $d_track $y1 $d_track $y2
     set track [expr {$track + $pitch}]
     foreach {cell name port} {sink_pair Y Y sink_pair NB NB sink_pair NC NC pmos_mirror PC PC} {
-        set portname [expr {$port eq "NC" ? "" : $port}]
-        core_drop $cell $name $track $portname [core_index $port]
+        core_drop $cell $name $track [expr {$port eq "NC" ? "" : $port}]
         set middle_track($port) $track
         set track [expr {$track + $pitch}]
     }
 
     # gain bank ports, straight down
     foreach name {VREF S1 S1B S2 S2B S3 S3B} {
-        lassign [core_pin_centre gain_bank $name] x y
-        layout_via2 $x $y 0.25
-        core_wire metal3 $x $y $x $bottom
-        core_label $name [core_index $name] metal3 [expr {$x - 0.25}] $bottom [expr {$x + 0.25}] [expr {$bottom + 0.5}]
+        core_drop gain_bank $name [lindex [core_pin_centre gain_bank $name] 0] $name
     }
 
     # follower bias, jogged past the right end of the gain bank
@@ -1665,7 +1674,7 @@ proc draw_vcii_core {} {
         core_join $x $track $jog
         core_wire metal3 $track $jog $track $bottom
         if {$port ne "NC"} {
-            core_label $port [core_index $port] metal3 [expr {$track - 0.25}] $bottom [expr {$track + 0.25}] [expr {$bottom + 0.5}]
+            core_bottom_port $port $track
         }
         set right_track($port) $track
         set track [expr {$track + $pitch}]
@@ -1675,9 +1684,9 @@ proc draw_vcii_core {} {
 
     # nets with two legs, joined under the blocks
     core_join $left_track(Y) $middle_track(Y) [expr {$bottom + 3.0}]
-    core_label Y [core_index Y] metal3 [expr {$middle_track(Y) - 0.25}] $bottom [expr {$middle_track(Y) + 0.25}] [expr {$bottom + 0.5}]
+    core_bottom_port Y $middle_track(Y)
     core_join $middle_track(NC) $right_track(NC) [expr {$bottom + 1.5}]
-    core_label NC [core_index NC] metal3 [expr {$right_track(NC) - 0.25}] $bottom [expr {$right_track(NC) + 0.25}] [expr {$bottom + 0.5}]
+    core_bottom_port NC $right_track(NC)
 
     # output
     lassign [core_pin_centre fvf_buffer Z] x y
@@ -1685,13 +1694,13 @@ proc draw_vcii_core {} {
     core_wire metal2 $x $y [expr {$x + 1.5}] $y
     layout_via2 [expr {$x + 1.5}] $y 0.25
     core_wire metal3 [expr {$x + 1.5}] $y $edge $y
-    core_label Z [core_index Z] metal3 [expr {$edge - 0.5}] [expr {$y - 0.25}] $edge [expr {$y + 0.25}]
+    layout_port Z [core_index Z] [expr {$edge - 0.5}] [expr {$y - 0.25}] $edge [expr {$y + 0.25}] metal3
 
     # ground bus under the blocks
     set bus_low  [expr {$bottom + 4.5}]
     set bus_high [expr {$bottom + 6.5}]
     layout_rect metal4 [expr {$vdd_left - 1.0}] $bus_low $edge $bus_high
-    core_label VSS [core_index VSS] metal4 [expr {$vdd_left - 1.0}] $bus_low [expr {$vdd_left}] $bus_high
+    layout_port VSS [core_index VSS] [expr {$vdd_left - 1.0}] $bus_low $vdd_left $bus_high metal4
     set bus_y [expr {($bus_low + $bus_high) / 2.0}]
     foreach cell {rgc_buffer sink_pair gain_bank} {
         lassign [core_pin_centre $cell VSS] x y
@@ -1710,7 +1719,7 @@ proc draw_vcii_core {} {
     set vdd_high [expr {$top + 4.0}]
     set vdd_y    [expr {($vdd_low + $vdd_high) / 2.0}]
     layout_rect metal4 [expr {$vdd_left - 2.2}] $vdd_low $edge $vdd_high
-    core_label VDD [core_index VDD] metal4 [expr {$vdd_left - 2.2}] $vdd_low [expr {$vdd_left - 1.2}] $vdd_high
+    layout_port VDD [core_index VDD] [expr {$vdd_left - 2.2}] $vdd_low [expr {$vdd_left - 1.2}] $vdd_high metal4
     foreach cell {boost_amp pmos_mirror fvf_buffer} {
         lassign [core_pin_centre $cell VDD] x y
         layout_via2 $x $y 0.25
@@ -1722,19 +1731,6 @@ proc draw_vcii_core {} {
     layout_via3 $vdd_left $vdd_y 0.25
 
     select top cell
-}
-
-proc core_stub_x {cell name x} {
-    lassign [core_pin_centre $cell $name] px y
-    core_wire metal2 $px $y $x $y
-    return $y
-}
-
-proc core_index {name} {
-    set ports {Y YS Z VREF S1 S1B S2 S2B S3 S3B NB NC PC VRY PSH NSH PBT PBF NBF NT PT VDD VSS}
-    set index [lsearch -exact $ports $name]
-    if {$index < 0} {error "not a core port: $name"}
-    return [expr {$index + 1}]
 }
 
 # =============================================================================

@@ -85,12 +85,12 @@ XCC2  RT   VSS  sky130_fd_pr__cap_mim_m3_1 w=5 l=5                              
 
 * NSH copy
 XMP9  NSH  PSH  VDD  VDD  sky130_fd_pr__pfet_01v8 w=40  l=4   nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74     $ same branch copy, 20 uA
-XMN9C NSH  NC   nshd VSS  sky130_fd_pr__nfet_01v8 w=10  l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16     $ cascode, drain of XMN9 at 0.30 V as in the sink at X
+XMN9C NSH  NC   nshd VSS  sky130_fd_pr__nfet_01v8 w=10  l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16     $ cascode, drain of XMN9 at 0.25 V as in the sink at X
 XMN9  nshd NSH  VSS  VSS  sky130_fd_pr__nfet_01v8 w=15  l=1.5 nf=2 ad=2.175 as=4.35 pd=16.16 ps=32.32   $ shift-sink density
 
 * Common-gate boost current
-* A beta multiplier whose current rises with temperature and at the slow
-* corner, as the common-gate gm falls. NT and PT carry it to the core.
+* A beta multiplier whose current rises with temperature, as the common-gate
+* gm falls. NT and PT carry it to the core.
 XMBA  NT   NT   VSS  VSS  sky130_fd_pr__nfet_01v8 w=24  l=3   nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58    $ NT unit, 10 uA at tt, low saturation voltage for the Y copy
 XMBB  PT   NT   nbs  VSS  sky130_fd_pr__nfet_01v8 w=96  l=3   nf=4 ad=13.92 as=17.4 pd=110 ps=137.5    $ four units
 XRBS  nbs  VSS  VSS  sky130_fd_pr__res_high_po w=1.41 l=20.5                                          $ one 5 kOhm unit sets the current
