@@ -10,9 +10,9 @@ STIMULI := benches/chain_stimulus.inc benches/chain_train_stimulus.inc
 BENCHES := transimpedance bandwidth bandwidth_ratio noise two_photon recovery power shift_loop \
            chain chain_train boost_loop follower_step startup y_impedance supply_rejection
 
-.PHONY: all stimulus layout sim plots crossings mismatch test pytest signoff clean
+.PHONY: all stimulus layout logic sim plots datasheet crossings mismatch test pytest signoff clean model model-fit model-sweep model-train
 
-all: stimulus layout
+all: stimulus layout logic model
 
 # Generated stimuli
 stimulus: $(STIMULI)
@@ -29,17 +29,63 @@ build/vcii_core.gds: layout/vcii_core.tcl
 	$(MAGIC) layout/vcii_core.tcl </dev/null >build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
 	@test -s $@ || { tail -20 build/layout.log; echo "layout/vcii_core.tcl wrote no GDS" >&2; exit 1; }
 
+# Gain decode through the stock flow, and its routed netlist as kit cells
+LOGIC_RESULTS := build/logic/flow/results/sky130hd/gain_decode/base
+KIT_SPICE     := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+logic: build/logic/gain_decode.spice
+
+build/logic/flow.txt: rtl/gain_decode.sv flow/config.mk flow/gain_decode.sdc flow/run.sh flow/report.tcl
+	mkdir -p build/logic
+	rm -f $@
+	flow/run.sh build/logic/flow > $@.part
+	mv $@.part $@
+
+build/logic/gain_decode.spice: build/logic/flow.txt flow/spice_netlist.py
+	$(PYTHON) flow/spice_netlist.py $(LOGIC_RESULTS)/6_final.v $(LOGIC_RESULTS)/6_final.spef \
+	    $(KIT_SPICE) $@ --ports g1 g0 sel1 sel2 sel3
+
+# Verilog-A model
+model: build/model/vcii.osdi
+
+build/model/vcii.osdi: model/vcii.va
+	mkdir -p build/model
+	openvaf $< -o $@ >build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log; exit 1; }
+
 # Whole circuit at typical
 sim: all
 	@for bench in $(BENCHES); do signoff sim signoff/sahtia.toml $$bench --corner tt || exit 1; done
 
 # Datasheet plots, generated into doc/ from typical-corner runs
 plots: all
-	signoff sim signoff/sahtia.toml chain_train --corner tt
-	signoff sim signoff/sahtia.toml bandwidth --corner tt
+	signoff sim signoff/sahtia.toml chain_train bandwidth noise two_photon --corner tt --samples 0 --out build/signoff/plots
 	$(PYTHON) doc/plots.py
 	klayout -zz -r doc/layout_png.py -rd gds=build/vcii_core.gds -rd png=doc/vcii_core_layout.png \
 	    -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+
+# Datasheet, generated from the sign-off runs
+DECK_BENCHES := $(filter-out supply_rejection,$(BENCHES))
+
+datasheet: all model-sweep
+	signoff run signoff/vcii_core.toml
+	signoff run signoff/sahtia.toml
+	signoff sim signoff/sahtia.toml $(DECK_BENCHES) --schematic --out build/signoff/datasheet_schematic
+	signoff sim signoff/sahtia.toml supply_rejection --corner tt,slow_cold,slow_hot,fast_hot \
+	    --out build/signoff/datasheet_supply
+	$(PYTHON) doc/datasheet.py
+
+# Model records outside CI, written to doc/model_runs.rst and its plots
+# The fit may fail at a corner; the records then note that corner as failed.
+MODEL_FIT := build/signoff/model_fit
+
+model-fit: all
+	-signoff sim signoff/sahtia.toml model --corner tt,slow_cold,slow_hot,fast_hot -j 3 --out $(MODEL_FIT)
+
+model-sweep: model-fit
+	$(PYTHON) -m sahtia_model sweep $(MODEL_FIT)
+
+model-train: model-fit
+	$(PYTHON) -m sahtia_model train $(MODEL_FIT)
 
 # Runs outside CI, written to doc/crossings.rst
 crossings: all
@@ -59,4 +105,4 @@ signoff: all
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 clean:
-	rm -rf build/signoff build/vcii_core.gds build/extracted
+	rm -rf build/signoff build/vcii_core.gds build/extracted build/logic

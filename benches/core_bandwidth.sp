@@ -1,7 +1,8 @@
-* core_bandwidth.sp    bandwidth of the drawn core, schematic bias and decoder
+* core_bandwidth.sp    bandwidth of the drawn core, schematic bias and gain logic
 .include benches/harness.inc
 .include spice/bias_tree.spice
-.include spice/gain_decoder.spice
+.include spice/switch_driver.spice
+.include build/logic/gain_decode.spice
 .param gain=3 cdet=320p
 
 Vdd   vdd  0    {vdd}

@@ -14,6 +14,8 @@ Xh    vdd  iref y z g1s g0s f1 f2 harness cdet={cdet}
 .control
 set num_threads=1
 noise v(z) I1 dec 20 1k 10meg 1
+setplot noise1
+write noise.raw inoise_spectrum
 setplot noise2
 let in_ua = inoise_total*1e6
 let on_mv = onoise_total*1e3

@@ -9,7 +9,7 @@ sahtia design review
 1. Findings
 ===========
 
-The architecture was reviewed before design by reviewers who had only the specification and the plan. Each finding below gives the failing case, its severity, the fix and the row or run that covers it. Met means that the row holds at tt, slow_cold, slow_hot and fast_hot in ``signoff run signoff/sahtia.toml`` on the extracted core, with the bias tree and the decoder as schematics. A row that is not met stands in ``signoff/pending`` with its best figure, and not built means that the part does not exist yet.
+The architecture was reviewed before design by reviewers who had only the specification and the plan. Each finding below gives the failing case, its severity, the fix and the row or run that covers it. Met means that the row holds at tt, slow_cold, slow_hot and fast_hot in ``signoff run signoff/sahtia.toml`` on the extracted core, with the bias tree and the switch driver as schematics and the gain logic as its routed netlist of kit cells. A row that is not met stands in ``signoff/pending`` with its best figure, and not built means that the part does not exist yet.
 
 The first table holds the findings of the first review.
 
@@ -66,12 +66,12 @@ The first table holds the findings of the first review.
      - A gain change while pulses arrive puts a 40 to 70 mV switch spike on X.
      - moderate
      - Half-size dummy switches on the complement, with decoder edges timed to the dummies. Pulses keep 50 ns from a pin edge, and the glitch is printed.
-     - chain_train (``glitch_mv_*``, 2.75 mV at worst at tt, up from 1.2 mV in the first cut). Met, the glitch to be timed again.
+     - chain_train with the routed decode (``glitch_mv_*``, ``step_mv_*``, ``excess_mv_*``). The spike beyond the old and new rest levels is 0.17 mV at tt and 1.45 mV at slow_hot. The printed glitch is 2.76 mV at tt against 1.2 mV in the first cut, almost all of it the settled step of Z that X's DC current makes through the added string, so it stays open in ``signoff/pending`` (failure 1.26).
    * - 10
      - Floating gain pins leave the decoder at mid-rail with an undefined gain.
      - moderate
-     - Weak pull-downs select code 00.
-     - chain (met); logic bench not built.
+     - Weak pull-downs select code 00. They are transistors in the switch driver, beside the timed edges.
+     - chain, logic_bench and logic_reset (the reset test drives the pins x, z and half-driven before they are known). Met.
    * - 11
      - A short shift source costs 2 to 9% of alpha and loads X.
      - moderate
@@ -105,7 +105,7 @@ The second table holds the cases of the second review, which were found by readi
      - The startup bench measures settling against the running operating point of the same corner, and fires one photon after the ramp. Two rows of the project's own configuration judge the final level and the pulse.
      - startup, startup_level, startup_pulse. Met, and a measurement test runs a stand-in that never starts, which must read 300 mV off its level.
 
-The third table holds the findings of the review of the first cut before layout (13 to 19) and of the review of the changed plan against its budgets (21 to 25). Finding 20 concerns the decoder's RTL, which is not built yet. Figures in the last column come from ``signoff run`` on the extracted core unless the cell names another run.
+The third table holds the findings of the review of the first cut before layout (13 to 20) and of the review of the changed plan against its budgets (21 to 25). Figures in the last column come from ``signoff run`` on the extracted core unless the cell names another run.
 
 .. list-table::
    :header-rows: 1
@@ -151,6 +151,11 @@ The third table holds the findings of the review of the first cut before layout 
      - moderate
      - Both sinks and the X sink cascode are one cell, sink_pair, drawn as one ABBA array with dummies beside the mirror.
      - two_photon_mismatch, transimpedance_sigma on the extracted core, ``make mismatch``. Met.
+   * - 20
+     - Each switch drive is NAND(select, delayed select), logically one inverter, so a synthesised decode drops the delay and the spike at X returns toward 26 mV.
+     - moderate
+     - The decode is synthesised from ``rtl/gain_decode.sv`` and routed by the stock flow, and its netlist of kit cells drives a transistor switch driver that keeps the timed edges and the pin pull-downs. The switch delay is L = 0.25 um, from a sweep of the spike at each corner.
+     - chain_train with the routed netlist, at four corners. Met for the spike (0.17 mV at tt, 1.45 mV at slow_hot beyond the rest-level step). flow_violations, flow_setup_slack and flow_hold_slack met (0 violations, 3.73 ns and 0.28 ns).
    * - 21
      - Every bias scales from IREF, so Y hot over Y cold stays near 2.8, and 25 Ohm hot would leave 35 degrees cold.
      - serious

@@ -269,3 +269,48 @@ Symptom. The X sink cascode's source sat at 10 uA times 30 kOhm of res_high_po, 
 Cause. The reference followed the resistor corner, which is high at the slow corners.
 
 Fix. The reference is five 5 kOhm units, 0.25 V at tt, and the boost reference for Y moved to 0.25 V with it, so the Y and X sinks keep equal drain voltages. The transimpedance bench prints the cascode's drain-source voltage, 211 mV at slow_hot, code 11, on the extracted core.
+
+1.26 Code-change glitch held by the rest level
+----------------------------------------------
+
+Symptom. With the routed decode, chain_train printed a glitch of 2.76 mV at tt (6.86 mV at fast_hot) against 1.2 mV in the first cut, and no timing of the switch driver moved it. Eleven driver variants were swept (switch delay L from 0.2 to 0.5 um, dummy delay L from 0.15 to 0.35 um, driver pull-up and pull-down sizes).
+
+Cause. The glitch counts from the level before the edge. About 0.34 uA of DC current at X (0.86 uA at fast_hot) flows through the part of the string that the code adds, so Z settles 0.69, 1.38 and 2.75 mV lower at the three changes. The switching spike beyond the old and new levels is a small part of it.
+
+Fix. The switch delay is L = 0.25 um, which gave the smallest spike at tt and slow_hot. chain_train now also prints the settled step (``step_mv_*``) and the spike beyond the two levels (``excess_mv_*``), 0.17 mV at tt and 1.45 mV at slow_hot. The step is an X offset, which mismatch dominates (about 30 mV sigma at code 11, note 1.20), so it stays open in ``signoff/pending`` with its figure.
+
+1.27 Verilog-A inductor as a branch-current derivative
+------------------------------------------------------
+
+Symptom. The model's alpha pole had no effect in AC, Z followed X flat to 100 MHz, and the model bandwidth came out 18% high.
+
+Cause. With ``ly*ddt(I(yport))`` beside other ``ddt`` terms, OpenVAF lost the reactive part of another contribution.
+
+Fix. Both inductances are flux nodes, so only node voltages are differentiated, and inner nodes are scaled by 1 kOhm so that a 16 uA pulse stays far above the voltage tolerance. A test runs the compiled model and checks its bandwidth against the analytic product.
+
+1.28 Follower transfer and Z port in the model
+----------------------------------------------
+
+Symptom. A one-pole fit gave alpha at DC of 0.90 against 0.955, and a bare R plus L at Z (about 0.5 uH) resonated with the 6 pF load near 90 MHz.
+
+Cause. The follower's magnitude falls fast to about 40 MHz and then recovers, and its closed-loop output inductance is damped by its open-loop resistance.
+
+Fix. Alpha is taken at the lowest frequency and its pole is fitted to the magnitude below 30 MHz. The Z inductance carries a shunt resistance, the follower's open-loop resistance of about 100 Ohm.
+
+1.29 Unknown outputs counted on a concatenation
+-----------------------------------------------
+
+Symptom. The power-up test printed 10 unknown outputs with every output known.
+
+Cause. Icarus 13 returns 1 for ``$isunknown`` of a bare concatenation of variables.
+
+Fix. The outputs are gathered on one net first, and the test counts on that net.
+
+1.30 Fanout count before a check report
+---------------------------------------
+
+Symptom. The flow's report script ended with signal 11 in ``sta::CheckFanouts::check``.
+
+Cause. In OpenROAD 26Q2, ``sta::max_fanout_violation_count`` crashes when no check-type report has run.
+
+Fix. ``report_check_types -max_slew -max_capacitance -max_fanout -violators`` runs first.

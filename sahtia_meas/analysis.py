@@ -5,7 +5,7 @@
 import numpy as np
 
 from . import MeasureError, schedule
-from .pulse import baseline, largest_deviation, peak, settle_time
+from .pulse import baseline, largest_deviation, outside_band, peak, settle_time
 
 NS = schedule.NS
 
@@ -128,21 +128,31 @@ def chain_train(t, v):
         except MeasureError as error:
             result["errors"].append(f"code {label}: {error}")
 
-    glitches = []
+    # The glitch counts from the level before the edge, so it holds the step
+    # of the rest level that X's DC current makes through the changed string.
+    # The excess is what the transient adds beyond the old and new levels.
+    glitches, excesses = [], []
     for index, segment in enumerate(segments[1:], start=1):
         edge = segment["edge"]
         first_start = segment["pulses"][0][0]
+        stop = first_start - GLITCH_GUARD
         try:
-            base = baseline(t, v, edge, BASELINE_SPAN)
-            glitch = largest_deviation(t, v, edge, first_start - GLITCH_GUARD, base)
+            before = baseline(t, v, edge, BASELINE_SPAN)
+            after = baseline(t, v, stop, BASELINE_SPAN)
+            glitch = largest_deviation(t, v, edge, stop, before)
+            excess = outside_band(t, v, edge, stop, before, after)
         except MeasureError as error:
             result["errors"].append(f"glitch_mv_{index}: {error}")
             continue
         result["figures"][f"glitch_mv_{index}"] = glitch * 1e3
+        result["figures"][f"step_mv_{index}"] = (after - before) * 1e3
+        result["figures"][f"excess_mv_{index}"] = excess * 1e3
         glitches.append(glitch)
+        excesses.append(excess)
 
     if len(glitches) == len(segments) - 1:
         result["figures"]["glitch_mv_max"] = max(glitches) * 1e3
+        result["figures"]["excess_mv_max"] = max(excesses) * 1e3
     if not result["errors"]:
         result["figures"] = {"codes_ok": passed, **result["figures"]}
     return result

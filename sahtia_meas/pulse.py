@@ -51,6 +51,14 @@ def largest_deviation(t, v, start, stop, base):
     return float(np.max(np.abs(values - base)))
 
 
+def outside_band(t, v, start, stop, low, high):
+    """Largest distance of v outside the band low to high between start and stop."""
+    times, values = window(t, v, start, stop)
+    above = np.max(values - max(low, high))
+    below = np.max(min(low, high) - values)
+    return float(max(above, below, 0.0))
+
+
 def settle_time(t, v, t_end, base, peak, stop, fraction=0.01):
     """Seconds after t_end until |v - base| stays within fraction x |peak| up to stop.
 

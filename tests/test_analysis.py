@@ -206,6 +206,40 @@ def test_train_glitches(glitches, largest):
     assert figures["codes_ok"] == 4
 
 
+def level_steps(steps):
+    """Rest level of Z that moves by each step at its code edge, in 1 ns."""
+    plan = schedule.get("chain_train")
+    v = np.zeros_like(T)
+    for segment, height in zip(plan["segments"][1:], steps):
+        v += height * np.clip((T - segment["edge"]) / NS, 0, 1)
+    return v
+
+
+@pytest.mark.parametrize("steps", [(0.001, 0.002, 0.004), (0.004, -0.002, 0.001)])
+def test_train_level_steps(steps):
+    result = analysis.chain_train(T, synthetic("chain_train") + level_steps(steps))
+    figures = result["figures"]
+    for index, height in enumerate(steps, start=1):
+        assert figures[f"step_mv_{index}"] == pytest.approx(height * 1e3, rel=1e-3)
+        assert figures[f"glitch_mv_{index}"] == pytest.approx(abs(height) * 1e3, rel=1e-3)
+        assert figures[f"excess_mv_{index}"] == pytest.approx(0.0, abs=1e-3)
+    assert figures["glitch_mv_max"] == pytest.approx(4.0, rel=1e-3)
+    assert figures["excess_mv_max"] == pytest.approx(0.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("step, spike_height, excess", [
+    (0.004, 0.009, 9.0),      # overshoot beyond the new level
+    (0.004, -0.006, 2.0),     # dip below the old level
+    (-0.004, 0.007, 3.0),     # falling step with a rise above the old level
+])
+def test_train_excess_beyond_step(step, spike_height, excess):
+    v = synthetic("chain_train", glitches=(0, spike_height, 0)) + level_steps((0, step, 0))
+    figures = analysis.chain_train(T, v)["figures"]
+    assert figures["step_mv_2"] == pytest.approx(step * 1e3, rel=1e-3)
+    assert figures["excess_mv_2"] == pytest.approx(excess, rel=0.02)
+    assert figures["excess_mv_max"] == pytest.approx(excess, rel=0.02)
+
+
 @pytest.mark.parametrize("gain, passed", [(0.59, 0), (0.61, 4), (1.19, 4), (1.21, 0)])
 def test_train_single_limits(gain, passed):
     result = analysis.chain_train(T, synthetic("chain_train", gain=gain))

@@ -135,7 +135,7 @@ def test_chain_train():
     found = figures(done.stdout)
     assert found["codes_ok"] == 4
     assert found["glitch_mv_max"] == pytest.approx(found["glitch_mv_2"])
-    assert len(found) == 1 + 4 * 3 + 4
+    assert len(found) == 1 + 4 * 3 + 3 * 3 + 2
 
 
 @pytest.mark.parametrize("name", ["chain", "chain_train"])

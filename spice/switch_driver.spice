@@ -1,8 +1,8 @@
 * =============================================================================
-* gain_decoder.spice    gain code to tap switch gate drive
+* switch_driver.spice    timed tap switch drive and gain pin pull-downs
 * =============================================================================
 
-.subckt gain_decoder G1 G0 S1 S1B S2 S2B S3 S3B VDD VSS
+.subckt switch_driver G1 G0 SEL1 SEL2 SEL3 S1 S1B S2 S2B S3 S3B VDD VSS
 
 * -----------------------------------------------------------------------------
 * Pin pull-downs
@@ -17,42 +17,15 @@ XMW3 G0    VDD G0_PD VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd
 XMW4 G0_PD VDD VSS   VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * -----------------------------------------------------------------------------
-* Input buffers
+* Select complements
 * -----------------------------------------------------------------------------
 
-XMI1P G1N G1  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ small pin load
-XMI1N G1N G1  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMI0P G0N G0  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMI0N G0N G0  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMB1P G1P G1N VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMB1N G1P G1N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMB0P G0P G0N VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMB0N G0P G0N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* -----------------------------------------------------------------------------
-* Decode
-* -----------------------------------------------------------------------------
-* SELkN is low when Sk is to be asserted, and SELk is its complement.
-
-XMD1PA SEL1N  G1N VDD    VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ code 00
-XMD1PB SEL1N  G0N VDD    VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMD1NA SEL1N  G1N DEC1_M VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMD1NB DEC1_M G0N VSS    VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMD2PA SEL2N  G1N VDD    VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ code 01
-XMD2PB SEL2N  G0P VDD    VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMD2NA SEL2N  G1N DEC2_M VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMD2NB DEC2_M G0P VSS    VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMD3PA SEL3N  G1P VDD    VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ code 10
-XMD3PB SEL3N  G0N VDD    VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMD3NA SEL3N  G1P DEC3_M VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMD3NB DEC3_M G0N VSS    VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-
-XMQ1P SEL1 SEL1N VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMQ1N SEL1 SEL1N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMQ2P SEL2 SEL2N VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMQ2N SEL2 SEL2N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMQ3P SEL3 SEL3N VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMQ3N SEL3 SEL3N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMQ1P SEL1N SEL1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ one small load on the decode output
+XMQ1N SEL1N SEL1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMQ2P SEL2N SEL2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMQ2N SEL2N SEL2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMQ3P SEL3N SEL3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMQ3N SEL3N SEL3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * -----------------------------------------------------------------------------
 * Edge delays
@@ -60,22 +33,23 @@ XMQ3N SEL3 SEL3N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 p
 * Each output is a NAND of a select line and its delayed copy, so every
 * output rises at once and falls one delay later. Around a switch the dummy
 * gate then rises before the switch gate falls and falls after it rises,
-* which lines up the dummy charge with the switch charge. The delay lengths
-* and the driver pull-up lengths come from a sweep of the glitch at X over
-* the three corners.
+* which lines up the dummy charge with the switch charge. Logically each
+* output is one inverter, so this stays a transistor cell and is never
+* synthesised. The switch delay lengths come from a sweep of the transient
+* at Z around each code change, at tt and slow_hot.
 
-XMT1A SEL1N_M SEL1N   VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ S1 fall delay
-XMT1B SEL1N_M SEL1N   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMT1C SEL1N_D SEL1N_M VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMT1D SEL1N_D SEL1N_M VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMT2A SEL2N_M SEL2N   VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ S2 fall delay
-XMT2B SEL2N_M SEL2N   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMT2C SEL2N_D SEL2N_M VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMT2D SEL2N_D SEL2N_M VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMT3A SEL3N_M SEL3N   VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ S3 fall delay
-XMT3B SEL3N_M SEL3N   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMT3C SEL3N_D SEL3N_M VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMT3D SEL3N_D SEL3N_M VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMT1A SEL1N_M SEL1N   VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ S1 fall delay
+XMT1B SEL1N_M SEL1N   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMT1C SEL1N_D SEL1N_M VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMT1D SEL1N_D SEL1N_M VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMT2A SEL2N_M SEL2N   VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ S2 fall delay
+XMT2B SEL2N_M SEL2N   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMT2C SEL2N_D SEL2N_M VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMT2D SEL2N_D SEL2N_M VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMT3A SEL3N_M SEL3N   VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ S3 fall delay
+XMT3B SEL3N_M SEL3N   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMT3C SEL3N_D SEL3N_M VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMT3D SEL3N_D SEL3N_M VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 XMU1A SEL1_M SEL1   VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ S1B fall delay
 XMU1B SEL1_M SEL1   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -124,13 +98,16 @@ XMC3NB S3B_M SEL3_D VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.12 as=0
 * Wiring (estimated)
 * -----------------------------------------------------------------------------
 
-CwG1  G1  VSS 5f
-CwG0  G0  VSS 5f
-CwS1  S1  VSS 5f
-CwS1B S1B VSS 5f
-CwS2  S2  VSS 5f
-CwS2B S2B VSS 5f
-CwS3  S3  VSS 5f
-CwS3B S3B VSS 5f
+CwG1   G1   VSS 5f
+CwG0   G0   VSS 5f
+CwSEL1 SEL1 VSS 3f
+CwSEL2 SEL2 VSS 3f
+CwSEL3 SEL3 VSS 3f
+CwS1   S1   VSS 5f
+CwS1B  S1B  VSS 5f
+CwS2   S2   VSS 5f
+CwS2B  S2B  VSS 5f
+CwS3   S3   VSS 5f
+CwS3B  S3B  VSS 5f
 
-.ends gain_decoder
+.ends switch_driver

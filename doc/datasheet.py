@@ -1,0 +1,428 @@
+# =============================================================================
+# datasheet.py    datasheet tables from the sign-off runs
+# =============================================================================
+
+import argparse
+import csv
+import json
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+CORNERS = ["tt", "slow_cold", "slow_hot", "fast_hot"]
+CODES = {"0": "00", "1": "01", "2": "10", "3": "11"}
+
+CORNER_TEXT = {
+    "tt":        "tt, 1.80 V, 27 C",
+    "slow_cold": "ss, 1.71 V, -10 C, resistors and capacitors high",
+    "slow_hot":  "ss, 1.71 V, 85 C, resistors and capacitors high",
+    "fast_hot":  "ff, 1.89 V, 85 C, resistors and capacitors low",
+}
+
+SHORT_NAMES = {
+    "transimpedance":        "transimpedance error",
+    "bandwidth":             "bandwidth, 320 pF",
+    "bandwidth_ratio":       "bandwidth at 16 k over 2 k",
+    "noise":                 "input noise, 1 kHz to 10 MHz, 16 k",
+    "two_photon":            "two photons over one, 16 k",
+    "two_photon_mismatch":   "two photons over one, mismatch",
+    "recovery":              "recovery to 1%, 16 k",
+    "power":                 "idle power",
+    "function_typical":      "pulse train, codes that hold",
+    "function":              "single photons, codes within 0.6 to 1.2",
+    "boost_loop_stability":  "boost loop phase margin",
+    "follower_stability":    "follower overshoot, 6 pF",
+    "startup":               "start-up after a 10 us ramp",
+    "model_agreement":       "model bandwidth against transistors",
+    "logic_bench":           "decoder bench failures",
+    "logic_reset":           "unknown outputs after power-up",
+    "flow_violations":       "flow violations",
+    "flow_setup_slack":      "setup slack, slow and fast",
+    "flow_hold_slack":       "hold slack, slow and fast",
+    "bandwidth_1280p":       "bandwidth, 1280 pF",
+    "transimpedance_sigma":  "transimpedance sigma over mean",
+    "y_resistance":          "Y input resistance, 1 MHz",
+    "startup_level":         "Z after the ramp, error",
+    "startup_pulse":         "first photon after the ramp",
+    "startup_boost_bias":    "boost gate line after the ramp, error",
+    "shift_loop_stability":  "shift loop phase margin",
+}
+
+LOGIC_ROWS = ["logic_bench", "logic_reset", "flow_violations", "flow_setup_slack", "flow_hold_slack"]
+SUPPLY_FIGURES = ["z_per_vdd_1mhz_db", "z_per_vdd_10mhz_db", "ripple_input_1mhz_ua", "ripple_input_10mhz_ua"]
+
+
+class DatasheetError(Exception):
+    pass
+
+
+# -----------------------------------------------------------------------------
+# Inputs
+# -----------------------------------------------------------------------------
+
+def read_rows(paths):
+    rows = []
+    for path in paths:
+        with open(path, "rb") as handle:
+            config = tomllib.load(handle)
+        for row in config.get("spec", []):
+            rows.append(row)
+    if not rows:
+        raise DatasheetError("no [[spec]] rows in " + ", ".join(str(p) for p in paths))
+    return rows
+
+
+def read_values(path):
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"missing values file {path}")
+    values = {}
+    with open(path, newline="") as handle:
+        reader = csv.reader(handle)
+        header = next(reader, None)
+        if header != ["row", "where", "value", "unit", "netlist"]:
+            raise DatasheetError(f"{path}: not a signoff values.csv header: {header}")
+        for line, fields in enumerate(reader, start=2):
+            if len(fields) != 5:
+                raise DatasheetError(f"{path}:{line}: expected 5 fields, got {len(fields)}")
+            row, where, value, unit, _ = fields
+            try:
+                number = float(value)
+            except ValueError:
+                raise DatasheetError(f"{path}:{line}: value {value!r} is not a number") from None
+            values.setdefault(row, []).append((where, number, unit))
+    if not values:
+        raise DatasheetError(f"{path}: no values")
+    return values
+
+
+def read_printed(path, names):
+    figures = {}
+    pattern = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+    for line in Path(path).read_text().splitlines():
+        match = pattern.match(line)
+        if match and match.group(1) in names:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise DatasheetError(f"{path}: {match.group(1)} is {match.group(2)!r}") from None
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise DatasheetError(f"{path}: missing {', '.join(missing)}")
+    return figures
+
+
+def read_supply(folder):
+    supply = {}
+    for corner in CORNERS:
+        log = Path(folder) / "spec" / "supply_rejection" / corner / "run.log"
+        if not log.is_file():
+            raise DatasheetError(f"missing supply rejection run {log}")
+        supply[corner] = read_printed(log, SUPPLY_FIGURES)
+    return supply
+
+
+def read_model(path):
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"missing model sweep {path}")
+    model = {}
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(row for row in handle if not row.startswith("#"))
+        needed = {"corner", "code", "cdet_pf", "bw_mhz"}
+        if not reader.fieldnames or not needed <= set(reader.fieldnames):
+            raise DatasheetError(f"{path}: columns {reader.fieldnames}, need {sorted(needed)}")
+        for line in reader:
+            try:
+                key = (line["corner"], str(int(line["code"])), float(line["cdet_pf"]))
+                model[key] = float(line["bw_mhz"])
+            except (TypeError, ValueError):
+                raise DatasheetError(f"{path}: unreadable line {line}") from None
+    if not model:
+        raise DatasheetError(f"{path}: no sweep points")
+    return model
+
+
+def read_area(path):
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"missing core report {path}")
+    report = json.loads(path.read_text())
+    area = report.get("figures", {}).get("vcii_core.area_um2")
+    if area is None:
+        raise DatasheetError(f"{path}: no vcii_core.area_um2")
+    if report.get("verdict") not in ("PASS", "OPEN"):
+        raise DatasheetError(f"{path}: verdict {report.get('verdict')}, not a whole run")
+    checks = report.get("checks", {})
+    status = {name: checks[name]["status"] for name in ("drc", "lvs") if name in checks}
+    if set(status) != {"drc", "lvs"}:
+        raise DatasheetError(f"{path}: DRC or LVS check missing")
+    return {"area": area, "verdict": report.get("verdict"), **status}
+
+
+def read_crossings(folder):
+    found = {}
+    for name in ("crossings", "mismatch"):
+        path = Path(folder) / f"{name}.json"
+        if not path.is_file():
+            raise DatasheetError(f"missing crossing record {path}")
+        found[name] = json.loads(path.read_text())
+    return found
+
+
+# -----------------------------------------------------------------------------
+# Figures
+# -----------------------------------------------------------------------------
+
+def split_where(where):
+    parts = where.replace(",", " ,").split()
+    corner = parts[0]
+    rest = " ".join(parts[1:]).replace(" ,", ",")
+    return corner, rest
+
+
+def condition_text(rest):
+    text = rest
+    text = re.sub(r"gain=(\d)", lambda m: "code " + CODES[m.group(1)], text)
+    text = re.sub(r"cdet=(\d+)p", r"\1 pF", text)
+    return text
+
+
+def margin(row, value):
+    margins = []
+    if "min" in row:
+        margins.append(value - row["min"])
+    if "max" in row:
+        margins.append(row["max"] - value)
+    return min(margins) if margins else 0.0
+
+
+def worst(row, entries):
+    if not entries:
+        return None
+    return min(entries, key=lambda entry: margin(row, entry[1]))
+
+
+def limit_text(row):
+    unit = row.get("unit", "")
+    unit = " " + unit if unit and unit != "%" else unit
+    if "min" in row and "max" in row:
+        return f"{fmt(row['min'])} to {fmt(row['max'])}{unit}"
+    if "min" in row:
+        return f"{fmt(row['min'])}{unit} or more"
+    if "max" in row:
+        return f"{fmt(row['max'])}{unit} or less"
+    return "reported"
+
+
+def fmt(value):
+    if value is None:
+        return ""
+    if value == 0:
+        return "0"
+    magnitude = abs(value)
+    if magnitude >= 1000:
+        return f"{value:,.0f}"
+    if magnitude >= 0.01:
+        return f"{value:.4g}"
+    return f"{value:.3g}"
+
+
+def entries_at(values, name, corner):
+    found = {}
+    for where, number, unit in values.get(name, []):
+        where_corner, rest = split_where(where)
+        if where_corner != corner:
+            continue
+        rest = re.sub(r"sample \d+", "samples", rest)
+        found.setdefault(rest, []).append((where, number, unit))
+    return found
+
+
+def model_value(model, name, corner, rest):
+    if model is None:
+        return None
+    if name in ("bandwidth", "bandwidth_1280p"):
+        code = re.search(r"gain=(\d)", rest)
+        cdet = 1280.0 if name == "bandwidth_1280p" else 320.0
+        return model.get((corner, code.group(1), cdet)) if code else None
+    if name == "bandwidth_ratio":
+        high = model.get((corner, "3", 320.0))
+        low = model.get((corner, "0", 320.0))
+        return high / low if high and low else None
+    return None
+
+
+# -----------------------------------------------------------------------------
+# Document
+# -----------------------------------------------------------------------------
+
+def table(caption, header, lines):
+    out = [f".. list-table:: {caption}", "   :header-rows: 1", ""]
+    for line in [header] + lines:
+        out.append("   * - " + (line[0] or " "))
+        for cell in line[1:]:
+            out.append("     - " + (cell if cell != "" else " "))
+    return out + [""]
+
+
+def heading(text, mark):
+    return [text, mark * len(text), ""]
+
+
+def characteristics(rows, schematic, extracted, model, corner):
+    lines = []
+    for row in rows:
+        name = row["name"]
+        if name in LOGIC_ROWS:
+            continue
+        if corner not in row.get("corners", CORNERS):
+            continue
+        from_extracted = entries_at(extracted, name, corner)
+        from_schematic = entries_at(schematic, name, corner)
+        conditions = list(dict.fromkeys(list(from_extracted) + list(from_schematic)))
+        for rest in conditions:
+            picked_extracted = worst(row, from_extracted.get(rest, []))
+            picked_schematic = worst(row, from_schematic.get(rest, []))
+            unit = (picked_extracted or picked_schematic)[2]
+            label = SHORT_NAMES.get(name, name)
+            if row.get("stretch"):
+                label += " (stretch)"
+            condition = condition_text(rest)
+            if "samples" in rest:
+                count = len(from_extracted.get(rest, []))
+                condition = condition.replace("samples", f"worst of {count} samples")
+            model_figure = model_value(model, name, corner, rest)
+            lines.append([
+                label, condition, limit_text(row),
+                fmt(picked_schematic[1]) if picked_schematic else "not run",
+                fmt(picked_extracted[1]) if picked_extracted else "not run",
+                fmt(model_figure) if model_figure is not None else "",
+                unit,
+            ])
+    return lines
+
+
+def logic_lines(rows, extracted):
+    lines = []
+    for row in rows:
+        if row["name"] not in LOGIC_ROWS:
+            continue
+        entries = extracted.get(row["name"], [])
+        picked = worst(row, entries)
+        lines.append([SHORT_NAMES[row["name"]], limit_text(row),
+                      fmt(picked[1]) if picked else "not run", row.get("unit", "")])
+    return lines
+
+
+def crossing_lines(record):
+    lines = []
+    for key, result in sorted(record["crossings"]["results"].items()):
+        bench, corner = key.split(" ", 1)
+        misses, verdicts = result[0], result[1]
+        met = sum(1 for verdict in verdicts if verdict[1] == "met")
+        lines.append([corner, bench, f"{met} of {len(verdicts)}", str(misses)])
+    return lines
+
+
+def mismatch_lines(record):
+    lines = []
+    for key, result in sorted(record["mismatch"]["results"].items()):
+        bench, corner = key.split(" ", 1)
+        for row, verdict, _, text in result[1]:
+            lines.append([f"{bench}, {corner}", row, verdict, text])
+    return lines
+
+
+def block(template_lines, blocks):
+    out = []
+    for line in template_lines:
+        match = re.fullmatch(r"\{\{(\w+)\}\}", line.strip())
+        if match:
+            name = match.group(1)
+            if name not in blocks:
+                raise DatasheetError(f"template names an unknown block {name}")
+            out += blocks[name]
+        else:
+            out.append(line)
+    return out
+
+
+def build(inputs):
+    rows = read_rows(inputs["limits"])
+    extracted = read_values(inputs["extracted"])
+    schematic = read_values(inputs["schematic"])
+    model = read_model(inputs["model"])
+    supply = read_supply(inputs["supply"])
+    area = read_area(inputs["area"])
+    crossings = read_crossings(inputs["crossings"])
+
+    blocks = {}
+    corner_tables = []
+    for number, corner in enumerate(CORNERS, start=1):
+        corner_tables += heading(f"4.{number} {corner}", "-")
+        corner_tables += [f"The following table gives the rows at {corner} ({CORNER_TEXT[corner]}).", ""]
+        corner_tables += table(f"Rows at {corner}",
+                               ["Characteristic", "Condition", "Limit", "Schematic", "Extracted",
+                                "Model", "Unit"],
+                               characteristics(rows, schematic, extracted, model, corner))
+    blocks["characteristics"] = corner_tables
+    blocks["logic"] = table("Gain logic", ["Figure", "Limit", "Result", "Unit"],
+                            logic_lines(rows, extracted))
+    blocks["area"] = [
+        f"The drawn core measures {area['area']:,.0f} um2 (``vcii_core.area_um2``). In the same run "
+        f"DRC was {area['drc']}, LVS was {area['lvs']} and the configuration ended {area['verdict']}.",
+        "",
+    ]
+    blocks["supply"] = table(
+        "Supply rejection",
+        ["Corner", "Z/VDD at 1 MHz (dB)", "Z/VDD at 10 MHz (dB)",
+         "10 mV at 1 MHz (uA at Y)", "10 mV at 10 MHz (uA at Y)"],
+        [[corner,
+          f"{supply[corner]['z_per_vdd_1mhz_db']:+.1f}",
+          f"{supply[corner]['z_per_vdd_10mhz_db']:+.1f}",
+          f"{supply[corner]['ripple_input_1mhz_ua']:.2f}",
+          f"{supply[corner]['ripple_input_10mhz_ua']:.2f}"] for corner in CORNERS])
+    blocks["crossings"] = table("Crossings", ["Crossing", "Bench", "Rows met", "Misses"],
+                                crossing_lines(crossings))
+    blocks["mismatch"] = table("Mismatch runs", ["Run", "Row", "Verdict", "Worst sample"],
+                               mismatch_lines(crossings))
+
+    template = Path(inputs["template"]).read_text().splitlines()
+    return "\n".join(block(template, blocks)).rstrip() + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="write the datasheet")
+    parser.add_argument("--extracted", default="build/signoff/sahtia/spec/values.csv")
+    parser.add_argument("--schematic", default="build/signoff/datasheet_schematic/spec/values.csv")
+    parser.add_argument("--model", default="build/model/sweep.csv")
+    parser.add_argument("--supply", default="build/signoff/datasheet_supply")
+    parser.add_argument("--area", default="build/signoff/vcii_core/report.json")
+    parser.add_argument("--crossings", default="build/crossings")
+    parser.add_argument("--output", default="doc/datasheet.rst")
+    args = parser.parse_args(argv)
+    inputs = {
+        "limits": [ROOT / "signoff/sahtia.limits.toml", ROOT / "signoff/sahtia.toml"],
+        "extracted": args.extracted,
+        "schematic": args.schematic,
+        "model": args.model,
+        "supply": args.supply,
+        "area": args.area,
+        "crossings": args.crossings,
+        "template": ROOT / "doc/datasheet.rst.in",
+    }
+    try:
+        text = build(inputs)
+    except DatasheetError as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    Path(args.output).write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
