@@ -37,6 +37,7 @@ SHORT_NAMES = {
     "follower_stability":    "follower overshoot, 6 pF",
     "startup":               "start-up after a 10 us ramp",
     "model_agreement":       "model bandwidth against transistors",
+    "model_z_resistance":    "model Z resistance",
     "logic_bench":           "decoder bench failures",
     "logic_reset":           "unknown outputs after power-up",
     "flow_violations":       "flow violations",
@@ -51,6 +52,8 @@ SHORT_NAMES = {
     "shift_loop_stability":  "shift loop phase margin",
 }
 
+PASSED = {"pass": "passed", "fail": "failed"}
+MODEL_ROWS = ["model_agreement", "model_z_resistance"]
 LOGIC_ROWS = ["logic_bench", "logic_reset", "flow_violations", "flow_setup_slack", "flow_hold_slack"]
 SUPPLY_FIGURES = ["z_per_vdd_1mhz_db", "z_per_vdd_10mhz_db", "ripple_input_1mhz_ua", "ripple_input_10mhz_ua"]
 
@@ -212,9 +215,9 @@ def limit_text(row):
     if "min" in row and "max" in row:
         return f"{fmt(row['min'])} to {fmt(row['max'])}{unit}"
     if "min" in row:
-        return f"{fmt(row['min'])}{unit} or more"
+        return f"at least {fmt(row['min'])}{unit}"
     if "max" in row:
-        return f"{fmt(row['max'])}{unit} or less"
+        return f"at most {fmt(row['max'])}{unit}"
     return "reported"
 
 
@@ -277,7 +280,7 @@ def characteristics(rows, schematic, extracted, model, corner):
     lines = []
     for row in rows:
         name = row["name"]
-        if name in LOGIC_ROWS:
+        if name in LOGIC_ROWS or name in MODEL_ROWS:
             continue
         if corner not in row.get("corners", CORNERS):
             continue
@@ -315,6 +318,19 @@ def logic_lines(rows, extracted):
         picked = worst(row, entries)
         lines.append([SHORT_NAMES[row["name"]], limit_text(row),
                       fmt(picked[1]) if picked else "not run", row.get("unit", "")])
+    return lines
+
+
+def model_lines(rows, extracted):
+    lines = []
+    for row in rows:
+        if row["name"] not in MODEL_ROWS:
+            continue
+        for corner in CORNERS:
+            picked = worst(row, [entry for entry in extracted.get(row["name"], [])
+                                 if split_where(entry[0])[0] == corner])
+            lines.append([SHORT_NAMES[row["name"]], corner, limit_text(row),
+                          fmt(picked[1]) if picked else "not run", row.get("unit", "")])
     return lines
 
 
@@ -370,11 +386,14 @@ def build(inputs):
                                 "Model", "Unit"],
                                characteristics(rows, schematic, extracted, model, corner))
     blocks["characteristics"] = corner_tables
+    blocks["model"] = table("Model rows", ["Figure", "Corner", "Limit", "Result", "Unit"],
+                            model_lines(rows, extracted))
     blocks["logic"] = table("Gain logic", ["Figure", "Limit", "Result", "Unit"],
                             logic_lines(rows, extracted))
     blocks["area"] = [
         f"The drawn core measures {area['area']:,.0f} um2 (``vcii_core.area_um2``). In the same run "
-        f"DRC was {area['drc']}, LVS was {area['lvs']} and the configuration ended {area['verdict']}.",
+        f"DRC {PASSED.get(area['drc'], area['drc'])}, LVS {PASSED.get(area['lvs'], area['lvs'])} "
+        f"and the configuration ended SIGNOFF {area['verdict']}.",
         "",
     ]
     blocks["supply"] = table(

@@ -66,7 +66,7 @@ The first table holds the findings of the first review.
      - A gain change while pulses arrive puts a 40 to 70 mV switch spike on X.
      - moderate
      - Half-size dummy switches on the complement, with decoder edges timed to the dummies. Pulses keep 50 ns from a pin edge, and the glitch is printed.
-     - chain_train with the routed decode (``glitch_mv_*``, ``step_mv_*``, ``excess_mv_*``). The spike beyond the old and new rest levels is 0.17 mV at tt and 1.45 mV at slow_hot. The printed glitch is 2.76 mV at tt against 1.2 mV in the first cut, almost all of it the settled step of Z that X's DC current makes through the added string, so it stays open in ``signoff/pending`` (failure 1.26).
+     - chain_train with the routed decode (``glitch_mv_*``, ``step_mv_*``, ``excess_mv_*``). Met, 0.89 mV at tt against 1.2 mV in the first cut, and 2.82 mV at worst (fast_hot), most of it the settled step of Z that X's residual DC current makes through the added string (failure 1.26).
    * - 10
      - Floating gain pins leave the decoder at mid-rail with an undefined gain.
      - moderate
@@ -155,7 +155,7 @@ The third table holds the findings of the review of the first cut before layout 
      - Each switch drive is NAND(select, delayed select), logically one inverter, so a synthesised decode drops the delay and the spike at X returns toward 26 mV.
      - moderate
      - The decode is synthesised from ``rtl/gain_decode.sv`` and routed by the stock flow, and its netlist of kit cells drives a transistor switch driver that keeps the timed edges and the pin pull-downs. The switch delay is L = 0.25 um, from a sweep of the spike at each corner.
-     - chain_train with the routed netlist, at four corners. Met for the spike (0.17 mV at tt, 1.45 mV at slow_hot beyond the rest-level step). flow_violations, flow_setup_slack and flow_hold_slack met (0 violations, 3.73 ns and 0.28 ns).
+     - chain_train with the routed netlist, at four corners. Met, the spike beyond the rest-level step is 0.56 mV at tt and 1.51 mV at worst (slow_hot). flow_violations, flow_setup_slack and flow_hold_slack met (0 violations, 3.73 ns and 0.28 ns).
    * - 21
      - Every bias scales from IREF, so Y hot over Y cold stays near 2.8, and 25 Ohm hot would leave 35 degrees cold.
      - serious

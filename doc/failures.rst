@@ -275,9 +275,9 @@ Fix. The reference is five 5 kOhm units, 0.25 V at tt, and the boost reference f
 
 Symptom. With the routed decode, chain_train printed a glitch of 2.76 mV at tt (6.86 mV at fast_hot) against 1.2 mV in the first cut, and no timing of the switch driver moved it. Eleven driver variants were swept (switch delay L from 0.2 to 0.5 um, dummy delay L from 0.15 to 0.35 um, driver pull-up and pull-down sizes).
 
-Cause. The glitch counts from the level before the edge. About 0.34 uA of DC current at X (0.86 uA at fast_hot) flows through the part of the string that the code adds, so Z settles 0.69, 1.38 and 2.75 mV lower at the three changes. The switching spike beyond the old and new levels is a small part of it.
+Cause. The glitch counts from the level before the edge. About 0.35 uA of DC current left X at tt (1.1 uA at fast_hot), so Z settled 0.69, 1.38 and 2.75 mV lower at the three changes, as the string added 2, 4 and 8 kOhm. An operating point of the schematic split it into two parts. The X sink took 0.17 to 0.22 uA more than the Y sink at every corner, because its cascode holds its drain 5 to 7 mV above Y. The PT copy that gives the boost current back at the mirror input gave 0.01 to 0.91 uA more than the NT copy took at Y, because the two copies and their references in the beta multiplier sit at different drain voltages.
 
-Fix. The switch delay is L = 0.25 um, which gave the smallest spike at tt and slow_hot. chain_train now also prints the settled step (``step_mv_*``) and the spike beyond the two levels (``excess_mv_*``), 0.17 mV at tt and 1.45 mV at slow_hot. The step is an X offset, which mismatch dominates (about 30 mV sigma at code 11, note 1.20), so it stays open in ``signoff/pending`` with its figure.
+Fix. XMBC in the beta multiplier is 0.7% wider than XMBD (16.11 against 16 um), so the NT copy takes a little more than the PT copy gives back. The DC current at X falls to +0.09 uA at tt, -0.01 at slow_cold, +0.22 at slow_hot and -0.44 uA at fast_hot (schematic operating point, 16.13 um gave +0.17 uA at tt). On the extracted core the glitch is 0.89 mV at tt, 1.52 at slow_cold, 1.81 at slow_hot and 2.82 mV at fast_hot. The switch delay stays at L = 0.25 um. chain_train also prints the settled step (``step_mv_*``) and the spike beyond the old and new levels (``excess_mv_*``).
 
 1.27 Verilog-A inductor as a branch-current derivative
 ------------------------------------------------------

@@ -91,10 +91,14 @@ XMN9  nshd NSH  VSS  VSS  sky130_fd_pr__nfet_01v8 w=15  l=1.5 nf=2 ad=2.175 as=4
 * Common-gate boost current
 * A beta multiplier whose current rises with temperature, as the common-gate
 * gm falls. NT and PT carry it to the core.
+* XMBC is 0.7% wider than XMBD, so the NT copy at Y takes a little more than
+* the PT copy gives back at the mirror input. That covers the X sink's excess
+* at its higher drain voltage and nulls the DC current at X at tt, which
+* otherwise steps Z by 2.8 mV at a code change.
 XMBA  NT   NT   VSS  VSS  sky130_fd_pr__nfet_01v8 w=24  l=3   nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58    $ NT unit, 10 uA at tt, low saturation voltage for the Y copy
 XMBB  PT   NT   nbs  VSS  sky130_fd_pr__nfet_01v8 w=96  l=3   nf=4 ad=13.92 as=17.4 pd=110 ps=137.5    $ four units
 XRBS  nbs  VSS  VSS  sky130_fd_pr__res_high_po w=1.41 l=20.5                                          $ one 5 kOhm unit sets the current
-XMBC  NT   PT   VDD  VDD  sky130_fd_pr__pfet_01v8 w=16  l=2   nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16    $ 1:1 mirror
+XMBC  NT   PT   VDD  VDD  sky130_fd_pr__pfet_01v8 w=16.11 l=2   nf=2 ad=2.34 as=4.67 pd=16.69 ps=33.38   $ 0.7% over XMBD, nulls X current
 XMBD  PT   PT   VDD  VDD  sky130_fd_pr__pfet_01v8 w=16  l=2   nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16    $ PT unit
 XCNT  NT   VSS  sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                                 $ 1.8 pF
 XCPT  PT   VDD  sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                                 $ 1.8 pF

@@ -44,7 +44,7 @@ def table_line(text, first, second):
 def test_columns_at_tt():
     text = datasheet.build(inputs())
     assert table_line(text, "bandwidth, 320 pF", "code 11") == [
-        "bandwidth, 320 pF", "code 11", "10 MHz or more", "13.5", "12.5", "12", "MHz"]
+        "bandwidth, 320 pF", "code 11", "at least 10 MHz", "13.5", "12.5", "12", "MHz"]
     assert table_line(text, "transimpedance error", "code 00")[3:5] == ["-2.5", "-3.5"]
 
 
@@ -57,11 +57,21 @@ def test_ratio_from_model():
 
 def test_other_blocks():
     text = datasheet.build(inputs())
-    assert "16,072 um2" in text
+    assert "16,072 um2" in text and "DRC passed, LVS passed" in text
     assert "   * - tt\n     - -14.5\n     - +2.8\n     - 0.12\n     - 1.50" in text
     assert "     - 1 of 1\n" not in text and "     - 2 of 2\n" in text
     assert "1.93 at slow_hot sample 24" in text
     assert "decoder bench failures" in text
+
+
+def test_model_rows_in_their_own_table():
+    text = datasheet.build(inputs())
+    corners = text.split("Rows at tt")[1].split("Model rows")[0]
+    assert "model bandwidth" not in corners
+    model = text.split("Model rows")[1]
+    assert table_line(model, "model bandwidth against transistors", "tt")[3] == "1.5"
+    assert table_line(model, "model bandwidth against transistors", "fast_hot")[3] == "-2.25"
+    assert table_line(model, "model bandwidth against transistors", "slow_hot")[3] == "not run"
 
 
 def test_unmeasured_corner_says_not_run():

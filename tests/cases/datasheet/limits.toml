@@ -18,3 +18,10 @@ name    = "logic_bench"
 figure  = "logic.failures"
 max     = 0
 corners = ["tt"]
+
+[[spec]]
+name   = "model_agreement"
+figure = "model.bw_error_pct"
+min    = -10
+max    = 10
+unit   = "%"

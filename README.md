@@ -45,32 +45,38 @@ The top cell `sahtia_top` has the following ports.
 
 ## 3. Results
 
-The table below gives the worst figure of each row over the four CI corners, tt (tt, 1.80 V, 27 C), slow_cold (ss, 1.71 V, -10 C, resistors and capacitors high), slow_hot (ss, 1.71 V, 85 C, high) and fast_hot (ff, 1.89 V, 85 C, low). The extracted column comes from `signoff run signoff/sahtia.toml` on the drawn and extracted `vcii_core` with the bias tree and the decoder as schematics, with junction areas and estimated wire loads. The schematic column comes from the same command on a copy of the project whose configuration had no layout for `vcii_core`, so every block was its schematic. No figure comes from a model. The follower row is judged on the follower alone, from its schematic (section 3.1).
+The table below gives the worst figure of each row over the four CI corners, tt (tt, 1.80 V, 27 C), slow_cold (ss, 1.71 V, -10 C, resistors and capacitors high), slow_hot (ss, 1.71 V, 85 C, high) and fast_hot (ff, 1.89 V, 85 C, low). The extracted column comes from `signoff run signoff/sahtia.toml` (SIGNOFF PASS) on the drawn and extracted `vcii_core`, with the bias tree and the switch driver as schematics with junction areas and estimated wire loads, and the gain logic as its routed netlist of kit cells. The schematic column comes from `signoff sim signoff/sahtia.toml` with `--schematic` and every deck bench (`make datasheet`), so every block was its schematic. The model rows judge the Verilog-A model fitted to the extracted core, and the logic rows judge the RTL and the routed decode. The datasheet, `doc/datasheet.rst`, gives every row at every corner with a model column. The follower row is judged on the follower alone, from its schematic (section 3.1).
 
 | Row | Limit | Schematic, worst (corner) | Extracted, worst (corner) |
 |---|---|---|---|
 | transimpedance error, codes 00 to 11 | within 20% | +15.7% (slow_hot, code 00) | +15.7% (slow_hot, code 00), -15.1% (fast_hot, code 11) |
-| bandwidth, 320 pF, 6 pF load | 10 MHz or more | 12.55 MHz (slow_hot, code 11) | 11.28 MHz (slow_hot, code 11) |
+| bandwidth, 320 pF, 6 pF load | 10 MHz or more | 12.60 MHz (slow_hot, code 11) | 11.32 MHz (slow_hot, code 11) |
 | bandwidth at 16 k over 2 k | 0.7 or more | 0.849 (slow_cold) | 0.772 (slow_cold) |
 | input noise, 1 kHz to 10 MHz, 16 k | 1.0 uA or less | 0.884 uA (fast_hot) | 0.885 uA (fast_hot) |
-| two photons over one, 16 k | 1.8 to 2.2 | 1.960 (slow_hot) | 1.975 (slow_hot) |
-| the same over 10 mismatch samples, tt | 1.8 to 2.2 | 1.975 | 1.981 |
-| recovery to 1%, 16 k | 120 ns or less | 56.9 ns (slow_hot) | 63.2 ns (slow_hot) |
+| two photons over one, 16 k | 1.8 to 2.2 | 1.955 (slow_hot) | 1.971 (slow_hot) |
+| the same over 10 mismatch samples, tt | 1.8 to 2.2 | 1.973 | 1.982 |
+| recovery to 1%, 16 k | 120 ns or less | 56.8 ns (slow_hot) | 63.1 ns (slow_hot) |
 | idle power, tt | 3 mW or less | 2.03 mW | 2.03 mW |
 | pulse train, codes that hold, tt | 4 | 4 | 4 |
 | single photons, codes within 0.6 to 1.2 of R x 16 uA | 4 | 4 (each corner) | 4 (each corner) |
-| boost loop phase margin, 60, 320, 1280 pF | 45 deg or more | 61.0 deg (tt, 60 pF) | 54.7 deg (tt, 60 pF) |
+| boost loop phase margin, 60, 320, 1280 pF | 45 deg or more | 60.9 deg (tt, 60 pF) | 54.6 deg (tt, 60 pF) |
 | follower overshoot, 6 pF | 20% or less | 0% (each corner) | not extracted (3.1) |
 | shift-current loop phase margin (own row) | 45 deg or more | 67.5 deg (slow_cold) | 67.8 deg (slow_cold) |
-| start-up after a 10 us ramp | 10 us or less | 6.24 us (slow_hot) | 6.25 us (slow_hot) |
+| start-up after a 10 us ramp | 10 us or less | 6.24 us (slow_hot) | 6.24 us (slow_hot) |
 | Z after the ramp against the running level (own row) | within 5 mV | 0.010 mV (slow_hot) | 0.011 mV (slow_hot) |
 | first photon after the ramp over R x 16 uA (own row) | 0.6 to 1.2 | 1.040 (slow_cold) | 0.787 (fast_hot) |
-| boost-current gate line after the ramp (own row) | within 5 mV | 0.0004 mV | 0.0004 mV |
+| boost-current gate line after the ramp (own row) | within 5 mV | 0.0003 mV | 0.0003 mV |
+| model bandwidth against the transistors, 8 k, 320 pF | within 10% | not run | +3.3% (slow_hot) |
+| model Z resistance (own row) | 30 Ohm or less | not run | 20.5 Ohm (fast_hot) |
+| decoder testbench failures | 0 | 0 (RTL) | 0 (RTL) |
+| unknown outputs after power-up, Icarus | 0 | 0 (RTL) | 0 (RTL) |
+| flow violations, slow and fast | 0 | 0 | 0 |
+| setup and hold slack, slow and fast, 5% derate | 0 ns or more | 3.73 ns and 0.28 ns | 3.73 ns and 0.28 ns |
 | bandwidth at 1280 pF (stretch) | 3 MHz or more | 4.28 MHz (slow_hot) | 4.19 MHz (slow_hot) |
-| transimpedance sigma/mean, 30 samples, tt (stretch) | 1.5% or less | 0.63% | 0.92% (code 01) |
-| Y input resistance at 1 MHz (stretch, reported) | 40 Ohm or less | 28.5 Ohm (slow_hot) | 28.8 Ohm (slow_hot) |
+| transimpedance sigma/mean, 30 samples, tt (stretch) | 1.5% or less | 0.86% (code 00) | 0.82% (code 00) |
+| Y input resistance at 1 MHz (stretch, reported) | 40 Ohm or less | 28.5 Ohm (slow_hot) | 28.7 Ohm (slow_hot) |
 
-Rows marked own are the project's own rows in `signoff/sahtia.toml`, beside the locked ones. `signoff run signoff/vcii_core.toml` on the drawn core gives zero DRC errors in the KLayout and Magic decks, an LVS match (48 devices and 23 ports after merging), 11.28 MHz for `core_bandwidth` at slow_hot, code 11, and SIGNOFF PASS. The core measures 16,072 um2 (`vcii_core.area_um2`, 163 by 99 um) with 1,250 fF of extracted wiring.
+Rows marked own are the project's own rows in `signoff/sahtia.toml`, beside the locked ones. `signoff run signoff/vcii_core.toml` on the drawn core gives zero DRC errors in the KLayout and Magic decks, an LVS match (48 devices and 23 ports after merging), 11.32 MHz for `core_bandwidth` at slow_hot, code 11, and SIGNOFF PASS. The core measures 16,072 um2 (`vcii_core.area_um2`, 163 by 99 um) with 1,250 fF of extracted wiring.
 
 ### 3.1 Printed figures and limits of the benches
 
@@ -79,22 +85,22 @@ The same extracted run printed the figures below, which no row judges.
 | Figure | Value | Bench |
 |---|---|---|
 | common-gate drain-source voltage at the two-photon peak | 275 mV at slow_cold | two_photon |
-| shift source drain-source voltage at the two-photon peak | 298 mV at slow_cold | two_photon |
-| follower node A against its gate, least | 157 mV below at fast_hot | two_photon |
-| X sink cascode drain-source voltage, code 11 | 211 mV at slow_hot (saturation voltage 112 mV in a schematic operating point) | transimpedance |
-| X rest level, code 11 | 485 to 495 mV | transimpedance |
-| X capacitance estimated from the X pole | 406 to 450 fF (313 fF on the schematic at slow_cold) | bandwidth_ratio |
-| code-change glitch at Z in the pulse train | 2.75 mV at worst, tt | chain_train |
-| Y input resistance at 1 MHz | 18.7 Ohm at tt, 20.2 at slow_cold, 28.8 at slow_hot, 24.0 at fast_hot | y_impedance |
+| shift source drain-source voltage at the two-photon peak | 293 mV at slow_cold | two_photon |
+| follower node A against its gate, least | 166 mV below at fast_hot | two_photon |
+| X sink cascode drain-source voltage, code 11 | 219 mV at slow_hot (saturation voltage 112 mV in a schematic operating point) | transimpedance |
+| X rest level, code 11 | 494 to 504 mV | transimpedance |
+| X capacitance estimated from the X pole | 404 to 446 fF (313 fF on the schematic at slow_cold) | bandwidth_ratio |
+| code-change glitch at Z in the pulse train, tt | 0.89 mV (1.52, 1.81 and 2.82 mV at slow_cold, slow_hot and fast_hot from `signoff sim` of chain_train) | chain_train |
+| Y input resistance at 1 MHz | 18.7 Ohm at tt, 20.1 at slow_cold, 28.7 at slow_hot, 23.9 at fast_hot | y_impedance |
 
 The supply rejection has no limit. The `supply_rejection` bench drives VDD with an AC source and gives Z over VDD at 16 kOhm, and the input current that 10 mV of ripple stands for. The following figures come from `signoff sim signoff/sahtia.toml supply_rejection` at each corner on the extracted core, because `signoff run` runs only benches that a row judges.
 
 | Corner | Z/VDD at 1 MHz | Z/VDD at 10 MHz | 10 mV at 1 MHz as input current | 10 mV at 10 MHz as input current |
 |---|---|---|---|---|
-| tt | -14.5 dB | +2.7 dB | 0.12 uA | 1.02 uA |
-| slow_cold | -12.7 dB | +6.1 dB | 0.13 uA | 1.40 uA |
-| slow_hot | -13.6 dB | +3.5 dB | 0.11 uA | 1.08 uA |
-| fast_hot | -13.3 dB | +4.3 dB | 0.16 uA | 1.44 uA |
+| tt | -14.4 dB | +2.7 dB | 0.12 uA | 1.02 uA |
+| slow_cold | -12.6 dB | +6.1 dB | 0.13 uA | 1.40 uA |
+| slow_hot | -13.6 dB | +3.5 dB | 0.12 uA | 1.08 uA |
+| fast_hot | -13.2 dB | +4.3 dB | 0.16 uA | 1.44 uA |
 
 The follower row runs `follower_step`, which drives the follower alone from its schematic through 2 kOhm, because the core's X is no port of the drawn cell. The follower inside the extracted core is exercised by the two_photon, recovery and chain rows.
 
