@@ -190,7 +190,7 @@ def main():
     parser.add_argument("--schematic", action="store_true")
     options = parser.parse_args()
     source = ("the schematic" if options.schematic
-              else "the extracted core with schematic bias and decoder")
+              else "the extracted core with the bias tree and switch driver as schematics and the routed gain logic")
 
     if options.part != "write":
         results = run_part(options.part, options.jobs, options.schematic)

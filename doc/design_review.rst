@@ -170,12 +170,12 @@ The third table holds the findings of the review of the first cut before layout 
      - More common-gate current through the mirror costs headroom and doubles the X offset.
      - serious
      - The boost current is taken from Y and given back at the mirror input by its own PMOS copy, so the mirror and the X sink keep 120 uA.
-     - two_photon (``cg_vds_min_mv``, 275 mV at slow_cold), ``make mismatch``. Met. The X offset sigma is about 30 mV against a 15 mV budget (failure 1.20).
+     - two_photon (``cg_vds_min_mv``, 275 mV at slow_cold), ``make mismatch``. Met. The X offset sigma is 34 to 37 mV against a 15 mV budget (failure 1.20).
    * - 24
      - At slow_hot the transimpedance window is +17% nominal plus 3 sigma of mismatch.
      - serious
      - The first segment is two 2.85 um pieces, and the string is trimmed 1.9% below nominal at tt to centre the window.
-     - ``make mismatch``, every one of 30 samples at slow_hot within 20% (17.0% at worst). Met.
+     - ``make mismatch``, every one of 30 samples at slow_hot within 20% (17.6% at worst). Met.
    * - 25
      - The common-gate gate holds about 85 fF in its devices, above the 50 fF budget.
      - moderate

@@ -189,7 +189,7 @@ Symptom. The X rest level at code 11 has a sigma of 28 to 33 mV over 30 mismatch
 
 Cause. The kit's pfet_01v8 mismatch is about twice the plan's Pelgrom estimate at the mirror's bias, where gm/I is near 12 per volt. A schematic run with the mirror pair at four times its area (W = 400 um, L = 1.4 um) brought the sigma from 27.7 mV to 22.1 mV at slow_hot, so the mirror pair alone gives about 19 mV. The sinks and the boost-current copies give most of the rest.
 
-Fix. None. Every mismatch sample keeps the transimpedance within 20% (17.0% at worst, slow_hot, code 00) and the two-photon ratio within 1.93 to 2.00, and the follower keeps its saturation at the two-photon peak. A mirror of four times the area at the same W/L would put four times the gate capacitance on the mirror input, whose pole near 90 MHz is already in the bandwidth budget.
+Fix. None. Every mismatch sample keeps the transimpedance within 20% (17.0% at worst, slow_hot, code 00, and 17.6% after the gain logic and bias changes of note 1.26, with a sigma of 34 to 37 mV at X) and the two-photon ratio within 1.91 to 2.00, and the follower keeps its saturation at the two-photon peak. A mirror of four times the area at the same W/L would put four times the gate capacitance on the mirror input, whose pole near 90 MHz is already in the bandwidth budget.
 
 1.21 Code-change glitch grown
 -----------------------------
