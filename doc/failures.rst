@@ -314,3 +314,12 @@ Symptom. The flow's report script ended with signal 11 in ``sta::CheckFanouts::c
 Cause. In OpenROAD 26Q2, ``sta::max_fanout_violation_count`` crashes when no check-type report has run.
 
 Fix. ``report_check_types -max_slew -max_capacitance -max_fanout -violators`` runs first.
+
+1.31 Command bench without the bias tree
+----------------------------------------
+
+Symptom. The model bench's deck had no bias tree when its ``cell`` key named only ``vcii_core``, and the routed gain logic arrived as an ``.include`` line.
+
+Cause. A command bench's netlist holds only the cells that its ``cell`` key lists.
+
+Fix. The bench lists every library cell, and it fails with a message when ``[library] cells`` names a cell that its netlist lacks, following includes.
