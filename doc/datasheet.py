@@ -53,6 +53,7 @@ SHORT_NAMES = {
 }
 
 PASSED = {"pass": "passed", "fail": "failed"}
+MODEL_FAILED = "failed"
 MODEL_ROWS = ["model_agreement", "model_z_resistance"]
 LOGIC_ROWS = ["logic_bench", "logic_reset", "flow_violations", "flow_setup_slack", "flow_hold_slack"]
 SUPPLY_FIGURES = ["z_per_vdd_1mhz_db", "z_per_vdd_10mhz_db", "ripple_input_1mhz_ua", "ripple_input_10mhz_ua"]
@@ -141,7 +142,11 @@ def read_model(path):
         for line in reader:
             try:
                 key = (line["corner"], str(int(line["code"])), float(line["cdet_pf"]))
-                model[key] = float(line["bw_mhz"])
+                # The sweep records a failed point with no figure and a note.
+                if line["bw_mhz"] == "" and line.get("note"):
+                    model[key] = MODEL_FAILED
+                else:
+                    model[key] = float(line["bw_mhz"])
             except (TypeError, ValueError):
                 raise DatasheetError(f"{path}: unreadable line {line}") from None
     if not model:
@@ -245,6 +250,12 @@ def entries_at(values, name, corner):
     return found
 
 
+def model_text(value):
+    if value is None:
+        return ""
+    return value if value == MODEL_FAILED else fmt(value)
+
+
 def model_value(model, name, corner, rest):
     if model is None:
         return None
@@ -255,6 +266,8 @@ def model_value(model, name, corner, rest):
     if name == "bandwidth_ratio":
         high = model.get((corner, "3", 320.0))
         low = model.get((corner, "0", 320.0))
+        if MODEL_FAILED in (high, low):
+            return MODEL_FAILED
         return high / low if high and low else None
     return None
 
@@ -303,7 +316,7 @@ def characteristics(rows, schematic, extracted, model, corner):
                 label, condition, limit_text(row),
                 fmt(picked_schematic[1]) if picked_schematic else "not run",
                 fmt(picked_extracted[1]) if picked_extracted else "not run",
-                fmt(model_figure) if model_figure is not None else "",
+                model_text(model_figure),
                 unit,
             ])
     return lines

@@ -133,6 +133,23 @@ def test_supply_figure_missing_fails(tmp_path):
         datasheet.build(inputs(supply=supply))
 
 
+def test_failed_model_point_shows_failed(tmp_path):
+    sweep = tmp_path / "model.csv"
+    sweep.write_text("corner,code,cdet_pf,bw_mhz,zt_kohm,note\n"
+                     "tt,0,320,19.0,2.0,\n"
+                     "tt,3,320,,,ngspice stopped\n")
+    text = datasheet.build(inputs(model=sweep))
+    assert table_line(text, "bandwidth, 320 pF", "code 11")[5] == "failed"
+    assert table_line(text, "bandwidth, 320 pF", "code 00")[5] == "19"
+
+
+def test_empty_model_figure_without_note_fails(tmp_path):
+    sweep = tmp_path / "model.csv"
+    sweep.write_text("corner,code,cdet_pf,bw_mhz,zt_kohm,note\ntt,3,320,,,\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.build(inputs(model=sweep))
+
+
 def test_model_columns_checked(tmp_path):
     bad = tmp_path / "model.csv"
     bad.write_text("corner,code,bw_mhz\ntt,0,19\n")
