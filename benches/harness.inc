@@ -38,6 +38,6 @@ Xenv  Y Z G1SRC G0SRC G1 G0 VREF F1 F2  surroundings cdet={cdet}
 Xbias IREF VREF VDD 0 NB NC PB PC VRY PSH NSH PBT PBF NBF NT PT RT RTS  bias_tree
 Xdec  G1 G0 SEL1 SEL2 SEL3 VDD 0                                        gain_decode
 Xdrv  G1 G0 SEL1 SEL2 SEL3 S1 S1B S2 S2B S3 S3B VDD 0                   switch_driver
-Xcore Y YS Z VREF S1 S1B S2 S2B S3 S3B NB NC PC VRY PSH NSH PBT PBF NBF NT PT VDD 0  vcii_core
+Xcore Y YS Z X VREF S1 S1B S2 S2B S3 S3B NB NC PC VRY PSH NSH PBT PBF NBF NT PT VDD 0  vcii_core
 Xenv  Y Z G1SRC G0SRC G1 G0 VREF F1 F2  surroundings cdet={cdet}
 .ends harness_open

@@ -16,9 +16,9 @@ Xh    vdd  iref y z g1s g0s f1 f2 harness cdet={cdet}
 .control
 set num_threads=1
 op
-let xrest = v(xh.xdut.xcore.x)*1000
+let xrest = v(xh.xdut.x)*1000
 let zrest = v(z)*1000
-let xcvds = (v(xh.xdut.xcore.x) - v(xh.xdut.xcore.xsink))*1000
+let xcvds = (v(xh.xdut.x) - v(xh.xdut.xcore.xsink))*1000
 set xcvdsv = "$&xcvds"
 let rnom  = 2000*2^v(code)
 set xrestv = "$&xrest"

@@ -14,7 +14,7 @@ Xh    vdd  iref y z g1s g0s f1 f2 harness cdet={cdet}
 
 .control
 set num_threads=1
-save z y xh.xdut.xcore.d xh.xdut.xcore.x xh.xdut.xcore.xshift xh.xdut.xcore.fa vdd
+save z y xh.xdut.xcore.d xh.xdut.x xh.xdut.xcore.xshift xh.xdut.xcore.fa vdd
 tran 0.2n 1.2u
 write two_photon.raw v(z)
 let cgvds = v(xh.xdut.xcore.d) - v(y)
@@ -23,7 +23,7 @@ let a_head = v(xh.xdut.xcore.fa) - v(xh.xdut.xcore.xshift)
 meas tran cg_vds_min min cgvds from=650n to=900n
 meas tran shift_head_min min shift_head from=650n to=900n
 meas tran a_head_min min a_head from=650n to=900n
-meas tran x_peak max v(xh.xdut.xcore.x) from=650n to=900n
+meas tran x_peak max v(xh.xdut.x) from=650n to=900n
 let cgm = cg_vds_min*1000
 let shm = shift_head_min*1000
 let ahm = a_head_min*1000

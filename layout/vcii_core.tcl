@@ -1547,7 +1547,7 @@ proc core_stub_x {cell name x} {
 }
 
 proc core_index {name} {
-    set ports {Y YS Z VREF S1 S1B S2 S2B S3 S3B NB NC PC VRY PSH NSH PBT PBF NBF NT PT VDD VSS}
+    set ports {Y YS Z X VREF S1 S1B S2 S2B S3 S3B NB NC PC VRY PSH NSH PBT PBF NBF NT PT VDD VSS}
     set index [lsearch -exact $ports $name]
     if {$index < 0} {error "not a core port: $name"}
     return [expr {$index + 1}]
@@ -1630,7 +1630,12 @@ proc draw_vcii_core {} {
     foreach {cell name} {sink_pair OUT pmos_mirror OUT gain_bank X fvf_buffer X} {
         lappend ylist [core_stub_x $cell $name $x_strap]
     }
-    core_wire metal2 $x_strap [tcl::mathfunc::min {*}$ylist] $x_strap [tcl::mathfunc::max {*}$ylist]
+    set x_low  [tcl::mathfunc::min {*}$ylist]
+    set x_high [tcl::mathfunc::max {*}$ylist]
+    core_wire metal2 $x_strap $x_low $x_strap $x_high
+    set x_mid [expr {($x_low + $x_high) / 2.0}]
+    layout_port X [core_index X] [expr {$x_strap - 0.25}] [expr {$x_mid - 0.25}] \
+        [expr {$x_strap + 0.25}] [expr {$x_mid + 0.25}]
 
     # common-gate gate, boost output to the gate in one metal2 piece
     lassign [core_pin boost_amp OUT] ox1 oy1 ox2 oy2

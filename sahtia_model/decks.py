@@ -12,7 +12,7 @@ from . import ModelError
 ROOT = Path(__file__).resolve().parent.parent
 OSDI = ROOT / "build" / "model" / "vcii.osdi"
 SOURCE = ROOT / "model" / "vcii.va"
-X_NODE = "xh.xcore.x"
+X_NODE = "xh.x"
 
 SPICEINIT = """\
 set num_threads=1
@@ -155,7 +155,7 @@ def blocks(header, netlist, harness, vdd, code, codes, cdet="320p"):
         "Rir   vdd  iref 10meg",
         f"Vg1   g1s  0    {g1}",
         f"Vg0   g0s  0    {g0}",
-        "* X is no port of the core, so its source reaches the net by its flattened name.",
+        "* X is an inner net of the harness, so its source reaches the net by its flattened name.",
         "Iy    y    0    dc 0 ac 1",
         f"Ix    0    {X_NODE} dc 0 ac 0",
         "Iz    0    z    dc 0 ac 0",

@@ -3,9 +3,10 @@
 * =============================================================================
 *
 * YS is the boost amplifier's sense input, joined to Y at the top level.
-* The stability bench opens it to inject its test signal. XSINK, XSHIFT and
-* FA are named here so that benches probe them by one name in the schematic
-* and in the extracted core.
+* The stability bench opens it to inject its test signal. X is a port so
+* that benches reach it by one name in the schematic and the drawn cell.
+* XSINK, XSHIFT and FA are named here so that benches probe them by one
+* name in the schematic and in the extracted core.
 
 .include rgc_buffer.spice
 .include boost_amp.spice
@@ -14,7 +15,7 @@
 .include gain_bank.spice
 .include fvf_buffer.spice
 
-.subckt vcii_core Y YS Z VREF S1 S1B S2 S2B S3 S3B NB NC PC VRY PSH NSH PBT PBF NBF NT PT VDD VSS
+.subckt vcii_core Y YS Z X VREF S1 S1B S2 S2B S3 S3B NB NC PC VRY PSH NSH PBT PBF NBF NT PT VDD VSS
 
 Xrgc    Y    G    D    NT   PT   VDD  VSS     rgc_buffer
 Xboost  VRY  YS   G    PBT  VDD  VSS         boost_amp
