@@ -2,46 +2,170 @@
 # raw.py    ngspice raw file reader
 # =============================================================================
 
+import re
 from pathlib import Path
 
 import numpy as np
-from spicelib import RawRead
 
 from . import MeasureError
 
 AXES = ("time", "frequency")
+MARKERS = (b"\nBinary:\n", b"\nValues:\n")
+VARIABLE_LINE = re.compile(r"^\t(\d+)\t([^\t]+)")
+FIRST_LINE = re.compile(r"^ *(\d+)\t(\S+)$")
+NEXT_LINE = re.compile(r"^\t(\S+)$")
 
+
+def counted(number, noun):
+    return f"{number} {noun}" + ("" if number == 1 else "s")
+
+
+# -----------------------------------------------------------------------------
+# Header
+# -----------------------------------------------------------------------------
+
+def read_header(path, data):
+    """Value kind, variable names, point count, format and body of a one-plot raw file."""
+    ends = [(data.find(marker), marker) for marker in MARKERS if marker in data]
+    if not data.startswith(b"Title:") or not ends:
+        raise MeasureError(f"{path} has no ngspice raw header")
+    position, marker = min(ends)
+    try:
+        lines = data[:position].decode("ascii").split("\n")
+    except UnicodeDecodeError:
+        raise MeasureError(f"{path} has a garbled header") from None
+
+    fields = {}
+    for number, line in enumerate(lines):
+        if line == "Variables:":
+            variable_lines = lines[number + 1:]
+            break
+        key, _, value = line.partition(":")
+        fields[key.strip().lower()] = value.strip()
+    else:
+        raise MeasureError(f"{path} has no variable list in its header")
+
+    # counts
+    counts = []
+    for key in ("no. variables", "no. points"):
+        text = fields.get(key, "")
+        if not text.isdigit() or int(text) == 0:
+            raise MeasureError(f"{path} gives no count in its '{key}' line")
+        counts.append(int(text))
+    variables, points = counts
+    if len(variable_lines) != variables:
+        raise MeasureError(f"{path} lists {len(variable_lines)} variables, "
+                           f"its header says {variables}")
+
+    # names
+    names = []
+    for index, line in enumerate(variable_lines):
+        match = VARIABLE_LINE.match(line)
+        if not match or int(match.group(1)) != index:
+            raise MeasureError(f"{path} has a garbled variable line: {line!r}")
+        names.append(match.group(2).strip())
+
+    flags = fields.get("flags", "").lower().split()
+    if "complex" in flags:
+        kind = "complex"
+    elif "real" in flags:
+        kind = "real"
+    else:
+        raise MeasureError(f"{path} has flags '{fields.get('flags', '')}', "
+                           f"neither real nor complex")
+    return kind, names, points, marker.strip(), data[position + len(marker):]
+
+
+# -----------------------------------------------------------------------------
+# Body
+# -----------------------------------------------------------------------------
+
+def binary_table(path, kind, variables, points, body):
+    # ngspice writes every value as a little-endian double, a complex one as two
+    width = 16 if kind == "complex" else 8
+    record = variables * width
+    expected = points * record
+    if len(body) < expected:
+        whole, extra = divmod(len(body), record)
+        raise MeasureError(f"{path} ends after {whole} of the {counted(points, 'point')} "
+                           f"in its header"
+                           + (f" and {counted(extra, 'byte')} of the next" if extra else ""))
+    if len(body) > expected:
+        raise MeasureError(f"{path} holds {counted(len(body) - expected, 'byte')} after "
+                           f"the {counted(points, 'point')} in its header")
+    values = np.frombuffer(body, dtype="<c16" if kind == "complex" else "<f8")
+    return values.reshape(points, variables)
+
+
+def ascii_table(path, kind, variables, points, body):
+    if b"\0" in body:
+        raise MeasureError(f"{path} has zeroed bytes among its values")
+    try:
+        text = body.decode("ascii")
+    except UnicodeDecodeError:
+        raise MeasureError(f"{path} has non-text bytes among its values") from None
+    if not text.endswith("\n"):
+        raise MeasureError(f"{path} ends inside a line of values")
+    lines = [line for line in text.split("\n") if line.strip()]
+    if len(lines) != points * variables:
+        raise MeasureError(f"{path} holds {counted(len(lines), 'value line')}, the "
+                           f"{counted(points, 'point')} of {counted(variables, 'variable')} "
+                           f"in its header need {points * variables}")
+
+    values = []
+    for number, line in enumerate(lines):
+        point, variable = divmod(number, variables)
+        match = (FIRST_LINE if variable == 0 else NEXT_LINE).match(line)
+        if not match or (variable == 0 and int(match.group(1)) != point):
+            raise MeasureError(f"{path} has a garbled line at point {point}: {line!r}")
+        try:
+            parts = [float(part) for part in match.group(match.lastindex).split(",")]
+        except ValueError:
+            parts = []
+        if len(parts) != (2 if kind == "complex" else 1):
+            raise MeasureError(f"{path} has a garbled value at point {point}: {line!r}")
+        values.append(complex(*parts) if kind == "complex" else parts[0])
+    return np.array(values).reshape(points, variables)
+
+
+def decode(path):
+    """Variable names and the points-by-variables table of a one-plot ngspice raw file.
+
+    The body must hold exactly the points and variables that the header gives.
+    """
+    try:
+        data = path.read_bytes()
+    except OSError as error:
+        raise MeasureError(f"cannot read raw file {path}: {error}") from None
+    kind, names, points, marker, body = read_header(path, data)
+    table = binary_table if marker == b"Binary:" else ascii_table
+    return names, table(path, kind, len(names), points, body)
+
+
+# -----------------------------------------------------------------------------
+# Vectors
+# -----------------------------------------------------------------------------
 
 def read(path, names, axis):
     """Raw file's trace names and the named vectors, with the axis first when asked."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"no raw file {path}")
+    available, table = decode(path)
 
-    try:
-        raw = RawRead(str(path), verbose=False)
-        available = list(raw.get_trace_names())
-    except Exception as error:
-        raise MeasureError(f"cannot read raw file {path}: {error}") from None
-
-    has_axis = bool(available) and available[0].lower() in AXES
+    has_axis = available[0].lower() in AXES
     if axis and not has_axis:
         raise MeasureError(f"{path} has no time or frequency axis")
     if not axis and has_axis:
         raise MeasureError(f"{path} is a sweep, not an operating point")
-    lookup = {name.lower(): name for name in available}
+    lookup = {name.lower(): index for index, name in enumerate(available)}
 
     data = {}
     for name in ([available[0].lower()] if axis else []) + list(names):
         if name.lower() not in lookup:
             listed = ", ".join(available)
             raise MeasureError(f"{path} has no vector {name} (it holds {listed})")
-        try:
-            values = np.asarray(raw.get_trace(lookup[name.lower()]).get_wave())
-        except Exception as error:
-            raise MeasureError(f"cannot read {name} from {path}: {error}") from None
-        if values.size == 0:
-            raise MeasureError(f"{name} in {path} is empty")
+        values = table[:, lookup[name.lower()]].copy()
         if not np.all(np.isfinite(values)):
             raise MeasureError(f"{name} in {path} holds NaN or infinite values")
         data[name] = values
@@ -66,9 +190,23 @@ def load(path, names):
     path, available, data = read(path, names, axis=True)
     axis_name = available[0].lower()
 
-    axis = np.real(data[axis_name]).astype(float)
-    if axis.size < 2 or np.any(np.diff(axis) < 0):
-        raise MeasureError(f"the {axis_name} axis of {path} does not increase")
+    axis = data[axis_name]
+    if np.any(np.imag(axis) != 0):
+        raise MeasureError(f"the {axis_name} axis of {path} is not real")
+    axis = np.real(axis).astype(float)
+    if axis.size < 2:
+        raise MeasureError(f"the {axis_name} axis of {path} holds one point")
+    if axis_name == "frequency" and axis[0] <= 0:
+        raise MeasureError(f"the frequency axis of {path} starts at {axis[0]:g} Hz")
+    if axis_name == "time" and axis[0] < 0:
+        raise MeasureError(f"the time axis of {path} starts at {axis[0]:g} s")
+
+    # a zeroed or repeated stretch shows as a step that does not rise
+    steps = np.diff(axis)
+    if np.any(steps <= 0):
+        index = int(np.argmax(steps <= 0)) + 1
+        raise MeasureError(f"the {axis_name} axis of {path} does not rise at point {index} "
+                           f"({axis[index - 1]:g} to {axis[index]:g})")
     data[axis_name] = axis
     if axis_name == "time":
         for name in names:
