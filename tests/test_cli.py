@@ -2,6 +2,7 @@
 # test_cli.py    command line figures and exit status
 # =============================================================================
 
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -179,6 +180,42 @@ def test_truncated_raw(command, tmp_path):
     path = tmp_path / source
     path.write_bytes(data[:len(data) * 2 // 3])
     assert_failed(run(command, path, *options))
+
+
+DAMAGES = {
+    "zeroed_half": r"axis of \S+ (does not rise|starts at 0 Hz)",
+    "zeroed_block": r"axis of \S+ does not rise",
+    "truncated": r"ends after \d+ of the \d+ points in its header and \d+ bytes of the next",
+    "short": r"ends after \d+ of the \d+ points in its header\n",
+}
+
+
+def damaged(source, damage):
+    return CASES / source.replace(".raw", f"_{damage}.raw")
+
+
+@pytest.mark.parametrize("damage", DAMAGES)
+@pytest.mark.parametrize("command", COMMANDS)
+def test_damaged_raw(command, damage):
+    source, options = COMMANDS[command]
+    done = run(command, damaged(source, damage), *options)
+    assert_failed(done)
+    assert re.search(DAMAGES[damage], done.stderr), done.stderr
+
+
+@pytest.mark.parametrize("damage", DAMAGES)
+def test_damaged_denominator(damage):
+    done = run("bandwidth_ratio", CASES / "one_pole_ac.raw",
+               damaged("one_pole_fast_ac.raw", damage), "--x-cap")
+    assert_failed(done)
+    assert re.search(DAMAGES[damage], done.stderr), done.stderr
+
+
+@pytest.mark.parametrize("damage", ["truncated", "short"])
+def test_damaged_operating_point(damage):
+    done = run("startup", CASES / "startup_rc.raw", damaged("startup_rc_op.raw", damage))
+    assert_failed(done)
+    assert "ends after 0 of the 1 point in its header" in done.stderr
 
 
 @pytest.mark.parametrize("command", COMMANDS)
