@@ -11,13 +11,14 @@ ROOT    := ../..
 RAWS    := one_pole_ac.raw one_pole_fast_ac.raw rc_pulse.raw startup_rc.raw \
            chain.raw chain_train.raw
 ASCII   := rc_pulse_ascii.raw one_pole_ac_ascii.raw
+X_POLES := $(foreach deck,x_pole x_pole_other x_pole_string,$(deck)_2k.raw $(deck)_16k.raw)
 STIMULI := chain_stimulus.spice chain_train_stimulus.spice
 DAMAGES := zeroed_half zeroed_block truncated short
 SWEEPS  := $(RAWS:.raw=) $(ASCII:.raw=)
 DAMAGED := $(foreach sweep,$(SWEEPS),$(foreach damage,$(DAMAGES),$(sweep)_$(damage).raw)) \
            startup_rc_op_truncated.raw startup_rc_op_short.raw
 
-all: $(RAWS) $(ASCII) $(DAMAGED)
+all: $(RAWS) $(ASCII) $(X_POLES) $(DAMAGED)
 
 %_stimulus.spice: $(wildcard $(ROOT)/sahtia_meas/*.py)
 	cd $(ROOT) && $(PYTHON) -m sahtia_meas stimulus $* > tests/cases/$@
@@ -29,6 +30,10 @@ all: $(RAWS) $(ASCII) $(DAMAGED)
 chain.raw: chain_stimulus.spice toy_front_end.spice
 chain_train.raw: chain_train_stimulus.spice toy_front_end.spice
 startup_rc_op.raw: | startup_rc.raw ;
+
+%_2k.raw %_16k.raw: %.sp x_pole.inc
+	$(NGSPICE) -b $< > $*.log 2>&1
+	rm -f $*.log
 
 # -----------------------------------------------------------------------------
 # ASCII copies and damaged copies
@@ -50,6 +55,6 @@ startup_rc_op_truncated.raw startup_rc_op_short.raw: startup_rc.raw
 $(DAMAGES:%=one_pole_ac_ascii_%.raw): rc_pulse_ascii.raw
 
 clean:
-	rm -f $(RAWS) startup_rc_op.raw $(ASCII) $(DAMAGED) $(STIMULI) *.log
+	rm -f $(RAWS) startup_rc_op.raw $(ASCII) $(X_POLES) $(DAMAGED) $(STIMULI) *.log
 
 .PHONY: all clean
