@@ -6,8 +6,10 @@ import argparse
 import re
 import sys
 
+import numpy as np
+
 from . import MeasureError, analysis, raw, schedule, stimulus
-from .bandwidth import bw_3db, x_pole_capacitance
+from .bandwidth import bw_3db, x_pole_capacitance, x_time_constant
 from .pulse import baseline, peak, settle_time
 
 NS = schedule.NS
@@ -55,20 +57,37 @@ def load_transient(path, node):
 
 
 def run_bandwidth_ratio(options):
-    bandwidths = []
-    gains = []
+    vector = vector_name(options.node)
+    vectors = [vector]
+    if options.x_node:
+        if not options.x_cap:
+            raise MeasureError("--x-node is only read with --x-cap")
+        vectors.append(vector_name(options.x_node))
+
+    sweeps = []
     for path in (options.numerator, options.denominator):
-        vector = vector_name(options.node)
-        data = raw.load(path, [vector])
+        data = raw.load(path, vectors)
         if "frequency" not in data:
             raise MeasureError(f"{path} is not an AC sweep")
-        bandwidths.append(bw_3db(data["frequency"], data[vector]))
-        gains.append(abs(data[vector][0]))
-    ratio = bandwidths[0] / bandwidths[1]
-    print_figure(options.name, ratio)
+        sweeps.append(data)
+    high, low = sweeps
+    figures = {options.name: bw_3db(high["frequency"], high[vector])
+               / bw_3db(low["frequency"], low[vector])}
+
     if options.x_cap:
-        capacitance = x_pole_capacitance(ratio, bandwidths[1], gains[0])
-        print_figure("x_cap_ff", capacitance * 1e15)
+        freq = high["frequency"]
+        if not np.array_equal(freq, low["frequency"]):
+            raise MeasureError(f"{options.numerator} and {options.denominator} "
+                               f"are not swept over the same frequencies")
+        # the sweeps are driven by a unit AC current, so volts are ohms
+        resistance = abs(high[vectors[-1]][0])
+        tau = x_time_constant(freq, high[vector], low[vector])[1]
+        capacitance = x_pole_capacitance(freq, high[vector], low[vector], resistance)
+        figures["x_tau_ns"] = tau / NS
+        figures["x_cap_ff"] = capacitance * 1e15
+
+    for name, value in figures.items():
+        print_figure(name, value)
 
 
 def run_ratio(options):
@@ -156,7 +175,10 @@ def build_parser():
     command.add_argument("--node", default="z")
     command.add_argument("--name", default="ratio")
     command.add_argument("--x-cap", action="store_true",
-                         help="also estimate the X capacitance from the numerator's X pole")
+                         help="also estimate the X time constant and capacitance of the numerator")
+    command.add_argument("--x-node",
+                         help="X node, whose level per unit current gives the X resistance "
+                              "(without it the transimpedance stands in)")
     command.set_defaults(run=run_bandwidth_ratio)
 
     command = commands.add_parser("startup", help="settling after a supply ramp, then one photon")

@@ -55,6 +55,8 @@ def test_bandwidth_ratio_swapped():
     assert figures(done.stdout) == {"ratio": pytest.approx(2.0, rel=0.005)}
 
 
+@pytest.mark.xfail(strict=True, reason="two one-pole sweeps of equal gain show no rise of the "
+                   "X resistance, so the estimate from the ratio of the responses refuses them")
 def test_bandwidth_ratio_x_capacitance():
     done = run("bandwidth_ratio", CASES / "one_pole_ac.raw", CASES / "one_pole_fast_ac.raw",
                "--x-cap")
@@ -69,6 +71,53 @@ def test_bandwidth_ratio_x_capacitance_swapped_fails():
     done = run("bandwidth_ratio", CASES / "one_pole_fast_ac.raw", CASES / "one_pole_ac.raw",
                "--x-cap")
     assert done.returncode != 0
+
+
+@pytest.mark.parametrize("deck, capacitance", [
+    ("x_pole", 300), ("x_pole_other", 450), ("x_pole_string", 300)])
+def test_bandwidth_ratio_known_x_capacitance(deck, capacitance):
+    high, low = CASES / f"{deck}_16k.raw", CASES / f"{deck}_2k.raw"
+    done = run("bandwidth_ratio", high, low, "--x-cap", "--x-node", "x")
+    assert done.returncode == 0, done.stderr
+    found = figures(done.stdout)
+    assert list(found) == ["ratio", "x_tau_ns", "x_cap_ff"]
+    assert found["x_tau_ns"] == pytest.approx(16e3 * capacitance * 1e-6, rel=0.01)
+    assert found["x_cap_ff"] == pytest.approx(capacitance, rel=0.01)
+
+    # the transimpedance holds the follower gain of 0.955
+    done = run("bandwidth_ratio", high, low, "--x-cap")
+    assert done.returncode == 0, done.stderr
+    assert figures(done.stdout)["x_cap_ff"] == pytest.approx(capacitance / 0.955, rel=0.01)
+
+
+@pytest.mark.parametrize("options", [["--x-cap"], ["--x-cap", "--x-node", "x"]])
+def test_bandwidth_ratio_known_x_capacitance_swapped_fails(options):
+    done = run("bandwidth_ratio", CASES / "x_pole_2k.raw", CASES / "x_pole_16k.raw", *options)
+    assert_failed(done)
+    assert "less than 1.5" in done.stderr
+
+
+def test_bandwidth_ratio_x_capacitance_of_equal_gains_fails():
+    done = run("bandwidth_ratio", CASES / "one_pole_ac.raw", CASES / "one_pole_fast_ac.raw",
+               "--x-cap")
+    assert_failed(done)
+    assert "less than 1.5" in done.stderr
+
+
+def test_bandwidth_ratio_x_capacitance_needs_one_sweep():
+    done = run("bandwidth_ratio", CASES / "x_pole_16k.raw", CASES / "one_pole_ac.raw", "--x-cap")
+    assert_failed(done)
+    assert "same frequencies" in done.stderr
+
+
+def test_bandwidth_ratio_x_node_needs_x_cap():
+    assert_failed(run("bandwidth_ratio", CASES / "x_pole_16k.raw", CASES / "x_pole_2k.raw",
+                      "--x-node", "x"))
+
+
+def test_bandwidth_ratio_x_node_missing():
+    assert_failed(run("bandwidth_ratio", CASES / "one_pole_ac.raw", CASES / "one_pole_fast_ac.raw",
+                      "--x-cap", "--x-node", "x"))
 
 
 def test_startup():
