@@ -19,6 +19,10 @@ CODES = (0, 1, 2, 3)
 CDET = "320p"
 PARAMETERS = "model.json"
 
+# Noise fitted at the noise row's code and detector, checked on two others
+NOISE_CODE  = 3
+CHECK_CDETS = ("60p", "1280p")
+
 # Fit bands (Hz)
 # The follower's alpha falls faster than one pole up to about 40 MHz and then
 # levels off, so its pole is fitted below 30 MHz, where the bandwidth is set.
@@ -105,12 +109,12 @@ def extract(folder):
         sweep = load(folder, f"blocks_x{code}.raw", [x_node])
         ports[str(code)] = dict(zip(("rx", "cx"), fit.shunt_rc(sweep["frequency"], sweep[x_node], X_BAND)))
 
-    noise = load(folder, "blocks_noise.raw", ["inoise_spectrum"])
+    noise = load(folder, f"blocks_noise_{CDET}.raw", ["inoise_spectrum"])
     admittance = np.interp(noise["frequency"], freq, y_detector.real) \
         + 1j * 2 * np.pi * noise["frequency"] * np.interp(noise["frequency"], freq,
                                                           y_detector.imag / (2 * np.pi * freq))
     en, kfe, inw, kf = fit.detector_noise(noise["frequency"], noise["inoise_spectrum"], admittance, NOISE_BAND)
-    in_rms = fit.integrated_rms(noise["frequency"], noise["inoise_spectrum"])
+    in_rms = fit.integrated_rms(noise["frequency"], noise["inoise_spectrum"], NOISE_BAND)
 
     parameters = {
         "vy": op["v(y)"], "ry": ry, "ly": ly,
@@ -135,6 +139,20 @@ def bandwidth(folder, name):
         raise ModelError(f"{name}: {error}") from None
 
 
+def integrated(folder, name):
+    noise = load(folder, name, ["inoise_spectrum"])
+    try:
+        return fit.integrated_rms(noise["frequency"], noise["inoise_spectrum"], NOISE_BAND)
+    except ModelError as error:
+        raise ModelError(f"{name}: {error}") from None
+
+
+def noise_check(folder, cdets=CHECK_CDETS):
+    """Integrated input noise of the transistors and of the model with each detector."""
+    return {cdet: {"transistors": integrated(folder, f"blocks_noise_{cdet}.raw"),
+                   "model": integrated(folder, f"model_noise_{cdet}.raw")} for cdet in cdets}
+
+
 def figures(parameters, ports, measured):
     p = parameters
     values = {
@@ -156,15 +174,22 @@ def figures(parameters, ports, measured):
         "en_flicker_1m_nv":    np.sqrt(p["kfe"] / 1e6) * 1e9,
         "in_white_pa":         p["inw"] * 1e12,
         "in_flicker_1k_pa":    np.sqrt(p["kf"] / 1e3) * 1e12,
-        "in_rms_ua":           measured["in_rms"] * 1e6,
-        "in_rms_model_ua":     measured["in_rms_model"] * 1e6,
+        f"in_rms_{CDET}_ua":   measured["in_rms"] * 1e6,
     }
+    for cdet, pair in measured["noise"].items():
+        values[f"in_rms_{cdet}_ua"] = pair["transistors"] * 1e6
+        values[f"in_rms_{cdet}_model_ua"] = pair["model"] * 1e6
+        values[f"noise_error_{cdet}_pct"] = (pair["model"] / pair["transistors"] - 1) * 100
     for code, port in sorted(ports.items()):
         values[f"rx_code{int(code):02b}_kohm"] = port["rx"] / 1e3
     bad = [name for name, value in values.items() if not np.isfinite(value)]
     if bad:
         raise ModelError(f"{', '.join(bad)} came out infinite or NaN")
     return values
+
+
+def at_code(parameters, ports, code):
+    return {**parameters, "rx": ports[str(code)]["rx"], "cx": ports[str(code)]["cx"]}
 
 
 def run():
@@ -174,11 +199,11 @@ def run():
     check_cells(netlist)
     harness = decks.surroundings(folder, netlist)
 
-    # Transistors: port benches, then the bandwidth bench itself
-    text, outputs = decks.blocks(header, netlist, harness, vdd, CODE, CODES, CDET)
+    # Transistors: port benches and noise, then the bandwidth bench itself
+    text, outputs = decks.blocks(header, netlist, harness, vdd, CODE, CODES, NOISE_CODE, CHECK_CDETS, CDET)
     decks.run(folder, "blocks.sp", text, outputs)
     parameters, ports, in_rms = extract(folder)
-    parameters["rx"], parameters["cx"] = ports[str(CODE)]["rx"], ports[str(CODE)]["cx"]
+    parameters = at_code(parameters, ports, CODE)
 
     text, outputs = decks.transistor_bandwidth(CODE, CDET)
     flat = [f".include {header}", f".include {netlist}"] + decks.without(
@@ -186,17 +211,19 @@ def run():
     decks.run(folder, "bandwidth.sp", "\n".join(flat) + "\n", outputs)
     bw_transistors = bandwidth(folder, "bandwidth.raw")
 
-    # Model in the same bench
+    # Model in the same benches
     text, outputs = decks.model_ac(header, harness, parameters, vdd, CODE, CDET)
     decks.run(folder, "model_ac.sp", text, outputs)
     bw_model = bandwidth(folder, "model_bw.raw")
-    noise = load(folder, "model_noise.raw", ["inoise_spectrum"])
-    in_rms_model = fit.integrated_rms(noise["frequency"], noise["inoise_spectrum"])
+    text, outputs = decks.model_noise(header, harness, at_code(parameters, ports, NOISE_CODE), vdd,
+                                      NOISE_CODE, CHECK_CDETS)
+    decks.run(folder, "model_noise.sp", text, outputs)
 
     measured = {"bw_model": bw_model, "bw_transistors": bw_transistors,
-                "in_rms": in_rms, "in_rms_model": in_rms_model}
+                "in_rms": in_rms, "noise": noise_check(folder)}
     values = figures(parameters, ports, measured)
     record = {"corner": env["SIGNOFF_CORNER"], "vdd": vdd, "code": CODE, "cdet": CDET,
+              "noise_code": NOISE_CODE, "noise_cdets": [CDET, *CHECK_CDETS],
               "parameters": parameters, "ports": ports, "figures": values}
     (folder / PARAMETERS).write_text(json.dumps(record, indent=2) + "\n")
     return values

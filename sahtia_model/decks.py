@@ -134,15 +134,17 @@ def code_levels(code, vdd):
     return (vdd if code >= 2 else 0.0), (vdd if code in (1, 3) else 0.0)
 
 
-def blocks(header, netlist, harness, vdd, code, codes, cdet="320p"):
+def blocks(header, netlist, harness, vdd, code, codes, noise_code, noise_cdets, cdet="320p"):
     """Transistor benches of the conveyor's ports, one ngspice run.
 
     Unit AC currents are drawn out of Y, pushed into X and pushed into Z in
     turn. A copy of the detector and of the load, each driven alone, gives
     their admittances. X is then swept at each gain code, and the input noise
-    is taken at the code under test.
+    is taken at the noise code with the deck's detector and then with each of
+    noise_cdets.
     """
     g1, g0 = code_levels(code, vdd)
+    noise_g1, noise_g0 = code_levels(noise_code, vdd)
     lines = [
         "* blocks.sp    conveyor ports for the model fit",
         f".include {header}",
@@ -203,19 +205,30 @@ def blocks(header, netlist, harness, vdd, code, codes, cdet="320p"):
     lines += [
         "",
         "* Input noise",
-        f"alter vg1 dc = {g1}",
-        f"alter vg0 dc = {g0}",
+        f"alter vg1 dc = {noise_g1}",
+        f"alter vg0 dc = {noise_g0}",
         "alter ix acmag = 0",
         "alter iy acmag = 1",
-        "noise v(z) iy dec 20 1k 10meg",
-        "setplot previous",
-        "write blocks_noise.raw inoise_spectrum",
-        ".endc",
-        ".end",
     ]
-    outputs = ["blocks_op.raw", "blocks_y.raw", "blocks_x.raw", "blocks_z.raw", "blocks_noise.raw"]
+    lines += noise_lines("blocks_noise", "c.xh.xenv.cdet", (cdet, *noise_cdets))
+    lines += [".endc", ".end"]
+    outputs = ["blocks_op.raw", "blocks_y.raw", "blocks_x.raw", "blocks_z.raw"]
     outputs += [f"blocks_x{each}.raw" for each in codes]
+    outputs += [f"blocks_noise_{each}.raw" for each in (cdet, *noise_cdets)]
     return "\n".join(lines) + "\n", outputs
+
+
+def noise_lines(stem, capacitor, cdets):
+    """Input noise with the detector capacitor set to each of cdets in turn.
+
+    The capacitor is altered by its flattened name, so every spectrum shares
+    the netlist and operating point of one run.
+    """
+    lines = []
+    for each in cdets:
+        lines += [f"alter {capacitor} = {each}", "noise v(z) iy dec 20 1k 10meg", "setplot previous",
+                  f"write {stem}_{each}.raw inoise_spectrum"]
+    return lines
 
 
 def transistor_bandwidth(code, cdet="320p"):
@@ -254,16 +267,15 @@ def model_header(header, harness, parameters, title):
     ]
 
 
-def model_ac(header, harness, parameters, vdd, code, cdet="320p", noise=True):
+def model_ac(header, harness, parameters, vdd, code, cdet="320p"):
     """Model in the bandwidth bench's place: same detector, pins and load."""
     g1, g0 = code_levels(code, vdd)
-    lines = model_header(header, harness, parameters, "model_ac.sp    model bandwidth and noise")
+    lines = model_header(header, harness, parameters, "model_ac.sp    model bandwidth")
     lines += [
         f"Vg1   g1s  0    {g1}",
         f"Vg0   g0s  0    {g0}",
         "I1    f1   0    dc 0 ac 1",
         "I2    f2   0    dc 0",
-        "Iy    y    0    dc 0 ac 0",
         "Nvcii y    x    z    vref 0  vcii_fit",
         f"Xenv  y    z    g1s  g0s  g1 g0 vref f1 f2  surroundings cdet={cdet}",
         "",
@@ -272,15 +284,31 @@ def model_ac(header, harness, parameters, vdd, code, cdet="320p", noise=True):
         "op",
         "ac dec 40 10k 1g",
         "write model_bw.raw v(z)",
+        ".endc",
+        ".end",
     ]
-    outputs = ["model_bw.raw"]
-    if noise:
-        lines += ["alter i1 acmag = 0", "alter iy acmag = 1",
-                  "noise v(z) iy dec 20 1k 10meg", "setplot previous",
-                  "write model_noise.raw inoise_spectrum"]
-        outputs.append("model_noise.raw")
+    return "\n".join(lines) + "\n", ["model_bw.raw"]
+
+
+def model_noise(header, harness, parameters, vdd, code, cdets):
+    """Model's input noise at Y with each detector of cdets, one ngspice run."""
+    g1, g0 = code_levels(code, vdd)
+    lines = model_header(header, harness, parameters, "model_noise.sp    model input noise")
+    lines += [
+        f"Vg1   g1s  0    {g1}",
+        f"Vg0   g0s  0    {g0}",
+        "I1    f1   0    dc 0",
+        "I2    f2   0    dc 0",
+        "Iy    y    0    dc 0 ac 1",
+        "Nvcii y    x    z    vref 0  vcii_fit",
+        f"Xenv  y    z    g1s  g0s  g1 g0 vref f1 f2  surroundings cdet={cdets[0]}",
+        "",
+        ".control",
+        "set num_threads=1",
+    ]
+    lines += noise_lines("model_noise", "c.xenv.cdet", cdets)
     lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n", outputs
+    return "\n".join(lines) + "\n", [f"model_noise_{each}.raw" for each in cdets]
 
 
 def pwl_lines(name, node, points):

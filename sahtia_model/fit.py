@@ -198,13 +198,31 @@ def detector_noise(freq, density, y_detector, band):
     weight = 1 / s
     solution, _ = nnls(matrix * weight[:, None], s * weight)
     series, series_flicker, shunt, shunt_flicker = solution
-    _misfit(np.sqrt(s), np.sqrt(matrix @ solution), "input noise")
-    return float(np.sqrt(series)), float(series_flicker), float(np.sqrt(shunt)), float(shunt_flicker)
+    terms = (float(np.sqrt(series)), float(series_flicker), float(np.sqrt(shunt)), float(shunt_flicker))
+    _misfit(np.sqrt(s), noise_density(f, y_detector[inside], *terms), "input noise")
+    return terms
 
 
-def integrated_rms(freq, density):
-    """Rms of a noise density (per root hertz) integrated over its frequencies."""
+def noise_density(freq, y_detector, en, kfe, inw, kf):
+    """Input-referred current density of the fitted terms with a given detector."""
+    freq = np.asarray(freq, dtype=float)
+    return np.sqrt(inw ** 2 + kf / freq + (en ** 2 + kfe / freq) * np.abs(y_detector) ** 2)
+
+
+def integrated_rms(freq, density, band=None):
+    """Rms of a noise density (per root hertz) integrated over its frequencies.
+
+    With a band, the density must span it, and only the points inside count.
+    """
     freq, (density,) = _checked(freq, density)
     if np.any(np.asarray(density).imag != 0) or np.any(np.real(density) < 0):
         raise ModelError("noise density must be real and non-negative")
+    if band is not None:
+        low, high = band
+        # Relative slack for the sweep's own rounding of its end points
+        if freq[0] > low * (1 + 1e-6) or freq[-1] < high * (1 - 1e-6):
+            raise ModelError(f"noise spans {freq[0]:g} to {freq[-1]:g} Hz, "
+                             f"not {low:g} to {high:g} Hz")
+        inside = _band(freq, (low * (1 - 1e-6), high * (1 + 1e-6)))
+        freq, density = freq[inside], density[inside]
     return float(np.sqrt(np.trapezoid(np.real(density) ** 2, freq)))

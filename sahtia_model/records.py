@@ -76,7 +76,7 @@ def sweep_point(fit, code, cdet_pf):
     folder = WORK / "sweep" / f"{fit['corner']}_code{code}_{cdet_pf}p"
     folder.mkdir(parents=True, exist_ok=True)
     text, outputs = decks.model_ac(fit["header"], fit["harness"], at_code(fit, code), fit["vdd"],
-                                   code, f"{cdet_pf}p", noise=False)
+                                   code, f"{cdet_pf}p")
     decks.run(folder, "model_ac.sp", text, outputs)
     data = raw.load(folder / "model_bw.raw", ["v(z)"])
     return bw_3db(data["frequency"], data["v(z)"]) / 1e6, abs(data["v(z)"][0]) / 1e3
@@ -307,10 +307,16 @@ PARAMETER_COLUMNS = (
     ("rx_kohm", "X resistance, code 10 (kOhm)"), ("cx_ff", "X capacitance (fF)"),
     ("alpha", "alpha"), ("alpha_pole_mhz", "alpha pole (MHz)"),
     ("rz_ohm", "Z resistance (Ohm)"), ("lz_nh", "Z inductance (nH)"), ("rzp_ohm", "Z shunt (Ohm)"),
-    ("en_nv", "series noise (nV/rtHz)"), ("in_white_pa", "shunt noise (pA/rtHz)"),
-    ("in_rms_ua", "input noise, transistors (uA)"), ("in_rms_model_ua", "input noise, model (uA)"),
     ("bw_transistors_mhz", "bandwidth, transistors (MHz)"), ("bw_model_mhz", "bandwidth, model (MHz)"),
-    ("bw_error_pct", "model error (%)"),
+    ("bw_error_pct", "bandwidth, model error (%)"),
+    ("en_nv", "series noise (nV/rtHz)"), ("in_white_pa", "shunt noise (pA/rtHz)"),
+    ("in_rms_320p_ua", "input noise, 320 pF, transistors (uA)"),
+    ("in_rms_60p_ua", "input noise, 60 pF, transistors (uA)"),
+    ("in_rms_60p_model_ua", "input noise, 60 pF, model (uA)"),
+    ("noise_error_60p_pct", "input noise, 60 pF, model error (%)"),
+    ("in_rms_1280p_ua", "input noise, 1280 pF, transistors (uA)"),
+    ("in_rms_1280p_model_ua", "input noise, 1280 pF, model (uA)"),
+    ("noise_error_1280p_pct", "input noise, 1280 pF, model error (%)"),
 )
 
 
@@ -330,7 +336,10 @@ def record(runs, sweep_path=WORK / "sweep.csv", train_path=WORK / "train.json",
              "=================", "sahtia model runs", "=================", "",
              "The Verilog-A model (``model/vcii.va``) takes its parameters from the ``model`` bench, which fits them to "
              "block benches of the extracted core at each corner and compares the model's bandwidth "
-             f"at 8 kOhm and 320 pF with the transistors'. The fits were read from ``{runs}``.", ""]
+             "at 8 kOhm and 320 pF with the transistors'. The input noise terms are fitted to the transistors' "
+             "input noise at 16 kOhm and 320 pF. The model's input noise, integrated from 1 kHz to 10 MHz, is "
+             "then compared with the transistors' at 16 kOhm with 60 pF and 1280 pF detectors, which the fit "
+             f"did not see. The fits were read from ``{runs}``.", ""]
 
     fits, missing = {}, []
     for corner in CORNERS:
@@ -339,8 +348,8 @@ def record(runs, sweep_path=WORK / "sweep.csv", train_path=WORK / "train.json",
         except ModelError as error:
             missing.append(f"{corner}: {error}")
     lines += ["1. Fitted parameters", "====================", "",
-              "The table gives the parameters and the bandwidth comparison that the model bench "
-              "printed at each corner.", ""]
+              "The table gives the parameters and the bandwidth and noise comparisons that the model bench "
+              "printed at each corner. A model error is the model's figure over the transistors' less one.", ""]
     rows = [[label] + [f"{fits[corner]['figures'][name]:.4g}" if corner in fits
                        and name in fits[corner]["figures"] else "not run" for corner in CORNERS]
             for name, label in PARAMETER_COLUMNS]

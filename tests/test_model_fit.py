@@ -7,12 +7,15 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from sahtia_model import ModelError, bench, fit
+from sahtia_model import ModelError, bench, decks, fit
 
 CASES = Path(__file__).parent / "cases"
 FREQ = np.logspace(4, 9, 101)
 OMEGA = 2 * np.pi * FREQ
 FULL = (1e4, 1e9)
+PARAMETERS = {"vy": 0.3, "ry": 20, "ly": 25e-9, "beta": 0.99, "fbeta": 250e6, "rx": 16e3, "cx": 280e-15,
+              "alpha": 0.95, "falpha": 40e6, "vz": 0.3, "rz": 14, "lz": 480e-9, "rzp": 105,
+              "en": 15e-9, "kfe": 1.8e-9, "inw": 30e-12, "kf": 7e-17}
 
 
 # -----------------------------------------------------------------------------
@@ -49,10 +52,46 @@ def test_noise_terms():
     assert result == pytest.approx((series, series_flicker, shunt, shunt_flicker), rel=1e-3)
 
 
+def test_noise_density():
+    """15 nV/rtHz across 320 pF at 1 MHz is 30.16 pA/rtHz, beside 40 pA/rtHz of shunt noise."""
+    density = fit.noise_density([1e6], 1j * 2 * np.pi * 1e6 * 320e-12, 15e-9, 0, 40e-12, 0)
+    assert density == pytest.approx([np.hypot(40e-12, 30.159e-12)], rel=1e-4)
+
+
+def test_noise_fit_predicts_other_detectors():
+    """Terms fitted with 320 pF give the integrated noise with 60 pF and 1280 pF."""
+    freq = np.logspace(3, 7, 81)
+    detector = lambda cdet: 1j * 2 * np.pi * freq * cdet + 2 / (200e3 + 1 / (1j * 2 * np.pi * freq * 22e-15))
+    terms = (15e-9, 1.8e-9, 30e-12, 7e-17)
+    found = fit.detector_noise(freq, fit.noise_density(freq, detector(320e-12), *terms), detector(320e-12),
+                               (1e3, 10e6))
+    assert found == pytest.approx(terms, rel=1e-3)
+    for cdet in (60e-12, 1280e-12):
+        predicted = fit.integrated_rms(freq, fit.noise_density(freq, detector(cdet), *found), (1e3, 10e6))
+        actual = fit.integrated_rms(freq, fit.noise_density(freq, detector(cdet), *terms), (1e3, 10e6))
+        assert predicted == pytest.approx(actual, rel=1e-4)
+    # Series noise grows with the detector, so 1280 pF gives more than 60 pF
+    low, high = (fit.integrated_rms(freq, fit.noise_density(freq, detector(cdet), *found))
+                 for cdet in (60e-12, 1280e-12))
+    assert 4 < high / low < 30
+
+
 def test_integrated_rms():
     freq = np.linspace(1e3, 10e6, 1001)
     assert fit.integrated_rms(freq, np.full_like(freq, 100e-12)) == pytest.approx(
         100e-12 * np.sqrt(10e6 - 1e3), rel=1e-9)
+
+
+def test_integrated_rms_in_band():
+    freq = np.linspace(1e2, 20e6, 200000)
+    assert fit.integrated_rms(freq, np.full_like(freq, 100e-12), (1e3, 10e6)) == pytest.approx(
+        100e-12 * np.sqrt(10e6 - 1e3), rel=1e-6)
+
+
+def test_integrated_rms_short_of_band_fails():
+    freq = np.logspace(4, 7, 61)
+    with pytest.raises(ModelError, match="not 1000 to 1e\\+07 Hz"):
+        fit.integrated_rms(freq, np.full_like(freq, 100e-12), (1e3, 10e6))
 
 
 def test_ports_from_sweeps():
@@ -122,6 +161,59 @@ def test_garbled_raw_fails(tmp_path):
         bench.extract(tmp_path)
 
 
+def copy_noise(folder, transistors, model, cdet="60p"):
+    for name, case in ((f"blocks_noise_{cdet}.raw", transistors), (f"model_noise_{cdet}.raw", model)):
+        if case is not None:
+            (folder / name).write_bytes((CASES / case).read_bytes())
+
+
+# 4kT/R at 27 C over 1 kHz to 10 MHz
+THERMAL_16K = np.sqrt(4 * 1.380649e-23 * 300.15 / 16e3 * (10e6 - 1e3))
+
+
+@pytest.mark.parametrize("transistors, model, ratio", [
+    ("resistor_noise_16k.raw", "resistor_noise_4k.raw", 2.0),
+    ("resistor_noise_4k.raw", "resistor_noise_16k.raw", 0.5),
+])
+def test_noise_check(tmp_path, transistors, model, ratio):
+    """Model over transistors from the two raw files, in both orders."""
+    copy_noise(tmp_path, transistors, model)
+    found = bench.noise_check(tmp_path, ("60p",))["60p"]
+    smaller = min(found.values())
+    assert smaller == pytest.approx(THERMAL_16K, rel=2e-3)
+    assert found["model"] / found["transistors"] == pytest.approx(ratio, rel=1e-3)
+    values = bench.figures(PARAMETERS, {"3": {"rx": 16e3, "cx": 300e-15}},
+                           {"bw_model": 18e6, "bw_transistors": 18e6, "in_rms": 1e-6,
+                            "noise": {"60p": found}})
+    assert values["noise_error_60p_pct"] == pytest.approx((ratio - 1) * 100, abs=0.2)
+    assert values["in_rms_60p_ua"] == pytest.approx(found["transistors"] * 1e6)
+    assert values["in_rms_60p_model_ua"] == pytest.approx(found["model"] * 1e6)
+
+
+@pytest.mark.parametrize("transistors, model", [
+    ("resistor_noise_16k.raw", None),
+    (None, "resistor_noise_16k.raw"),
+])
+def test_missing_noise_raw_fails(tmp_path, transistors, model):
+    copy_noise(tmp_path, transistors, model)
+    with pytest.raises(ModelError, match="no raw file"):
+        bench.noise_check(tmp_path, ("60p",))
+
+
+def test_garbled_noise_raw_fails(tmp_path):
+    copy_noise(tmp_path, "resistor_noise_16k.raw", "resistor_noise_16k.raw")
+    path = tmp_path / "model_noise_60p.raw"
+    path.write_bytes(path.read_bytes()[:400])
+    with pytest.raises(ModelError):
+        bench.noise_check(tmp_path, ("60p",))
+
+
+def test_noise_raw_of_another_analysis_fails(tmp_path):
+    copy_noise(tmp_path, "resistor_noise_16k.raw", "one_pole_ac.raw")
+    with pytest.raises(ModelError, match="no vector inoise_spectrum"):
+        bench.noise_check(tmp_path, ("60p",))
+
+
 def test_bench_needs_signoff(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert bench.main() == 1
@@ -130,6 +222,23 @@ def test_bench_needs_signoff(monkeypatch):
 # -----------------------------------------------------------------------------
 # Compiled model
 # -----------------------------------------------------------------------------
+
+def test_model_noise_with_each_detector(tmp_path):
+    """The compiled model's input noise follows its terms with each detector of one run."""
+    text, outputs = decks.model_noise(CASES / "model_header.spice", CASES / "model_surroundings.spice",
+                                      PARAMETERS, 1.8, 3, ("60p", "1280p"))
+    decks.run(tmp_path, "model_noise.sp", text, outputs)
+    terms = [PARAMETERS[name] for name in ("en", "kfe", "inw", "kf")]
+    totals = {}
+    for cdet, farads in (("60p", 60e-12), ("1280p", 1280e-12)):
+        data = bench.load(tmp_path, f"model_noise_{cdet}.raw", ["inoise_spectrum"])
+        freq = data["frequency"]
+        expected = fit.noise_density(freq, 1j * 2 * np.pi * freq * farads, *terms)
+        assert np.real(data["inoise_spectrum"]) == pytest.approx(expected, rel=1e-3)
+        totals[cdet] = bench.integrated(tmp_path, f"model_noise_{cdet}.raw")
+        assert totals[cdet] == pytest.approx(fit.integrated_rms(freq, expected), rel=1e-3)
+    assert totals["1280p"] > 4 * totals["60p"]
+
 
 def test_model_transfer(tmp_path):
     """Current drawn out of Y raises X and Z by beta rx and alpha beta rx."""

@@ -3,6 +3,7 @@
 # =============================================================================
 
 import json
+import re
 
 import numpy as np
 import pytest
@@ -49,3 +50,30 @@ def test_garbled_fit_fails(tmp_path):
     (folder / "model.json").write_text(json.dumps({"vdd": 1.8, "parameters": {}}))
     with pytest.raises(ModelError, match="unreadable"):
         records.fitted(tmp_path, "tt")
+
+
+def saved_runs(folder, figures):
+    runs = folder / "runs"
+    fit = runs / "spec" / "model" / "tt"
+    fit.mkdir(parents=True)
+    (fit / "model.json").write_text(json.dumps({"vdd": 1.8, "parameters": {}, "ports": {},
+                                                "figures": figures}))
+    for name in ("header.spice", "harness_flat.inc"):
+        (fit / name).write_text("* case\n")
+    entry = {"single_mv": 235.6, "double_mv": 471.2, "ratio": 2.0, "arrivals": 190,
+             "random_single_mv": 235.6, "random_double_mv": 471.2, "piled_up_pct": 40.0}
+    train = folder / "train.json"
+    train.write_text(json.dumps({"runs": str(runs), "seed": 20240, "corners": {"tt": entry}}))
+    return runs, train
+
+
+def test_record_gives_noise_comparison(tmp_path):
+    runs, train = saved_runs(tmp_path, {"noise_error_60p_pct": 17.262, "noise_error_1280p_pct": -0.5789,
+                                        "in_rms_60p_ua": 0.17118})
+    text = records.record(runs, tmp_path / "no_sweep.csv", train, tmp_path / "model_runs.rst").read_text()
+    rows = {cells[0]: cells[1:] for cells in (re.split(r"\s{2,}", line) for line in text.splitlines())}
+    assert rows["input noise, 60 pF, model error (%)"] == ["17.26", "not run", "not run", "not run"]
+    assert rows["input noise, 1280 pF, model error (%)"][0] == "-0.5789"
+    assert rows["input noise, 60 pF, transistors (uA)"][0] == "0.1712"
+    assert "16 kOhm with 60 pF and 1280 pF detectors, which the fit did not see" in text
+

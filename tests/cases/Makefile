@@ -9,6 +9,7 @@ NGSPICE ?= ngspice
 ROOT    := ../..
 
 RAWS    := one_pole_ac.raw one_pole_fast_ac.raw rc_pulse.raw startup_rc.raw \
+           resistor_noise_16k.raw resistor_noise_4k.raw \
            chain.raw chain_train.raw
 STIMULI := chain_stimulus.spice chain_train_stimulus.spice
 

@@ -1,0 +1,5 @@
+* =============================================================================
+* model_header.spice    corner header of the model cases, no kit models
+* =============================================================================
+
+.temp 27
