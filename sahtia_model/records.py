@@ -393,7 +393,10 @@ def record(runs, sweep_path=WORK / "sweep.csv", train_path=WORK / "train.json",
                   "two coincident photons. A height is the rise of Z within 80 ns of an arrival over "
                   "its level just before, so pile-up spreads it, and an arrival counts as piled up when its "
                   "height lies more than 10% from the median of its photon count. The model is silent "
-                  "in transient, so the spread holds no input noise.", ""]
+                  "in transient, so the spread holds no input noise. The model is linear and has no limit "
+                  "on the swing at X or Z, so its two-photon ratio is exactly 2 by construction. The "
+                  "table therefore shows the model's pile-up and heights, not the conveyor's linearity, "
+                  "which the two-photon rows judge on the transistors.", ""]
         body = []
         for corner in CORNERS:
             entry = summary["corners"].get(corner)

@@ -77,3 +77,10 @@ def test_record_gives_noise_comparison(tmp_path):
     assert rows["input noise, 60 pF, transistors (uA)"][0] == "0.1712"
     assert "16 kOhm with 60 pF and 1280 pF detectors, which the fit did not see" in text
 
+
+def test_record_says_ratio_is_two_by_construction(tmp_path):
+    runs, train = saved_runs(tmp_path, {})
+    text = records.record(runs, tmp_path / "no_sweep.csv", train, tmp_path / "model_runs.rst").read_text()
+    section = text[text.index("3. Pulse trains"):]
+    assert "two-photon ratio is exactly 2 by construction" in " ".join(section.split())
+    assert "2.000" in section
