@@ -1,48 +1,54 @@
 * follower_step
 * =============================================================================
-* follower_step.sp    small-step overshoot of the follower buffer
+* follower_step.sp    small-step overshoot of Z, current step at X
 * =============================================================================
 
-* The follower is not a listed cell, so its schematic is included here.
-.include spice/fvf_buffer.spice
+.include benches/harness.inc
+.param cdet=320p extra_load=0
 
-* supply and bias
-Vdd   vdd 0 {vdd}
-Iref  0 iref 20u
-Riref iref 0 1meg
-Vref  vrefs 0 0.5
-Rvref vrefs vref 10
-Xbias iref vref vdd 0 nb nc pb pc vry psh nsh pbt pbf nbf nt pt rt rt bias_tree
+Vdd   vdd  0    {vdd}
+Iref  vdd  iref 20u
+Rir   vdd  iref 10meg
+Vg1   g1s  0    0
+Vg0   g0s  0    0
+I1    f1   0    dc 0
+I2    f2   0    dc 0
+Xh    vdd  iref y z g1s g0s f1 f2 harness cdet={cdet}
 
-* X through the 2 kOhm gain string, step at 50 ns
-Vx    xsrc 0 pwl(0 0.5 50n 0.5 51n 0.52)
-Rx    xsrc x 2k
+* Step into X, 5 uA
+* X is an inner net of the harness, so the source reaches it by its
+* flattened name. The 10 MOhm beside it moves X by 0.1 mV at rest.
+Ix    0    xh.xdut.x  pwl(0 0 300n 0 301n 5u)
+Rx    xh.xdut.x  0    10meg
 
-* device under test
-Xdut  x z xs a vdd 0 pbf nbf nc psh nsh fvf_buffer
-
-* next stage: 6 pF and the gates of a pfet input pair
-Cload z 0 6p
-Itail vdd tail 20u
-XMI1  0 z tail vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMI2  0 z tail vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* Extra load at Z
+Cx    z    0    {extra_load}
 
 .control
 set num_threads=1
-tran 0.05n 400n 0 0.05n
+save z
+tran 0.1n 1.6u 0 0.1n
 
-* Preset each result, so a failed measure is caught instead of reusing
-* an old value.
-let zinit = -1
-let zpeak = -1
-let zfinal = -1
-meas tran zinit avg v(z) from=40n to=50n
-meas tran zpeak max v(z) from=50n to=400n
-meas tran zfinal avg v(z) from=350n to=400n
+* Preset results
+let z_initial = -1
+let z_peak = -1
+let peak_time = -1
+let z_final = -1
+meas tran z_initial avg v(z) from=200n to=300n
+meas tran z_peak max v(z) from=300n to=1.6u
+meas tran peak_time max_at v(z) from=300n to=1.6u
+meas tran z_final avg v(z) from=1.47u to=1.6u
 
-if (zinit > 0) & (zpeak > 0) & (zfinal > zinit)
-  let ov = (zpeak - zfinal) / (zfinal - zinit) * 100
-  echo "overshoot_pct = $&ov"
+* A max_at outside the run gives 0 instead of failing, so the peak time is
+* checked against the step as well.
+
+if (z_initial > 0) & (z_peak > 0) & (z_final > 0) & (peak_time >= 300n) & (z_final - z_initial > 1m)
+  let overshoot = (z_peak - z_final) / (z_final - z_initial) * 100
+  let peak = (peak_time - 300n) * 1e9
+  let z_step = (z_final - z_initial) * 1000
+  echo "overshoot_pct = $&overshoot"
+  echo "peak_ns = $&peak"
+  echo "z_step_mv = $&z_step"
 else
   echo "follower_step: a measure failed, no figure printed"
 end
