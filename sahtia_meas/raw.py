@@ -6,14 +6,18 @@ import re
 from pathlib import Path
 
 import numpy as np
+from spicelib import RawRead
 
 from . import MeasureError
 
 AXES = ("time", "frequency")
 MARKERS = (b"\nBinary:\n", b"\nValues:\n")
-VARIABLE_LINE = re.compile(r"^\t(\d+)\t([^\t]+)")
+VARIABLE_LINE = re.compile(r"^\t(\d+)\t[^\t]+")
 FIRST_LINE = re.compile(r"^ *(\d+)\t(\S+)$")
 NEXT_LINE = re.compile(r"^\t(\S+)$")
+NUMBER = r"[-+]?(\d+\.?\d*([eE][-+]?\d+)?|nan|inf)"
+VALUES = {"real": re.compile(NUMBER, re.IGNORECASE),
+          "complex": re.compile(f"{NUMBER},{NUMBER}", re.IGNORECASE)}
 
 
 def counted(number, noun):
@@ -25,7 +29,7 @@ def counted(number, noun):
 # -----------------------------------------------------------------------------
 
 def read_header(path, data):
-    """Value kind, variable names, point count, format and body of a one-plot raw file."""
+    """Value kind, variable and point counts, format and body of a one-plot raw file."""
     ends = [(data.find(marker), marker) for marker in MARKERS if marker in data]
     if not data.startswith(b"Title:") or not ends:
         raise MeasureError(f"{path} has no ngspice raw header")
@@ -57,14 +61,13 @@ def read_header(path, data):
         raise MeasureError(f"{path} lists {len(variable_lines)} variables, "
                            f"its header says {variables}")
 
-    # names
-    names = []
+    # variable lines
     for index, line in enumerate(variable_lines):
         match = VARIABLE_LINE.match(line)
         if not match or int(match.group(1)) != index:
             raise MeasureError(f"{path} has a garbled variable line: {line!r}")
-        names.append(match.group(2).strip())
 
+    # flags
     flags = fields.get("flags", "").lower().split()
     if "complex" in flags:
         kind = "complex"
@@ -73,14 +76,15 @@ def read_header(path, data):
     else:
         raise MeasureError(f"{path} has flags '{fields.get('flags', '')}', "
                            f"neither real nor complex")
-    return kind, names, points, marker.strip(), data[position + len(marker):]
+    return kind, variables, points, marker.strip(), data[position + len(marker):]
 
 
 # -----------------------------------------------------------------------------
 # Body
 # -----------------------------------------------------------------------------
 
-def binary_table(path, kind, variables, points, body):
+def binary_axis(path, kind, variables, points, body):
+    """Axis column of a binary body that holds exactly the header's points."""
     # ngspice writes every value as a little-endian double, a complex one as two
     width = 16 if kind == "complex" else 8
     record = variables * width
@@ -93,11 +97,13 @@ def binary_table(path, kind, variables, points, body):
     if len(body) > expected:
         raise MeasureError(f"{path} holds {counted(len(body) - expected, 'byte')} after "
                            f"the {counted(points, 'point')} in its header")
-    values = np.frombuffer(body, dtype="<c16" if kind == "complex" else "<f8")
-    return values.reshape(points, variables)
+
+    # first double of each point
+    return np.frombuffer(body, dtype="<f8").reshape(points, -1)[:, 0]
 
 
-def ascii_table(path, kind, variables, points, body):
+def ascii_axis(path, kind, variables, points, body):
+    """Axis column of an ASCII body that holds exactly the header's points."""
     if b"\0" in body:
         raise MeasureError(f"{path} has zeroed bytes among its values")
     try:
@@ -112,34 +118,19 @@ def ascii_table(path, kind, variables, points, body):
                            f"{counted(points, 'point')} of {counted(variables, 'variable')} "
                            f"in its header need {points * variables}")
 
-    values = []
+    # line structure
+    axis = []
     for number, line in enumerate(lines):
         point, variable = divmod(number, variables)
         match = (FIRST_LINE if variable == 0 else NEXT_LINE).match(line)
         if not match or (variable == 0 and int(match.group(1)) != point):
             raise MeasureError(f"{path} has a garbled line at point {point}: {line!r}")
-        try:
-            parts = [float(part) for part in match.group(match.lastindex).split(",")]
-        except ValueError:
-            parts = []
-        if len(parts) != (2 if kind == "complex" else 1):
+        value = match.group(match.lastindex)
+        if not VALUES[kind].fullmatch(value):
             raise MeasureError(f"{path} has a garbled value at point {point}: {line!r}")
-        values.append(complex(*parts) if kind == "complex" else parts[0])
-    return np.array(values).reshape(points, variables)
-
-
-def decode(path):
-    """Variable names and the points-by-variables table of a one-plot ngspice raw file.
-
-    The body must hold exactly the points and variables that the header gives.
-    """
-    try:
-        data = path.read_bytes()
-    except OSError as error:
-        raise MeasureError(f"cannot read raw file {path}: {error}") from None
-    kind, names, points, marker, body = read_header(path, data)
-    table = binary_table if marker == b"Binary:" else ascii_table
-    return names, table(path, kind, len(names), points, body)
+        if variable == 0:
+            axis.append(float(value.split(",")[0]))
+    return np.array(axis)
 
 
 # -----------------------------------------------------------------------------
@@ -147,34 +138,52 @@ def decode(path):
 # -----------------------------------------------------------------------------
 
 def read(path, names, axis):
-    """Raw file's trace names and the named vectors, with the axis first when asked."""
+    """Trace names, axis column and named vectors of a raw file, with the axis first when asked."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"no raw file {path}")
-    available, table = decode(path)
+    try:
+        contents = path.read_bytes()
+    except OSError as error:
+        raise MeasureError(f"cannot read raw file {path}: {error}") from None
+
+    # body against the header
+    kind, variables, points, marker, body = read_header(path, contents)
+    check = binary_axis if marker == b"Binary:" else ascii_axis
+    column = check(path, kind, variables, points, body)
+
+    # decoding
+    try:
+        raw = RawRead(path, dialect="ngspice", verbose=False)
+        available = list(raw.get_trace_names())
+    except Exception as error:
+        raise MeasureError(f"cannot read raw file {path}: {error}") from None
 
     has_axis = available[0].lower() in AXES
     if axis and not has_axis:
         raise MeasureError(f"{path} has no time or frequency axis")
     if not axis and has_axis:
         raise MeasureError(f"{path} is a sweep, not an operating point")
-    lookup = {name.lower(): index for index, name in enumerate(available)}
+    lookup = {name.lower(): name for name in available}
 
     data = {}
     for name in ([available[0].lower()] if axis else []) + list(names):
         if name.lower() not in lookup:
             listed = ", ".join(available)
             raise MeasureError(f"{path} has no vector {name} (it holds {listed})")
-        values = table[:, lookup[name.lower()]].copy()
+        try:
+            values = np.asarray(raw.get_trace(lookup[name.lower()]).get_wave())
+        except Exception as error:
+            raise MeasureError(f"cannot read {name} from {path}: {error}") from None
         if not np.all(np.isfinite(values)):
             raise MeasureError(f"{name} in {path} holds NaN or infinite values")
         data[name] = values
-    return path, available, data
+    return path, available, column, data
 
 
 def operating_point(path, names):
     """Named node values of an ngspice operating-point raw file, as floats."""
-    path, _, data = read(path, names, axis=False)
+    path, _, _, data = read(path, names, axis=False)
     for name, values in data.items():
         if values.size != 1:
             raise MeasureError(f"{name} in {path} holds {values.size} points, not one")
@@ -187,13 +196,14 @@ def load(path, names):
     The result is keyed by "time" or "frequency" and by each of names.
     AC vectors stay complex; the frequency axis is made real.
     """
-    path, available, data = read(path, names, axis=True)
+    path, available, column, data = read(path, names, axis=True)
     axis_name = available[0].lower()
-
-    axis = data[axis_name]
-    if np.any(np.imag(axis) != 0):
+    if np.any(np.imag(data[axis_name]) != 0):
         raise MeasureError(f"the {axis_name} axis of {path} is not real")
-    axis = np.real(axis).astype(float)
+
+    # spicelib returns the absolute value of a vector named time, which would hide a
+    # negative time, so the sign and the order are checked on the column from the body
+    axis = column
     if axis.size < 2:
         raise MeasureError(f"the {axis_name} axis of {path} holds one point")
     if axis_name == "frequency" and axis[0] <= 0:
@@ -207,7 +217,7 @@ def load(path, names):
         index = int(np.argmax(steps <= 0)) + 1
         raise MeasureError(f"the {axis_name} axis of {path} does not rise at point {index} "
                            f"({axis[index - 1]:g} to {axis[index]:g})")
-    data[axis_name] = axis
+    data[axis_name] = np.real(data[axis_name]).astype(float)
     if axis_name == "time":
         for name in names:
             data[name] = np.real(data[name]).astype(float)
