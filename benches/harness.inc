@@ -35,9 +35,9 @@ Xenv  Y Z G1SRC G0SRC G1 G0 VREF F1 F2  surroundings cdet={cdet}
 * The same front end with its two sense inputs brought out, YS of the boost
 * amplifier and RTS of the shift amplifier, for the loop benches.
 .subckt harness_open VDD IREF Y YS RT RTS Z G1SRC G0SRC cdet=320p
-Xbias IREF VREF VDD 0 NB NC PB PC VRY PSH NSH PBT PBF NBF NT PT RT RTS  bias_tree
+Xbias IREF VREF VDD 0 NB NC NCG PB PC VRY PSH NSH PBT PBF NBF NT PT RT RTS  bias_tree
 Xdec  G1 G0 SEL1 SEL2 SEL3 VDD 0                                        gain_decode
 Xdrv  G1 G0 SEL1 SEL2 SEL3 S1 S1B S2 S2B S3 S3B VDD 0                   switch_driver
-Xcore Y YS Z X VREF S1 S1B S2 S2B S3 S3B NB NC PC VRY PSH NSH PBT PBF NBF NT PT VDD 0  vcii_core
+Xcore Y YS Z X VREF S1 S1B S2 S2B S3 S3B NB NC NCG PC VRY PSH NSH PBT PBF NBF NT PT VDD 0  vcii_core
 Xenv  Y Z G1SRC G0SRC G1 G0 VREF F1 F2  surroundings cdet={cdet}
 .ends harness_open

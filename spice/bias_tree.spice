@@ -5,7 +5,7 @@
 * RT is the top of Rgen and RTS the shift amplifier's sense input. The top
 * level joins them, and the stability bench opens them to inject its signal.
 
-.subckt bias_tree IREF VREF VDD VSS NB NC PB PC VRY PSH NSH PBT PBF NBF NT PT RT RTS
+.subckt bias_tree IREF VREF VDD VSS NB NC NCG PB PC VRY PSH NSH PBT PBF NBF NT PT RT RTS
 
 * IREF diode, 20 uA
 XRNB  IREF NB   VSS  sky130_fd_pr__res_high_po w=1.41 l=3.1                                           $ 1 kOhm from the pin
@@ -25,9 +25,10 @@ XCPB  PB   VDD  sky130_fd_pr__cap_mim_m3_1 w=30 l=30                            
 * decoupled.
 
 * PBT line
-XMN10 PBT  NB   VSS  VSS  sky130_fd_pr__nfet_01v8 w=7.5 l=1.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58  $ 10 uA
-XMP10 PBT  PBT  VDD  VDD  sky130_fd_pr__pfet_01v8 w=10  l=1   nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16     $ one PB unit
+XMN10 PBT  NB   VSS  VSS  sky130_fd_pr__nfet_01v8 w=10.5 l=1.5 nf=1 ad=3.05 as=3.05 pd=21.58 ps=21.58  $ 14 uA, a boost tail of 590 uA
+XMP10 PBT  PBT  VDD  VDD  sky130_fd_pr__pfet_01v8 w=10  l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16     $ PBT unit, 10 uA per 10 um at L = 0.5 um
 XCPBT PBT  VDD  sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                                 $ 1.8 pF
+XMCPB VDD  PBT  VDD  VDD  sky130_fd_pr__pfet_01v8 w=60  l=20  nf=2 ad=8.7 as=17.4 pd=61.16 ps=122.32   $ 10 pF gate capacitor, PBT must follow VDD at 10 MHz or the tail ripples
 
 * PBF line
 XMN11 PBF  NB   VSS  VSS  sky130_fd_pr__nfet_01v8 w=7.5 l=1.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58  $ 10 uA
@@ -43,29 +44,42 @@ XCNBF NBF  VSS  sky130_fd_pr__cap_mim_m3_1 w=30 l=30                            
 XMN2  PC   NB   VSS  VSS  sky130_fd_pr__nfet_01v8 w=7.5 l=1.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58  $ 10 uA
 XMP2  PC   PC   VDD  VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=1   nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58    $ weak diode puts PC about 0.2 V below a PB-density gate
 
-* NC line
-XMP3  NC   PB   VDD  VDD  sky130_fd_pr__pfet_01v8 w=10  l=1   nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16     $ 10 uA
-XMN3  NC   NC   ncs  VSS  sky130_fd_pr__nfet_01v8 w=5   l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58    $ cascode density, 10 uA per 5 um
-XRNCA ncs  nc1  VSS  sky130_fd_pr__res_high_po w=1.41 l=20.5                                          $ five 5 kOhm units, 0.25 V at 10 uA
-XRNCB nc1  nc2  VSS  sky130_fd_pr__res_high_po w=1.41 l=20.5
-XRNCC nc2  nc3  VSS  sky130_fd_pr__res_high_po w=1.41 l=20.5
-XRNCD nc3  nc4  VSS  sky130_fd_pr__res_high_po w=1.41 l=20.5
-XRNCE nc4  VSS  VSS  sky130_fd_pr__res_high_po w=1.41 l=20.5
+* NCG line
+XMP13 NCG  PB   VDD  VDD  sky130_fd_pr__pfet_01v8 w=10  l=1   nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16     $ 10 uA
+XMN13 NCG  NCG  ncgs VSS  sky130_fd_pr__nfet_01v8 w=5.33 l=0.3 nf=1 ad=1.55 as=1.55 pd=11.24 ps=11.24   $ common-gate cascode density
+XMCNG VSS  NCG  VSS  VSS  sky130_fd_pr__nfet_01v8 w=25  l=20  nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58    $ 4 pF gate capacitor, D kicks NCG through the cascode gate
+XRNGA ncgs ng1  VSS  sky130_fd_pr__res_high_po w=1.41 l=20.5                                          $ eight 5 kOhm units, 0.40 V at 10 uA
+XRNGB ng1  ng2  VSS  sky130_fd_pr__res_high_po w=1.41 l=20.5
+XRNGC ng2  ng3  VSS  sky130_fd_pr__res_high_po w=1.41 l=20.5
+XRNGD ng3  ng4  VSS  sky130_fd_pr__res_high_po w=1.41 l=20.5
+XRNGE ng4  ng5  VSS  sky130_fd_pr__res_high_po w=1.41 l=20.5
+XRNGF ng5  ng6  VSS  sky130_fd_pr__res_high_po w=1.41 l=20.5
+XRNGG ng6  ng7  VSS  sky130_fd_pr__res_high_po w=1.41 l=20.5
+XRNGH ng7  VSS  VSS  sky130_fd_pr__res_high_po w=1.41 l=20.5
 
-* Boost reference
-XMP4  vry0 PB   VDD  VDD  sky130_fd_pr__pfet_01v8 w=10  l=1   nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16     $ 10 uA
+* Boost reference and NC line
+* One current sets both the Y level and the X sink's drain level, so a
+* mismatch of their sources no longer steps the X current.
+XMP4  NC   PB   VDD  VDD  sky130_fd_pr__pfet_01v8 w=10  l=1   nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16     $ 10 uA
+XMN3  NC   NC   vry0 VSS  sky130_fd_pr__nfet_01v8 w=5   l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58    $ cascode density, 10 uA per 5 um
 XRRYA vry0 ry1  VSS  sky130_fd_pr__res_high_po w=1.41 l=20.5                                          $ five 5 kOhm units, 0.25 V at 10 uA
 XRRYB ry1  ry2  VSS  sky130_fd_pr__res_high_po w=1.41 l=20.5
 XRRYC ry2  ry3  VSS  sky130_fd_pr__res_high_po w=1.41 l=20.5
 XRRYD ry3  ry4  VSS  sky130_fd_pr__res_high_po w=1.41 l=20.5
 XRRYE ry4  VSS  VSS  sky130_fd_pr__res_high_po w=1.41 l=20.5
-XRF   vry0 VRY  VSS  sky130_fd_pr__res_high_po w=0.35 l=99                                           $ 100 kOhm filter, 0.35 um is the narrowest drawn width
-XCF1  VRY  VSS  sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                                 $ 10.8 pF in six tiles, corner near 150 kHz
+XRF   vry0 VRY  VSS  sky130_fd_pr__res_high_po w=0.35 l=49.5                                         $ 50 kOhm filter, 0.35 um is the narrowest drawn width
+XCF1  VRY  VSS  sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                                 $ 21.6 pF in twelve tiles, corner near 150 kHz
 XCF2  VRY  VSS  sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCF3  VRY  VSS  sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCF4  VRY  VSS  sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCF5  VRY  VSS  sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCF6  VRY  VSS  sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCF7  VRY  VSS  sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCF8  VRY  VSS  sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCF9  VRY  VSS  sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCF10 VRY  VSS  sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCF11 VRY  VSS  sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCF12 VRY  VSS  sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * Shift current generator
 * The amplifier forces VREF across Rgen, so the shift voltage in fvf_buffer is a resistor ratio times VREF.
@@ -86,20 +100,24 @@ XCC2  RT   VSS  sky130_fd_pr__cap_mim_m3_1 w=5 l=5                              
 * NSH copy
 XMP9  NSH  PSH  VDD  VDD  sky130_fd_pr__pfet_01v8 w=40  l=4   nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74     $ same branch copy, 20 uA
 XMN9C NSH  NC   nshd VSS  sky130_fd_pr__nfet_01v8 w=10  l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16     $ cascode, drain of XMN9 at 0.25 V as in the sink at X
-XMN9  nshd NSH  VSS  VSS  sky130_fd_pr__nfet_01v8 w=15  l=1.5 nf=2 ad=2.175 as=4.35 pd=16.16 ps=32.32   $ shift-sink density
+XMN9  nshd NSH  VSS  VSS  sky130_fd_pr__nfet_01v8 w=30  l=3   nf=4 ad=4.35 as=6.53 pd=31.16 ps=46.74    $ shift-sink density, WL of 90 um2 for the X offset
 
 * Common-gate boost current
 * A beta multiplier whose current rises with temperature, as the common-gate
 * gm falls. NT and PT carry it to the core.
-* XMBC is 0.7% wider than XMBD, so the NT copy at Y takes a little more than
-* the PT copy gives back at the mirror input. That covers the X sink's excess
-* at its higher drain voltage and nulls the DC current at X at tt, which
-* otherwise steps Z by 2.8 mV at a code change.
-XMBA  NT   NT   VSS  VSS  sky130_fd_pr__nfet_01v8 w=24  l=3   nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58    $ NT unit, 10 uA at tt, low saturation voltage for the Y copy
-XMBB  PT   NT   nbs  VSS  sky130_fd_pr__nfet_01v8 w=96  l=3   nf=4 ad=13.92 as=17.4 pd=110 ps=137.5    $ four units
-XRBS  nbs  VSS  VSS  sky130_fd_pr__res_high_po w=1.41 l=20.5                                          $ one 5 kOhm unit sets the current
-XMBC  NT   PT   VDD  VDD  sky130_fd_pr__pfet_01v8 w=16.11 l=2   nf=2 ad=2.34 as=4.67 pd=16.69 ps=33.38   $ 0.7% over XMBD, nulls X current
-XMBD  PT   PT   VDD  VDD  sky130_fd_pr__pfet_01v8 w=16  l=2   nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16    $ PT unit
+* Each unit is the size of its copy in the core, so the copies are 1:1 and
+* their mismatch, not a small unit's, sets the boost current's share of the
+* X offset.
+XMBA  NT   NT   VSS  VSS  sky130_fd_pr__nfet_01v8 w=144 l=3   nf=6 ad=20.88 as=27.84 pd=148.32 ps=197.76 $ NT unit, the size of its copy at Y, 60 uA at tt
+XMBB  PT   NT   nbs  VSS  sky130_fd_pr__nfet_01v8 w=576 l=3   nf=24 ad=83.52 as=90.48 pd=582.96 ps=631.54 $ four units
+XRBSA nbs  VSS  VSS  sky130_fd_pr__res_high_po w=1.41 l=20.5                                          $ six 5 kOhm units in parallel set the current
+XRBSB nbs  VSS  VSS  sky130_fd_pr__res_high_po w=1.41 l=20.5
+XRBSC nbs  VSS  VSS  sky130_fd_pr__res_high_po w=1.41 l=20.5
+XRBSD nbs  VSS  VSS  sky130_fd_pr__res_high_po w=1.41 l=20.5
+XRBSE nbs  VSS  VSS  sky130_fd_pr__res_high_po w=1.41 l=20.5
+XRBSF nbs  VSS  VSS  sky130_fd_pr__res_high_po w=1.41 l=20.5
+XMBC  NT   PT   VDD  VDD  sky130_fd_pr__pfet_01v8 w=99.3 l=2  nf=6 ad=14.4 as=19.2 pd=103.94 ps=138.59 $ 3.4% over XMBD, nulls the DC current at X
+XMBD  PT   PT   VDD  VDD  sky130_fd_pr__pfet_01v8 w=96  l=2   nf=6 ad=13.92 as=18.56 pd=100.64 ps=134.18 $ PT unit, the size of its copy at the mirror input
 XCNT  NT   VSS  sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                                 $ 1.8 pF
 XCPT  PT   VDD  sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                                 $ 1.8 pF
 
@@ -114,6 +132,7 @@ XMSU  PT   su   VSS  VSS  sky130_fd_pr__nfet_01v8 w=1   l=1   nf=1 ad=0.29 as=0.
 Cw1 NB  VSS 20f
 Cw2 PB  VSS 20f
 Cw3 NC  VSS 10f
+Cw12 NCG VSS 10f
 Cw4 PC  VSS 10f
 Cw5 PSH VSS 15f
 Cw6 NSH VSS 15f

@@ -19,8 +19,8 @@ XCX  X XS sky130_fd_pr__cap_mim_m3_1 w=10 l=10              $ 0.2 pF, holds XS t
 * shift current return at X
 XMK  X NC K VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2
 +    ad=1.45 as=2.9 pd=10.58 ps=21.16                       $ 20 uA at the NC density
-XMN  K NSH VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=1.5 nf=2
-+    ad=2.175 as=4.35 pd=15.58 ps=31.16                     $ 20 uA at the NSH density, equal to XMS
+XMN  K NSH VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=3 nf=4
++    ad=4.35 as=6.53 pd=31.16 ps=46.74                      $ 20 uA at the NSH density, equal to XMS, WL of 90 um2
 
 * follower and current source
 XM1  A XS Z Z sky130_fd_pr__nfet_01v8 w=150 l=0.15 nf=15

@@ -15,9 +15,9 @@
 .include gain_bank.spice
 .include fvf_buffer.spice
 
-.subckt vcii_core Y YS Z X VREF S1 S1B S2 S2B S3 S3B NB NC PC VRY PSH NSH PBT PBF NBF NT PT VDD VSS
+.subckt vcii_core Y YS Z X VREF S1 S1B S2 S2B S3 S3B NB NC NCG PC VRY PSH NSH PBT PBF NBF NT PT VDD VSS
 
-Xrgc    Y    G    D    NT   PT   VDD  VSS     rgc_buffer
+Xrgc    Y    G    D    CS   NCG  NT   PT   VDD  VSS     rgc_buffer
 Xboost  VRY  YS   G    PBT  VDD  VSS         boost_amp
 Xmirror D    X    PC   VDD                   pmos_mirror
 Xsinks  Y    X    XSINK NB  NC   VSS          sink_pair
