@@ -13,14 +13,14 @@ Xh    vdd  iref y z g1s g0s f1 f2 harness cdet={cdet}
 
 .control
 set num_threads=1
-save z vdd
+save z vdd xh.xdut.x
 ac dec 40 10k 1g
-write bw_2k.raw v(z)
+write bw_2k.raw v(z) v(xh.xdut.x)
 op
 let supply = v(vdd)
 alter vg1 dc = $&supply
 alter vg0 dc = $&supply
 ac dec 40 10k 1g
-write bw_16k.raw v(z)
+write bw_16k.raw v(z) v(xh.xdut.x)
 .endc
 .end

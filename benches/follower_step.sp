@@ -1,7 +1,4 @@
-* follower_step
-* =============================================================================
 * follower_step.sp    small-step overshoot of Z, current step at X
-* =============================================================================
 
 .include benches/harness.inc
 .param cdet=320p extra_load=0

@@ -17,6 +17,8 @@ Xh    vdd  iref y z g1s g0s f1 f2 harness cdet={cdet}
 set num_threads=1
 op
 let xrest = v(xh.xdut.x)*1000
+let xoffset = (v(xh.xdut.x) - v(xh.vref))*1000
+set xoffsetv = "$&xoffset"
 let zrest = v(z)*1000
 let xcvds = (v(xh.xdut.x) - v(xh.xdut.xcore.xsink))*1000
 set xcvdsv = "$&xcvds"
@@ -31,6 +33,7 @@ let ztk = zt/1000
 echo "zt_kohm = $&ztk"
 echo "error_pct = $&err"
 echo "x_rest_mv = $xrestv"
+echo "x_offset_mv = $xoffsetv"
 echo "z_rest_mv = $zrestv"
 echo "x_cascode_vds_mv = $xcvdsv"
 .endc

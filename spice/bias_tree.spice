@@ -108,16 +108,19 @@ XMN9  nshd NSH  VSS  VSS  sky130_fd_pr__nfet_01v8 w=30  l=3   nf=4 ad=4.35 as=6.
 * Each unit is the size of its copy in the core, so the copies are 1:1 and
 * their mismatch, not a small unit's, sets the boost current's share of the
 * X offset.
-XMBA  NT   NT   VSS  VSS  sky130_fd_pr__nfet_01v8 w=144 l=3   nf=6 ad=20.88 as=27.84 pd=148.32 ps=197.76 $ NT unit, the size of its copy at Y, 60 uA at tt
-XMBB  PT   NT   nbs  VSS  sky130_fd_pr__nfet_01v8 w=576 l=3   nf=24 ad=83.52 as=90.48 pd=582.96 ps=631.54 $ four units
-XRBSA nbs  VSS  VSS  sky130_fd_pr__res_high_po w=1.41 l=20.5                                          $ six 5 kOhm units in parallel set the current
+XMBA  NT   NT   VSS  VSS  sky130_fd_pr__nfet_01v8 w=216 l=3   nf=8 ad=31.32 as=39.15 pd=217.16 ps=271.45 $ NT unit, the size of its copy at Y, 115 uA at tt
+XMBB  PT   NT   nbs  VSS  sky130_fd_pr__nfet_01v8 w=864 l=3   nf=32 ad=125.28 as=133.11 pd=868.64 ps=922.93 $ four units
+XRBSA nbs  VSS  VSS  sky130_fd_pr__res_high_po w=1.41 l=20.5                                          $ nine 5 kOhm units in parallel set the current
 XRBSB nbs  VSS  VSS  sky130_fd_pr__res_high_po w=1.41 l=20.5
 XRBSC nbs  VSS  VSS  sky130_fd_pr__res_high_po w=1.41 l=20.5
 XRBSD nbs  VSS  VSS  sky130_fd_pr__res_high_po w=1.41 l=20.5
 XRBSE nbs  VSS  VSS  sky130_fd_pr__res_high_po w=1.41 l=20.5
 XRBSF nbs  VSS  VSS  sky130_fd_pr__res_high_po w=1.41 l=20.5
-XMBC  NT   PT   VDD  VDD  sky130_fd_pr__pfet_01v8 w=99.3 l=2  nf=6 ad=14.4 as=19.2 pd=103.94 ps=138.59 $ 3.4% over XMBD, nulls the DC current at X
-XMBD  PT   PT   VDD  VDD  sky130_fd_pr__pfet_01v8 w=96  l=2   nf=6 ad=13.92 as=18.56 pd=100.64 ps=134.18 $ PT unit, the size of its copy at the mirror input
+XRBSG nbs  VSS  VSS  sky130_fd_pr__res_high_po w=1.41 l=20.5
+XRBSH nbs  VSS  VSS  sky130_fd_pr__res_high_po w=1.41 l=20.5
+XRBSI nbs  VSS  VSS  sky130_fd_pr__res_high_po w=1.41 l=20.5
+XMBC  NT   PT   VDD  VDD  sky130_fd_pr__pfet_01v8 w=299.5 l=4  nf=16 ad=43.43 as=48.85 pd=305.8 ps=344.03 $ 3.4% over XMBD, nulls the DC current at X
+XMBD  PT   PT   VDD  VDD  sky130_fd_pr__pfet_01v8 w=288 l=4   nf=16 ad=41.76 as=46.98 pd=294.32 ps=331.11 $ PT unit, the size of its copy at the mirror input
 XCNT  NT   VSS  sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                                 $ 1.8 pF
 XCPT  PT   VDD  sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                                 $ 1.8 pF
 

@@ -13,8 +13,9 @@ XMCC  D    NCG  CS   VSS  sky130_fd_pr__nfet_01v8 w=96 l=0.3  nf=8 ad=13.92 as=1
 
 * Boost current
 * The extra common-gate current is drawn from Y by XMYE and given back at D by
-* XMDE, so the mirror and the X sink keep 120 uA.
-XMYE  Y    NT   VSS  VSS  sky130_fd_pr__nfet_01v8 w=144 l=3 nf=6 ad=20.88 as=27.84 pd=148.32 ps=197.76 $ six NT units, 60 uA at tt
-XMDE  D    PT   VDD  VDD  sky130_fd_pr__pfet_01v8 w=96 l=2 nf=6 ad=13.92 as=18.56 pd=100.64 ps=134.18 $ six PT units
+* XMDE, so the mirror and the sinks carry only 80 uA. Their mismatch sets most
+* of the X offset, and it scales with their current.
+XMYE  Y    NT   VSS  VSS  sky130_fd_pr__nfet_01v8 w=216 l=3 nf=8 ad=31.32 as=39.15 pd=217.16 ps=271.45 $ the NT unit's size, 115 uA at tt
+XMDE  D    PT   VDD  VDD  sky130_fd_pr__pfet_01v8 w=288 l=4 nf=16 ad=41.76 as=46.98 pd=294.32 ps=331.11 $ the PT unit's size, L = 4 um for a lower gm/I
 
 .ends rgc_buffer
