@@ -25,8 +25,9 @@ CHECK_CDETS = ("60p", "1280p")
 
 # Fit bands (Hz)
 # The follower's alpha falls faster than one pole up to about 40 MHz and then
-# levels off, so its pole is fitted below 30 MHz, where the bandwidth is set.
-Y_BAND     = (1e6, 100e6)
+# levels off, and the Y impedance's resistance and phase lead both grow above
+# 30 MHz, so alpha and Y are fitted below 30 MHz, where the bandwidth is set.
+Y_BAND     = (1e6, 30e6)
 X_BAND     = (10e3, 60e6)
 Z_BAND     = (100e3, 100e6)
 BETA_BAND  = (100e3, 300e6)
