@@ -64,14 +64,14 @@ plots: all
 	    -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
 # Datasheet, generated from the sign-off runs
-DECK_BENCHES := $(filter-out supply_rejection,$(BENCHES))
-
 datasheet: all model-sweep
 	signoff run signoff/vcii_core.toml
 	signoff run signoff/sahtia.toml
-	signoff sim signoff/sahtia.toml $(DECK_BENCHES) --schematic --out build/signoff/datasheet_schematic
-	signoff sim signoff/sahtia.toml supply_rejection --corner tt,slow_cold,slow_hot,fast_hot \
+	signoff sim signoff/sahtia.toml $(BENCHES) --schematic --out build/signoff/datasheet_schematic
+	signoff sim signoff/sahtia.toml supply_rejection --corner tt,slow_cold,slow_hot,fast_hot --at gain=3 \
 	    --out build/signoff/datasheet_supply
+	signoff sim signoff/sahtia.toml follower_step --corner tt,slow_cold,slow_hot,fast_hot --at extra_load=9p \
+	    --out build/signoff/datasheet_follower
 	$(PYTHON) doc/datasheet.py
 
 # Model records outside CI, written to doc/model_runs.rst and its plots

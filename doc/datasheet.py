@@ -5,6 +5,7 @@
 import argparse
 import csv
 import json
+import math
 import re
 import sys
 import tomllib
@@ -50,6 +51,9 @@ SHORT_NAMES = {
     "startup_pulse":         "first photon after the ramp",
     "startup_boost_bias":    "boost gate line after the ramp, error",
     "shift_loop_stability":  "shift loop phase margin",
+    "supply_rejection":      "10 mV supply ripple as input current",
+    "x_offset":              "X offset sigma, 16 k, servo off",
+    "noise_margin":          "input noise with margin, 16 k",
 }
 
 PASSED = {"pass": "passed", "fail": "failed"}
@@ -57,6 +61,16 @@ MODEL_FAILED = "failed"
 MODEL_ROWS = ["model_agreement", "model_z_resistance"]
 LOGIC_ROWS = ["logic_bench", "logic_reset", "flow_violations", "flow_setup_slack", "flow_hold_slack"]
 SUPPLY_FIGURES = ["z_per_vdd_1mhz_db", "z_per_vdd_10mhz_db", "ripple_input_1mhz_ua", "ripple_input_10mhz_ua"]
+PATH_FIGURES = ["y_10mhz_uv", "g_10mhz_uv", "vry_10mhz_uv", "tail_10mhz_uv", "d_10mhz_uv", "x_10mhz_ua",
+                "y_1mhz_uv", "vry_1mhz_uv"]
+HEADROOM_FIGURES = ["cg_vds_min_mv", "cascode_vds_min_mv", "shift_source_vsd_min_mv",
+                    "fvf_a_over_gate_min_mv", "x_peak_v"]
+FOLLOWER_FIGURES = ["overshoot_pct", "peak_ns", "z_step_mv"]
+
+# Run folders that signoff sim names after --at
+SUPPLY_RUN = "{corner}_gain_3.0"
+FOLLOWER_RUN = "{corner}_extra_load_9p"
+HEADROOM_CORNER = "slow_cold"
 
 
 class DatasheetError(Exception):
@@ -93,40 +107,84 @@ def read_values(path):
             if len(fields) != 5:
                 raise DatasheetError(f"{path}:{line}: expected 5 fields, got {len(fields)}")
             row, where, value, unit, _ = fields
-            try:
-                number = float(value)
-            except ValueError:
-                raise DatasheetError(f"{path}:{line}: value {value!r} is not a number") from None
+            number = number_or_none(value)
+            if number is None:
+                raise DatasheetError(f"{path}:{line}: value {value!r} is not a number")
             values.setdefault(row, []).append((where, number, unit))
     if not values:
         raise DatasheetError(f"{path}: no values")
     return values
 
 
+def number_or_none(text):
+    try:
+        number = float(text)
+    except ValueError:
+        return None
+    return number if math.isfinite(number) else None
+
+
 def read_printed(path, names):
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"missing run log {path}")
     figures = {}
     pattern = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
-    for line in Path(path).read_text().splitlines():
+    for line in path.read_text().splitlines():
         match = pattern.match(line)
         if match and match.group(1) in names:
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise DatasheetError(f"{path}: {match.group(1)} is {match.group(2)!r}") from None
+            number = number_or_none(match.group(2))
+            if number is None:
+                raise DatasheetError(f"{path}: {match.group(1)} is {match.group(2)!r}")
+            figures[match.group(1)] = number
     missing = [name for name in names if name not in figures]
     if missing:
         raise DatasheetError(f"{path}: missing {', '.join(missing)}")
     return figures
 
 
-def read_supply(folder):
-    supply = {}
+def read_corner_runs(folder, bench, run, names):
+    found = {}
     for corner in CORNERS:
-        log = Path(folder) / "spec" / "supply_rejection" / corner / "run.log"
+        log = Path(folder) / "spec" / bench / run.format(corner=corner) / "run.log"
         if not log.is_file():
-            raise DatasheetError(f"missing supply rejection run {log}")
-        supply[corner] = read_printed(log, SUPPLY_FIGURES)
-    return supply
+            raise DatasheetError(f"missing {bench} run at {corner}, {log}")
+        found[corner] = read_printed(log, names)
+    return found
+
+
+def read_supply(folder):
+    return read_corner_runs(folder, "supply_rejection", SUPPLY_RUN, SUPPLY_FIGURES + PATH_FIGURES)
+
+
+def read_follower(folder):
+    return read_corner_runs(folder, "follower_step", FOLLOWER_RUN, FOLLOWER_FIGURES)
+
+
+def read_headroom(path):
+    return read_printed(path, HEADROOM_FIGURES)
+
+
+def x_offset_sigma(values):
+    entries = [entry for entry in values.get("x_offset", [])
+               if split_where(entry[0])[0] == HEADROOM_CORNER]
+    if not entries:
+        raise DatasheetError(f"no x_offset value at {HEADROOM_CORNER}")
+    return max(entries, key=lambda entry: entry[1])[1]
+
+
+def follower_overshoot(rows, values):
+    row = next((row for row in rows if row["name"] == "follower_stability"), None)
+    if row is None:
+        raise DatasheetError("no follower_stability row in the limits")
+    found = {}
+    for corner in CORNERS:
+        entries = [entry for entry in values.get("follower_stability", [])
+                   if split_where(entry[0])[0] == corner]
+        if not entries:
+            raise DatasheetError(f"no follower_stability value at {corner}")
+        found[corner] = worst(row, entries)[1]
+    return found
 
 
 def read_model(path):
@@ -192,11 +250,37 @@ def split_where(where):
     return corner, rest
 
 
+def condition_key(rest):
+    # signoff sim --at writes a gain of 3 as 3.0
+    rest = re.sub(r"gain=(\d)\.0(?!\d)", r"gain=\1", rest)
+    plain = re.sub(r",?\s*\bsample \d+\b", "", rest).strip()
+    return plain, plain != rest
+
+
 def condition_text(rest):
     text = rest
     text = re.sub(r"gain=(\d)", lambda m: "code " + CODES[m.group(1)], text)
     text = re.sub(r"cdet=(\d+)p", r"\1 pF", text)
+    text = text.replace("sigma/mean", "sigma over mean")
     return text
+
+
+def joined(*parts):
+    return ", ".join(part for part in parts if part)
+
+
+def samples_text(schematic_count, extracted_count):
+    counts = sorted({count for count in (schematic_count, extracted_count) if count})
+    if len(counts) == 1:
+        return f"worst of {counts[0]} samples"
+    return f"worst of {schematic_count} samples in the schematic and {extracted_count} extracted"
+
+
+def corners_text(row, corner):
+    corners = row.get("corners", CORNERS)
+    if corner in corners:
+        return ""
+    return "run at " + " and ".join(corners) + " only"
 
 
 def margin(row, value):
@@ -245,8 +329,7 @@ def entries_at(values, name, corner):
         where_corner, rest = split_where(where)
         if where_corner != corner:
             continue
-        rest = re.sub(r"sample \d+", "samples", rest)
-        found.setdefault(rest, []).append((where, number, unit))
+        found.setdefault(condition_key(rest), []).append((where, number, unit))
     return found
 
 
@@ -295,22 +378,25 @@ def characteristics(rows, schematic, extracted, model, corner):
         name = row["name"]
         if name in LOGIC_ROWS or name in MODEL_ROWS:
             continue
-        if corner not in row.get("corners", CORNERS):
-            continue
+        label = SHORT_NAMES.get(name, name)
+        if row.get("stretch"):
+            label += " (stretch)"
         from_extracted = entries_at(extracted, name, corner)
         from_schematic = entries_at(schematic, name, corner)
         conditions = list(dict.fromkeys(list(from_extracted) + list(from_schematic)))
-        for rest in conditions:
-            picked_extracted = worst(row, from_extracted.get(rest, []))
-            picked_schematic = worst(row, from_schematic.get(rest, []))
+        if not conditions:
+            lines.append([label, corners_text(row, corner), limit_text(row), "not run", "not run",
+                          model_text(model_value(model, name, corner, "")), row.get("unit", "")])
+            continue
+        for key in conditions:
+            rest, per_sample = key
+            picked_extracted = worst(row, from_extracted.get(key, []))
+            picked_schematic = worst(row, from_schematic.get(key, []))
             unit = (picked_extracted or picked_schematic)[2]
-            label = SHORT_NAMES.get(name, name)
-            if row.get("stretch"):
-                label += " (stretch)"
             condition = condition_text(rest)
-            if "samples" in rest:
-                count = len(from_extracted.get(rest, []))
-                condition = condition.replace("samples", f"worst of {count} samples")
+            if per_sample:
+                condition = joined(condition, samples_text(len(from_schematic.get(key, [])),
+                                                           len(from_extracted.get(key, []))))
             model_figure = model_value(model, name, corner, rest)
             lines.append([
                 label, condition, limit_text(row),
@@ -366,6 +452,68 @@ def mismatch_lines(record):
     return lines
 
 
+def supply_block(supply):
+    out = ["The following table gives Z over VDD at 16 kOhm and the input current that 10 mV of ripple "
+           "on VDD stands for at 1 and 10 MHz, from ``signoff sim signoff/sahtia.toml supply_rejection`` "
+           "with ``--at gain=3`` at each corner on the extracted core.", ""]
+    out += table(
+        "Supply ripple as input current",
+        ["Corner", "Z/VDD at 1 MHz (dB)", "Z/VDD at 10 MHz (dB)",
+         "10 mV at 1 MHz (uA at Y)", "10 mV at 10 MHz (uA at Y)"],
+        [[corner,
+          f"{supply[corner]['z_per_vdd_1mhz_db']:+.1f}",
+          f"{supply[corner]['z_per_vdd_10mhz_db']:+.1f}",
+          f"{supply[corner]['ripple_input_1mhz_ua']:.2f}",
+          f"{supply[corner]['ripple_input_10mhz_ua']:.2f}"] for corner in CORNERS])
+    out += ["The following table follows 10 mV of ripple on VDD along the path at 10 MHz in the same runs. "
+            "It gives the ripple at Y, at the common-gate gate G, at the boost reference VRY, at the boost "
+            "tail and at the mirror input D, and the current that the ripple injects at X. The last two "
+            "columns give Y and VRY at 1 MHz.", ""]
+    out += table(
+        "Supply ripple along the path",
+        ["Corner", "Y (uV)", "G (uV)", "VRY (uV)", "Boost tail (uV)", "D (uV)", "Into X (uA)",
+         "Y at 1 MHz (uV)", "VRY at 1 MHz (uV)"],
+        [[corner] + [fmt(supply[corner][name]) for name in PATH_FIGURES] for corner in CORNERS])
+    return out
+
+
+def headroom_block(headroom, sigma):
+    shift = 3 * sigma
+    unmoved = "not moved by X"
+    lines = [
+        ["common-gate drain to source", fmt(headroom["cg_vds_min_mv"]), unmoved, "mV"],
+        ["cascode drain to source", fmt(headroom["cascode_vds_min_mv"]), unmoved, "mV"],
+        ["shift source, source to drain", fmt(headroom["shift_source_vsd_min_mv"]),
+         fmt(headroom["shift_source_vsd_min_mv"] - shift), "mV"],
+        ["follower drain over its gate", fmt(headroom["fvf_a_over_gate_min_mv"]),
+         fmt(headroom["fvf_a_over_gate_min_mv"] - shift), "mV"],
+        ["X at its peak", fmt(headroom["x_peak_v"]), fmt(headroom["x_peak_v"] + shift / 1000), "V"],
+    ]
+    out = [f"The following table gives the least margin of each node during two coincident photons at "
+           f"16 kOhm at {HEADROOM_CORNER}, from the two_photon bench of the extracted run of section 4, "
+           f"and the X peak. Beside each it gives the figure with the X offset three sigmas high, "
+           f"{fmt(shift)} mV for the X offset sigma of {fmt(sigma)} mV in the row ``x_offset``. The shift "
+           f"node sits a fixed shift above X, so the shift source and the follower's drain over its gate "
+           f"lose the X offset one for one. The common-gate and cascode margins lie on the input side of "
+           f"the mirror, and the X offset does not move them.", ""]
+    out += table(f"Headroom at {HEADROOM_CORNER}",
+                 ["Node", "Two-photon peak", "With X three sigmas high", "Unit"], lines)
+    return out
+
+
+def follower_block(overshoot, follower):
+    out = ["The following table gives the step response of Z at each corner on the extracted core, with "
+           "the 6 pF of the row ``follower_stability`` and with 9 pF more, 15 pF in all, from "
+           "``signoff sim signoff/sahtia.toml follower_step`` with ``--at extra_load=9p``.", ""]
+    out += table(
+        "Follower step response",
+        ["Corner", "Overshoot, 6 pF (%)", "Overshoot, 15 pF (%)", "Peak after the step, 15 pF (ns)",
+         "Z step, 15 pF (mV)"],
+        [[corner, fmt(overshoot[corner])] + [fmt(follower[corner][name]) for name in FOLLOWER_FIGURES]
+         for corner in CORNERS])
+    return out
+
+
 def block(template_lines, blocks):
     out = []
     for line in template_lines:
@@ -386,6 +534,8 @@ def build(inputs):
     schematic = read_values(inputs["schematic"])
     model = read_model(inputs["model"])
     supply = read_supply(inputs["supply"])
+    headroom = read_headroom(inputs["headroom"])
+    follower = read_follower(inputs["follower"])
     area = read_area(inputs["area"])
     crossings = read_crossings(inputs["crossings"])
 
@@ -409,15 +559,9 @@ def build(inputs):
         f"and the configuration ended SIGNOFF {area['verdict']}.",
         "",
     ]
-    blocks["supply"] = table(
-        "Supply rejection",
-        ["Corner", "Z/VDD at 1 MHz (dB)", "Z/VDD at 10 MHz (dB)",
-         "10 mV at 1 MHz (uA at Y)", "10 mV at 10 MHz (uA at Y)"],
-        [[corner,
-          f"{supply[corner]['z_per_vdd_1mhz_db']:+.1f}",
-          f"{supply[corner]['z_per_vdd_10mhz_db']:+.1f}",
-          f"{supply[corner]['ripple_input_1mhz_ua']:.2f}",
-          f"{supply[corner]['ripple_input_10mhz_ua']:.2f}"] for corner in CORNERS])
+    blocks["supply"] = supply_block(supply)
+    blocks["headroom"] = headroom_block(headroom, x_offset_sigma(extracted))
+    blocks["follower"] = follower_block(follower_overshoot(rows, extracted), follower)
     blocks["crossings"] = table("Crossings", ["Crossing", "Bench", "Rows met", "Misses"],
                                 crossing_lines(crossings))
     blocks["mismatch"] = table("Mismatch runs", ["Run", "Row", "Verdict", "Worst sample"],
@@ -433,6 +577,8 @@ def main(argv=None):
     parser.add_argument("--schematic", default="build/signoff/datasheet_schematic/spec/values.csv")
     parser.add_argument("--model", default="build/model/sweep.csv")
     parser.add_argument("--supply", default="build/signoff/datasheet_supply")
+    parser.add_argument("--headroom", default=f"build/signoff/sahtia/spec/two_photon/{HEADROOM_CORNER}/run.log")
+    parser.add_argument("--follower", default="build/signoff/datasheet_follower")
     parser.add_argument("--area", default="build/signoff/vcii_core/report.json")
     parser.add_argument("--crossings", default="build/crossings")
     parser.add_argument("--output", default="doc/datasheet.rst")
@@ -443,6 +589,8 @@ def main(argv=None):
         "schematic": args.schematic,
         "model": args.model,
         "supply": args.supply,
+        "headroom": args.headroom,
+        "follower": args.follower,
         "area": args.area,
         "crossings": args.crossings,
         "template": ROOT / "doc/datasheet.rst.in",

@@ -21,6 +21,8 @@ def inputs(**changes):
         "schematic": CASE / "schematic.csv",
         "model": CASE / "model.csv",
         "supply": CASE / "supply",
+        "headroom": CASE / "two_photon_slow_cold.log",
+        "follower": CASE / "follower",
         "area": CASE / "report.json",
         "crossings": CASE / "crossings",
         "template": CASE / "template.rst",
@@ -127,7 +129,7 @@ def test_garbled_values_fail(tmp_path):
 def test_supply_figure_missing_fails(tmp_path):
     supply = tmp_path / "supply"
     shutil.copytree(CASE / "supply", supply)
-    log = supply / "spec" / "supply_rejection" / "slow_hot" / "run.log"
+    log = supply / "spec" / "supply_rejection" / "slow_hot_gain_3.0" / "run.log"
     log.write_text(log.read_text().replace("ripple_input_10mhz_ua = 2.0\n", ""))
     with pytest.raises(datasheet.DatasheetError):
         datasheet.build(inputs(supply=supply))
@@ -169,3 +171,214 @@ def test_unknown_template_block_fails(tmp_path):
     template.write_text("{{characteristics}}\n{{nothing}}\n")
     with pytest.raises(datasheet.DatasheetError):
         datasheet.build(inputs(template=template))
+
+
+# -----------------------------------------------------------------------------
+# Rows with a statistic, samples or corners
+# -----------------------------------------------------------------------------
+
+def section(text, start, end=None):
+    part = text.split(start)[1]
+    return part.split(end)[0] if end else part
+
+
+def test_statistic_row_gives_its_statistic():
+    text = datasheet.build(inputs())
+    tt = section(text, "Rows at tt", "Rows at slow_cold")
+    assert table_line(tt, "X offset sigma, 16 k, servo off", "code 11, sigma of 30 samples") == [
+        "X offset sigma, 16 k, servo off", "code 11, sigma of 30 samples", "at most 20 mV",
+        "9.25", "9.5", "", "mV"]
+    slow_cold = section(text, "Rows at slow_cold", "Rows at slow_hot")
+    assert table_line(slow_cold, "X offset sigma, 16 k, servo off",
+                      "code 11, sigma of 30 samples")[3:5] == ["not run", "11.25"]
+    assert "worst of" not in text.split("sigma of 30 samples")[1].split("\n")[0]
+
+
+def test_row_outside_its_corners_says_not_run():
+    text = datasheet.build(inputs())
+    slow_hot = section(text, "Rows at slow_hot", "Rows at fast_hot")
+    assert table_line(slow_hot, "X offset sigma, 16 k, servo off", "run at tt and slow_cold only")[3:5] == [
+        "not run", "not run"]
+    slow_cold = section(text, "Rows at slow_cold", "Rows at slow_hot")
+    assert table_line(slow_cold, "input noise with margin, 16 k (stretch)", " ")[2:5] == [
+        "at most 0.75 uA", "not run", "not run"]
+
+
+def test_sample_rows_count_their_samples():
+    text = datasheet.build(inputs())
+    assert table_line(text, "two photons over one, mismatch", "worst of 2 samples")[3:5] == ["not run", "1.93"]
+    assert datasheet.samples_text(10, 10) == "worst of 10 samples"
+    assert datasheet.samples_text(0, 30) == "worst of 30 samples"
+    assert datasheet.samples_text(5, 10) == "worst of 5 samples in the schematic and 10 extracted"
+
+
+def test_condition_keys():
+    assert datasheet.condition_key("gain=3.0, sigma of 30 samples") == ("gain=3, sigma of 30 samples", False)
+    assert datasheet.condition_key("sample 12") == ("", True)
+    assert datasheet.condition_key("gain=2 sample 3") == ("gain=2", True)
+    assert datasheet.condition_text("gain=0, sigma/mean of 30 samples") == "code 00, sigma over mean of 30 samples"
+
+
+# -----------------------------------------------------------------------------
+# Supply, headroom and follower sections
+# -----------------------------------------------------------------------------
+
+def table_rows(text, caption):
+    lines = text.split(f".. list-table:: {caption}\n")[1].split("\n\n", 1)[1].split("\n\n")[0].splitlines()
+    rows = []
+    for line in lines:
+        if line.startswith("   * - "):
+            rows.append([line[7:].strip()])
+        elif line.startswith("     - "):
+            rows[-1].append(line[7:].strip())
+    return rows
+
+
+def changed_copy(tmp_path, name, relative, old, new):
+    folder = tmp_path / name
+    shutil.copytree(CASE / name, folder)
+    log = folder / relative
+    text = log.read_text()
+    assert old in text
+    log.write_text(text.replace(old, new))
+    return folder
+
+
+def test_supply_tables():
+    text = datasheet.build(inputs())
+    rows = table_rows(text, "Supply ripple along the path")
+    assert rows[0] == ["Corner", "Y (uV)", "G (uV)", "VRY (uV)", "Boost tail (uV)", "D (uV)", "Into X (uA)",
+                       "Y at 1 MHz (uV)", "VRY at 1 MHz (uV)"]
+    assert rows[1] == ["tt", "5.5", "132", "6.25", "281", "9,888", "0.175", "32", "29"]
+    assert rows[4][0] == "fast_hot" and rows[4][3] == "8.5"
+    assert table_rows(text, "Supply ripple as input current")[2] == ["slow_cold", "-12.0", "+6.0", "0.25", "2.00"]
+
+
+def test_supply_missing_corner_fails(tmp_path):
+    supply = tmp_path / "supply"
+    shutil.copytree(CASE / "supply", supply)
+    # A run folder without the --at suffix is not the run at gain 3.
+    runs = supply / "spec" / "supply_rejection"
+    (runs / "fast_hot_gain_3.0").rename(runs / "fast_hot")
+    with pytest.raises(datasheet.DatasheetError, match="fast_hot"):
+        datasheet.build(inputs(supply=supply))
+
+
+def test_supply_path_figure_missing_fails(tmp_path):
+    supply = changed_copy(tmp_path, "supply", "spec/supply_rejection/tt_gain_3.0/run.log",
+                          "vry_1mhz_uv = 29.0\n", "")
+    with pytest.raises(datasheet.DatasheetError, match="vry_1mhz_uv"):
+        datasheet.build(inputs(supply=supply))
+
+
+@pytest.mark.parametrize("garbled", ["1.3e", "nan", "inf"])
+def test_supply_garbled_figure_fails(tmp_path, garbled):
+    supply = changed_copy(tmp_path, "supply", "spec/supply_rejection/slow_cold_gain_3.0/run.log",
+                          "g_10mhz_uv = 133.0", f"g_10mhz_uv = {garbled}")
+    with pytest.raises(datasheet.DatasheetError, match="g_10mhz_uv"):
+        datasheet.build(inputs(supply=supply))
+
+
+def test_headroom_table():
+    text = datasheet.build(inputs())
+    assert table_rows(text, "Headroom at slow_cold") == [
+        ["Node", "Two-photon peak", "With X three sigmas high", "Unit"],
+        ["common-gate drain to source", "148.8", "not moved by X", "mV"],
+        ["cascode drain to source", "118.5", "not moved by X", "mV"],
+        ["shift source, source to drain", "244.5", "210.8", "mV"],
+        ["follower drain over its gate", "-98.25", "-132", "mV"],
+        ["X at its peak", "1.097", "1.131", "V"],
+    ]
+    assert "33.75 mV for the X offset sigma of 11.25 mV" in text
+
+
+def test_headroom_missing_log_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="missing run log"):
+        datasheet.build(inputs(headroom=tmp_path / "run.log"))
+
+
+def test_headroom_missing_figure_fails(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text((CASE / "two_photon_slow_cold.log").read_text().replace("cascode_vds_min_mv = 118.5\n", ""))
+    with pytest.raises(datasheet.DatasheetError, match="cascode_vds_min_mv"):
+        datasheet.build(inputs(headroom=log))
+
+
+def test_headroom_garbled_figure_fails(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text((CASE / "two_photon_slow_cold.log").read_text().replace("x_peak_v = 1.097", "x_peak_v = 1,097"))
+    with pytest.raises(datasheet.DatasheetError, match="x_peak_v"):
+        datasheet.build(inputs(headroom=log))
+
+
+def test_headroom_without_x_offset_fails(tmp_path):
+    values = tmp_path / "values.csv"
+    values.write_text("".join(line for line in (CASE / "extracted.csv").read_text().splitlines(keepends=True)
+                              if not line.startswith('x_offset,"slow_cold')))
+    with pytest.raises(datasheet.DatasheetError, match="x_offset"):
+        datasheet.build(inputs(extracted=values))
+
+
+def test_garbled_x_offset_fails(tmp_path):
+    values = tmp_path / "values.csv"
+    values.write_text((CASE / "extracted.csv").read_text().replace("samples\",11.25", "samples\",11.2.5"))
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.build(inputs(extracted=values))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_headroom_takes_larger_x_offset(order):
+    entries = [("slow_cold gain=3, sigma of 30 samples", 11.0, "mV"),
+               ("slow_cold gain=2, sigma of 30 samples", 12.5, "mV"),
+               ("tt gain=3, sigma of 30 samples", 14.0, "mV")]
+    assert datasheet.x_offset_sigma({"x_offset": entries[::order]}) == 12.5
+
+
+def test_follower_table():
+    text = datasheet.build(inputs())
+    assert table_rows(text, "Follower step response") == [
+        ["Corner", "Overshoot, 6 pF (%)", "Overshoot, 15 pF (%)", "Peak after the step, 15 pF (ns)",
+         "Z step, 15 pF (mV)"],
+        ["tt", "2.5", "3.25", "7", "9.75"],
+        ["slow_cold", "0.25", "0.5", "6", "11"],
+        ["slow_hot", "1.25", "1.5", "6.5", "10.5"],
+        ["fast_hot", "4.5", "6.25", "7.5", "9.25"],
+    ]
+
+
+def test_follower_missing_corner_fails(tmp_path):
+    follower = tmp_path / "follower"
+    shutil.copytree(CASE / "follower", follower)
+    runs = follower / "spec" / "follower_step"
+    (runs / "slow_hot_extra_load_9p").rename(runs / "slow_hot")
+    with pytest.raises(datasheet.DatasheetError, match="slow_hot"):
+        datasheet.build(inputs(follower=follower))
+
+
+def test_follower_missing_figure_fails(tmp_path):
+    follower = changed_copy(tmp_path, "follower", "spec/follower_step/tt_extra_load_9p/run.log",
+                            "peak_ns = 7.0\n", "")
+    with pytest.raises(datasheet.DatasheetError, match="peak_ns"):
+        datasheet.build(inputs(follower=follower))
+
+
+def test_follower_garbled_figure_fails(tmp_path):
+    follower = changed_copy(tmp_path, "follower", "spec/follower_step/fast_hot_extra_load_9p/run.log",
+                            "z_step_mv = 9.25", "z_step_mv = 9.25mV")
+    with pytest.raises(datasheet.DatasheetError, match="z_step_mv"):
+        datasheet.build(inputs(follower=follower))
+
+
+def test_follower_without_6pf_corner_fails(tmp_path):
+    values = tmp_path / "values.csv"
+    values.write_text((CASE / "extracted.csv").read_text().replace("follower_stability,fast_hot,4.5,%,schematic\n", ""))
+    with pytest.raises(datasheet.DatasheetError, match="fast_hot"):
+        datasheet.build(inputs(extracted=values))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_follower_takes_larger_overshoot(order):
+    rows = [{"name": "follower_stability", "max": 20}]
+    entries = [(f"{corner} ", 1.0, "%") for corner in datasheet.CORNERS]
+    entries += [("tt extra_load=0", 3.5, "%"), ("tt", 2.0, "%")][::order]
+    assert datasheet.follower_overshoot(rows, {"follower_stability": entries})["tt"] == 3.5
