@@ -68,6 +68,9 @@ proc draw_rgc_buffer {} {
     set cg_width        20.0
     set cg_length       0.15
     set cg_fingers      4
+    set cc_width        96.0
+    set cc_length       0.3
+    set cc_fingers      8
     set sink_width      144.0
     set sink_length     3.0
     set sink_fingers    6
@@ -84,24 +87,29 @@ proc draw_rgc_buffer {} {
     set well_gap        1.0
     set gate_x          48.5
     set bus_offset      1.2
+    set ring_gap        0.6
 
     load rgc_buffer
     box values 0 0 0 0
 
     set cg_finger     [expr {$cg_width / $cg_fingers}]
+    set cc_finger     [expr {$cc_width / $cc_fingers}]
     set sink_finger   [expr {$sink_width / $sink_fingers}]
     set source_finger [expr {$source_width / $source_fingers}]
 
     # The nfet generator stretches its finger pitch to 0.48 um at short L
     set cg_pitch     [expr {max($cg_length + 0.29, 0.48)}]
+    set cc_pitch     [expr {max($cc_length + 0.29, 0.48)}]
     set sink_pitch   [expr {$sink_length + 0.29}]
     set source_pitch [expr {$source_length + 0.29}]
 
     set cg_half     [expr {$cg_finger / 2.0}]
+    set cc_half     [expr {$cc_finger / 2.0}]
     set sink_half   [expr {$sink_finger / 2.0}]
     set source_half [expr {$source_finger / 2.0}]
 
     set cg_outer     [expr {$cg_fingers / 2.0 * $cg_pitch}]
+    set cc_outer     [expr {$cc_fingers / 2.0 * $cc_pitch}]
     set sink_outer   [expr {$sink_fingers / 2.0 * $sink_pitch}]
     set source_outer [expr {$source_fingers / 2.0 * $source_pitch}]
 
@@ -115,11 +123,21 @@ proc draw_rgc_buffer {} {
     set source_y     [expr {$source_box_y + 0.18}]
     set cg_y         [expr {$cell_height - 4.8}]
     set y_bus        [expr {$cg_y - $bus_offset}]
+    set cs_bus       $cg_y
     set d_bus        [expr {$cg_y + $bus_offset}]
+
+    # The cascode's diffusion tops out with the common gate's, and without top
+    # gate contacts it sits 0.155 um above its box centre.
+    set cc_y         [expr {$cg_y + $cg_half - $cc_half}]
+    set cc_box_y     [expr {$cc_y - 0.155}]
+    set ncg_y        [expr {$cc_y - $cc_half - 0.32}]
 
     set sink_x   [expr {0.8 + $sink_outer + 0.485 + 0.17 + 0.18}]
     set source_x [expr {$sink_x + $sink_outer + 0.835 + $well_gap + $source_outer + 0.835}]
     set cg_x     [expr {$gate_x - $cg_outer - 0.48}]
+
+    # A guard ring's outer edge is 0.655 um beyond the outer stripe.
+    set cc_x     [expr {$cg_x - $cg_outer - 0.655 - $ring_gap - 0.655 - $cc_outer}]
 
     # ------------------------------------------------------------------------
     # Boost sink XMYE
@@ -178,7 +196,8 @@ proc draw_rgc_buffer {} {
         if {$k % 2 == 0} {
             layout_via1 $x $y_bus
         } else {
-            layout_via1 $x $d_bus
+            layout_via1 $x $cs_bus
+            set cs_last $x
         }
     }
 
@@ -202,6 +221,37 @@ proc draw_rgc_buffer {} {
         [expr {$cg_x + 0.5}] [expr {$cg_y - $cg_half - 0.7}]
 
     # ------------------------------------------------------------------------
+    # Cascode XMCC
+    # ------------------------------------------------------------------------
+    layout_device nfet_01v8 XMCC $cc_x $cc_box_y \
+        w $cc_finger l $cc_length nf $cc_fingers guard 1 topc 0 viagb 100
+
+    for {set k 0} {$k <= $cc_fingers} {incr k} {
+        set x [expr {$cc_x + ($k - $cc_fingers / 2.0) * $cc_pitch}]
+        if {$k % 2 == 0} {
+            layout_via1 $x $cs_bus
+        } else {
+            layout_via1 $x $d_bus
+        }
+    }
+
+    # CS, one short strap to the common-gate drains
+    layout_rect metal2 [expr {$cc_x - $cc_outer - 0.16}] [expr {$cs_bus - 0.25}] \
+        [expr {$cs_last + 0.16}] [expr {$cs_bus + 0.25}]
+
+    # NCG bar on the bottom pads, out to the right edge in metal2
+    set pad_reach [expr {($cc_fingers - 1) / 2.0 * $cc_pitch + 0.145}]
+    set ncg_x     [expr {$cc_x + ($cc_fingers - 1) / 2.0 * $cc_pitch}]
+    layout_rect metal1 [expr {$cc_x - $pad_reach}] [expr {$cc_y - $cc_half - 0.39}] \
+        [expr {$cc_x + $pad_reach}] [expr {$cc_y - $cc_half - 0.16}]
+    layout_via1 $ncg_x $ncg_y
+    layout_rect metal2 [expr {$ncg_x - 0.16}] [expr {$ncg_y - 0.2}] $cell_width [expr {$ncg_y + 0.2}]
+
+    # ring strip down to the rail
+    layout_rect metal1 [expr {$cc_x - 0.5}] [expr {$rail_height - 0.1}] \
+        [expr {$cc_x + 0.5}] [expr {$cc_y - $cc_half - 0.7}]
+
+    # ------------------------------------------------------------------------
     # Y and D
     # ------------------------------------------------------------------------
     layout_rect metal2 0 [expr {$y_bus - 0.25}] [expr {$cg_x + $cg_outer + 0.16}] [expr {$y_bus + 0.25}]
@@ -222,10 +272,14 @@ proc draw_rgc_buffer {} {
         [expr {$gate_x + $half_port}] $cell_height
     layout_port D   3 [expr {$cell_width - $port_size}] [expr {$d_bus - $half_port}] \
         $cell_width [expr {$d_bus + $half_port}]
-    layout_port NT  4 0 [expr {$nt_y - $half_port}] $port_size [expr {$nt_y + $half_port}]
-    layout_port PT  5 0 [expr {$pt_y - $half_port}] $port_size [expr {$pt_y + $half_port}]
-    layout_port VDD 6 0 $rail_y $vdd_right $cell_height
-    layout_port VSS 7 0 0 $cell_width $rail_height
+    set cs_x [expr {($cc_x + $cc_outer + $cg_x - $cg_outer) / 2.0}]
+    layout_port CS  4 [expr {$cs_x - 0.25}] [expr {$cs_bus - 0.25}] [expr {$cs_x + 0.25}] [expr {$cs_bus + 0.25}]
+    layout_port NCG 5 [expr {$cell_width - $port_size}] [expr {$ncg_y - $half_port}] \
+        $cell_width [expr {$ncg_y + $half_port}]
+    layout_port NT  6 0 [expr {$nt_y - $half_port}] $port_size [expr {$nt_y + $half_port}]
+    layout_port PT  7 0 [expr {$pt_y - $half_port}] $port_size [expr {$pt_y + $half_port}]
+    layout_port VDD 8 0 $rail_y $vdd_right $cell_height
+    layout_port VSS 9 0 0 $cell_width $rail_height
 
     select clear
     box values 0 0 0 0
@@ -248,13 +302,13 @@ proc draw_boost_amp {} {
     # Sizes
     # ------------------------------------------------------------------------
     set tail_width      420.0
-    set tail_length     1.0
+    set tail_length     0.5
     set tail_fingers    30
     set pair_width      90.0
-    set pair_length     0.7
+    set pair_length     0.6
     set pair_fingers    6
-    set load_width      14.0
-    set load_length     0.18
+    set load_width      17.0
+    set load_length     0.22
     set load_fingers    2
 
     # ------------------------------------------------------------------------
@@ -289,10 +343,10 @@ proc draw_boost_amp {} {
     set pair_half [expr {$pair_finger / 2.0}]
     set load_half [expr {$load_finger / 2.0}]
 
-    # Pair band first, tail band above it, rail on top
+    # Pair band first, tail band above it, rail on top, loads on the ground rail
     set pair_y   [expr {$rail_height + 0.6 + $pair_half + $well_margin}]
     set well_top [expr {$pair_y + $pair_half + $well_margin}]
-    set load_y   [expr {$pair_y - $bus_step - 1.75}]
+    set load_y   [expr {$rail_height + 1.18 + $load_half}]
 
     # Without top contacts the generated tail sits 0.18 um above its box centre
     set tail_box_y [expr {$well_top + $well_gap + $tail_half + 0.92}]
@@ -534,12 +588,14 @@ proc pair_tap {type x0 y0 x1 y1} {
     }
 }
 
-# Column centres of a dummy, A, B, B, A, dummy row starting at x = left
-proc pair_columns {left dhalf half gap} {
+# Column centres of a dummy, A, B, B, A, dummy row starting at x = left,
+# with room for a tap between the B units when centre is wider than gap
+proc pair_columns {left dhalf half gap {centre 0}} {
+    set centre [expr {max($centre, $gap)}]
     set x0 [expr {$left + $dhalf}]
     set x1 [expr {$x0 + $dhalf + $gap + $half}]
     set x2 [expr {$x1 + 2 * $half + $gap}]
-    set x3 [expr {$x2 + 2 * $half + $gap}]
+    set x3 [expr {$x2 + 2 * $half + $centre}]
     set x4 [expr {$x3 + 2 * $half + $gap}]
     set x5 [expr {$x4 + $half + $gap + $dhalf}]
     return [list $x0 $x1 $x2 $x3 $x4 $x5]
@@ -553,14 +609,15 @@ proc pair_row {model names finger length unit_fingers columns y} {
 }
 
 # Source and drain vias of the four units. Left units have sources on even
-# stripes, right units are mirrored.
+# stripes, right units are mirrored, so an even unit has sources at both ends.
 proc pair_unit_vias {columns half length unit_fingers a_source a_drain b_source b_drain} {
     lassign $columns x0 x1 x2 x3 x4
     foreach {x source drain flip} [list $x1 $a_source $a_drain 0 $x2 $b_source $b_drain 0 \
                                         $x3 $b_source $b_drain 1 $x4 $a_source $a_drain 1] {
         for {set k 0} {$k <= $unit_fingers} {incr k} {
             set sx [pair_stripe $x $half $length $k]
-            pair_via1 $sx [expr {($k + $flip) % 2 == 0 ? $source : $drain}]
+            set mk [expr {$flip ? $unit_fingers - $k : $k}]
+            pair_via1 $sx [expr {$mk % 2 == 0 ? $source : $drain}]
         }
     }
 }
@@ -570,9 +627,9 @@ proc draw_pmos_mirror {} {
     box 0 0 0 0
 
     # device sizes
-    set mirror_w        200.0
-    set mirror_l        0.7
-    set mirror_nf       10
+    set mirror_w        280.0
+    set mirror_l        1.0
+    set mirror_nf       14
     set cascode_w       60.0
     set cascode_l       0.35
     set cascode_nf      6
@@ -589,9 +646,10 @@ proc draw_pmos_mirror {} {
     set cascode_half    [expr {($cascode_unit_nf * $cascode_pitch + 0.29) / 2.0}]
     set cascode_dhalf   [expr {($cascode_pitch + 0.29) / 2.0}]
     set gap             0.6
+    set centre_gap      1.4
 
     # column centers
-    set columns [pair_columns 2.4 $mirror_dhalf $mirror_half $gap]
+    set columns [pair_columns 2.4 $mirror_dhalf $mirror_half $gap $centre_gap]
     lassign $columns x0 x1 x2 x3 x4 x5
     set right_diff [expr {$x5 + $mirror_dhalf}]
     set right_edge [expr {$right_diff + 2.3}]
@@ -620,6 +678,11 @@ proc draw_pmos_mirror {} {
     pair_tap n $tap_left $tap_top [expr {$tap_right + 0.45}] [expr {$tap_top + 0.45}]
     pair_tap n $tap_left 0.3 [expr {$tap_left + 0.45}] [expr {$tap_top + 0.45}]
     pair_tap n $tap_right 0.3 [expr {$tap_right + 0.45}] [expr {$tap_top + 0.45}]
+
+    # The middle of a 20 um mirror row is over 15 um from the ring (latch-up
+    # rule LU.3), so a tap between the B units reaches up to the top strip.
+    set xb [expr {($x2 + $x3) / 2.0}]
+    pair_tap n [expr {$xb - 0.225}] [expr {$mirror_bottom - 0.2}] [expr {$xb + 0.225}] [expr {$tap_top + 0.45}]
 
     # VDD rail and sheet
     set tap_y [expr {$tap_top + 0.225}]
@@ -674,7 +737,6 @@ proc draw_pmos_mirror {} {
     foreach x [list $x1 $x4] {
         pair_paint metal2 [expr {$x - 0.25}] [expr {$ca_y - 0.25}] [expr {$x + 0.25}] [expr {$a_y + 0.3}]
     }
-    set xb [expr {($x2 + $x3) / 2.0}]
     pair_paint metal2 [expr {$xb - 0.25}] [expr {$cb_y - 0.25}] [expr {$xb + 0.25}] [expr {$b_y + 0.3}]
 
     # mirror gate bar
@@ -721,9 +783,9 @@ proc draw_sink_pair {} {
     box 0 0 0 0
 
     # device sizes
-    set sink_w          90.0
-    set sink_l          1.5
-    set sink_nf         6
+    set sink_w          180.0
+    set sink_l          3.0
+    set sink_nf         12
     set cascode_w       60.0
     set cascode_l       0.5
     set cascode_nf      4
@@ -809,8 +871,9 @@ proc draw_sink_pair {} {
         $right_edge [expr {$out_y + 0.3}]
 
     # sink gate bar
-    # The bar rises 0.2 um above the dummy pads so that it can pass them.
-    set nb_strip [expr {$top + 0.59}]
+    # The bar rises 0.3 um above the dummy pads so that it can pass them, as
+    # a dummy's metal1 is wider than 3 um at this length.
+    set nb_strip [expr {$top + 0.69}]
     pair_paint metal1 [expr {$x1 - $sink_half}] [expr {$top + 0.16}] \
         [expr {$x4 + $sink_half}] [expr {$nb_strip + 0.3}]
     pair_paint metal1 0 $nb_strip [expr {$x1 - $sink_half}] [expr {$nb_strip + 0.3}]
@@ -1197,7 +1260,7 @@ proc draw_fvf_buffer {} {
     #                finger  length  fingers
     set size(XMS)  {  10      4       4  }
     set size(XMK)  {   5      0.5     2  }
-    set size(XMN)  {   7.5    1.5     2  }
+    set size(XMN)  {   7.5    3       4  }
     set size(XM1)  {  10      0.15   15  }
     set size(XMPA) {   5      1      29  }
     set size(XMPB) {   5      1      29  }
@@ -1211,7 +1274,7 @@ proc draw_fvf_buffer {} {
     # device origins
     #                  x       y
     set at(XMK)   {  4.16    3.835 }
-    set at(XMN)   {  8.56    5.085 }
+    set at(XMN)   { 35.60   21.80  }
     set at(XMG)   { 15.80    5.085 }
     set at(XM2)   { 20.50    6.335 }
     set at(XM1)   { 31.77    8.085 }
@@ -1234,7 +1297,7 @@ proc draw_fvf_buffer {} {
 
     foreach {name device options} {
         XMK  nfet_01v8 {}
-        XMN  nfet_01v8 {}
+        XMN  nfet_01v8 {viagr 100}
         XMG  nfet_01v8 {}
         XM2  nfet_01v8 {}
         XM1  nfet_01v8 {}
@@ -1267,7 +1330,7 @@ proc draw_fvf_buffer {} {
 
     # ground
     layout_rect metal1 0 0 $width 0.75
-    foreach {left right} {2.8 5.52  6.2 10.92  13.44 18.16  19.45 21.55} {
+    foreach {left right} {2.8 5.52  13.44 18.16  19.45 21.55} {
         fvf_buffer_mcon [expr {$left + 0.1}] 0.465 [expr {$right - 0.1}] 0.635
     }
     layout_rect metal1 0.3 0 1.1 13.215
@@ -1377,7 +1440,8 @@ proc draw_fvf_buffer {} {
     fvf_buffer_via1 9.83 29.7
     layout_rect metal1 9.65 29.55 26.18 29.85
     fvf_buffer_via1 26.0 29.7
-    layout_rect metal2 36.2 13.87 36.6 30.0
+    layout_rect metal2 26.4 13.2 26.8 29.85
+    fvf_buffer_via1 26.6 13.36
 
     # A: R2A, top plate of XCB
     fvf_buffer_via1 11.72 37.6
@@ -1400,7 +1464,7 @@ proc draw_fvf_buffer {} {
     # -------------------------------------------------------------------------
 
     # sources to ring
-    foreach {left right} {6.2 6.77  10.35 10.92  13.44 14.01  17.59 18.16} {
+    foreach {left right} {13.44 14.01  17.59 18.16} {
         layout_rect locali $left 2.5 $right 8.0
     }
     foreach {left right} {19.45 20.02  20.98 21.55} {
@@ -1408,18 +1472,15 @@ proc draw_fvf_buffer {} {
     }
 
     # K
-    foreach x {3.37 4.95 8.56} {
+    foreach x {3.37 4.95} {
         fvf_buffer_via1 $x 2.0
     }
-    layout_rect metal2 3.21 1.8 8.72 2.2
+    layout_rect metal2 3.21 1.8 6.19 2.2
 
     # gate bars
     layout_rect metal1 2.02 0.945 4.785 1.175
     fvf_buffer_via1 2.2 1.06
     layout_rect metal2 2.07 0 2.33 1.24
-    layout_rect metal1 6.935 0.945 11.68 1.175
-    fvf_buffer_via1 11.5 1.06
-    layout_rect metal2 11.37 0 11.63 1.24
     layout_rect metal1 12.72 0.945 17.425 1.175
     fvf_buffer_via1 12.9 1.06
     layout_rect metal2 12.77 0 13.03 1.24
@@ -1455,10 +1516,55 @@ proc draw_fvf_buffer {} {
     fvf_buffer_via1 20.5 5.6
 
     # gate bars and link
-    layout_rect metal1 28.0 13.245 36.6 13.475
+    layout_rect metal1 26.42 13.245 36.6 13.475
     layout_rect metal1 28.0 2.695 36.6 2.925
-    layout_rect metal1 36.2 2.695 36.6 14.13
-    fvf_buffer_via1 36.4 14.0
+    layout_rect metal1 36.2 2.695 36.6 13.475
+
+    # -------------------------------------------------------------------------
+    # Shift sink XMN
+    # -------------------------------------------------------------------------
+
+    # XMN sits in the free space over the follower well, so K and NSH come up
+    # from the bottom row on metal3.
+    set pitch 3.29
+    set xn [lindex $at(XMN) 0]
+    set diff_bottom [expr {[lindex $at(XMN) 1] - 3.75}]
+    set vss_y [expr {$diff_bottom + 1.0}]
+    set k_y   [lindex $at(XMN) 1]
+
+    # sources and ring on VSS, drains on K
+    for {set k 0} {$k <= 4} {incr k} {
+        set x [expr {$xn + ($k - 2) * $pitch}]
+        fvf_buffer_via1 $x [expr {$k % 2 ? $k_y : $vss_y}]
+    }
+    fvf_buffer_via1 [expr {$xn + 7.15}] $vss_y
+    layout_rect metal2 [expr {$xn - 2 * $pitch - 0.16}] [expr {$vss_y - 0.25}] 43.2 [expr {$vss_y + 0.25}]
+    layout_rect metal2 29.75 [expr {$k_y - 0.25}] [expr {$xn + $pitch + 0.16}] [expr {$k_y + 0.25}]
+
+    # VSS down the right side, under Z in metal1
+    layout_rect metal2 42.8 6.47 43.2 [expr {$vss_y + 0.25}]
+    fvf_buffer_via1 43.0 6.65
+    layout_rect metal1 42.8 0.2 43.2 6.78
+
+    # gate bar, NSH
+    set nsh_x 31.4
+    layout_rect metal1 [expr {$xn - 1.5 * $pitch - 1.5}] [expr {$diff_bottom - 0.65}] \
+        [expr {$xn + 1.5 * $pitch + 1.5}] [expr {$diff_bottom - 0.16}]
+    fvf_buffer_via1 $nsh_x [expr {$diff_bottom - 0.4}]
+    layout_rect metal2 [expr {$nsh_x - 0.19}] [expr {$diff_bottom - 1.35}] \
+        [expr {$nsh_x + 0.19}] [expr {$diff_bottom - 0.22}]
+    layout_via2 $nsh_x [expr {$diff_bottom - 1.15}]
+    layout_via2 11.5 0.5
+    layout_rect metal3 11.3 0.5 11.7 2.2
+    layout_rect metal3 11.3 1.8 [expr {$nsh_x + 0.2}] 2.2
+    layout_rect metal3 [expr {$nsh_x - 0.2}] 1.8 [expr {$nsh_x + 0.2}] [expr {$diff_bottom - 1.15}]
+
+    # K from XMK
+    layout_via2 6.0 2.0
+    layout_rect metal3 5.8 2.0 6.2 3.2
+    layout_rect metal3 5.8 2.8 30.2 3.2
+    layout_rect metal3 29.8 2.8 30.2 $k_y
+    layout_via2 30.0 $k_y
 
     # -------------------------------------------------------------------------
     # Ports
@@ -1547,7 +1653,7 @@ proc core_stub_x {cell name x} {
 }
 
 proc core_index {name} {
-    set ports {Y YS Z X VREF S1 S1B S2 S2B S3 S3B NB NC PC VRY PSH NSH PBT PBF NBF NT PT VDD VSS}
+    set ports {Y YS Z X VREF S1 S1B S2 S2B S3 S3B NB NC NCG PC VRY PSH NSH PBT PBF NBF NT PT VDD VSS}
     set index [lsearch -exact $ports $name]
     if {$index < 0} {error "not a core port: $name"}
     return [expr {$index + 1}]
@@ -1610,7 +1716,7 @@ proc draw_vcii_core {} {
     set left    [expr {min(0.0, $boost_x)}]
 
     # mirror over the sinks, right-aligned on the X strap
-    set sink_x   [expr {$column1 + 9.0}]
+    set sink_x   [expr {$column1 + 10.2}]
     set right2   [expr {$sink_x + $sink_w}]
     core_place sink_pair $sink_x 0
     core_place pmos_mirror [expr {$right2 - $mirror_w}] [expr {$sink_h + 2.0}]
@@ -1651,12 +1757,14 @@ proc draw_vcii_core {} {
     }
     set vdd_left $track
 
-    # channel between the columns, mirror input and sink bias
+    # channel between the columns, mirror input, cascode bias and sink bias
     set track [expr {$column1 + 1.5}]
     set d_track $track
     set y1 [core_stub rgc_buffer D $d_track]
     set y2 [core_stub pmos_mirror IN $d_track]
     core_wire metal3 $d_track $y1 $d_track $y2
+    set track [expr {$track + $pitch}]
+    core_drop rgc_buffer NCG $track NCG
     set track [expr {$track + $pitch}]
     foreach {cell name port} {sink_pair Y Y sink_pair NB NB sink_pair NC NC pmos_mirror PC PC} {
         core_drop $cell $name $track [expr {$port eq "NC" ? "" : $port}]
