@@ -71,23 +71,26 @@ proc draw_rgc_buffer {} {
     set cc_width        96.0
     set cc_length       0.3
     set cc_fingers      8
-    set sink_width      144.0
+    set sink_width      216.0
     set sink_length     3.0
-    set sink_fingers    6
-    set source_width    96.0
-    set source_length   2.0
-    set source_fingers  6
+    set sink_fingers    8
+    set source_width    288.0
+    set source_length   4.0
+    set source_fingers  16
 
     # ------------------------------------------------------------------------
     # Floorplan
     # ------------------------------------------------------------------------
-    set cell_width      49.5
     set rail_height     1.4
     set port_size       1.0
-    set well_gap        1.0
     set gate_x          48.5
     set bus_offset      1.2
     set ring_gap        0.6
+    set source_left     1.9
+    set source_bottom   1.0
+    set sink_left       50.0
+    set sink_gap        1.0
+    set y_x             50.6
 
     load rgc_buffer
     box values 0 0 0 0
@@ -95,6 +98,7 @@ proc draw_rgc_buffer {} {
     set cg_finger     [expr {$cg_width / $cg_fingers}]
     set cc_finger     [expr {$cc_width / $cc_fingers}]
     set sink_finger   [expr {$sink_width / $sink_fingers}]
+    set half_fingers  [expr {$source_fingers / 2}]
     set source_finger [expr {$source_width / $source_fingers}]
 
     # The nfet generator stretches its finger pitch to 0.48 um at short L
@@ -111,20 +115,26 @@ proc draw_rgc_buffer {} {
     set cg_outer     [expr {$cg_fingers / 2.0 * $cg_pitch}]
     set cc_outer     [expr {$cc_fingers / 2.0 * $cc_pitch}]
     set sink_outer   [expr {$sink_fingers / 2.0 * $sink_pitch}]
-    set source_outer [expr {$source_fingers / 2.0 * $source_pitch}]
+    set source_outer [expr {$half_fingers / 2.0 * $source_pitch}]
 
-    # One-sided gate contacts move the diffusion off the box centre,
-    # 0.155 um down for the sink and 0.18 um up for the source.
-    set sink_box_y   [expr {$rail_height - 0.2 + $sink_half + 0.745}]
-    set sink_y       [expr {$sink_box_y - 0.155}]
-    set rail_y       [expr {$sink_box_y + $sink_half + 0.895 + 0.76}]
-    set cell_height  [expr {$rail_y + $rail_height}]
-    set source_box_y [expr {$rail_y - $source_half - 0.54}]
-    set source_y     [expr {$source_box_y + 0.18}]
-    set cg_y         [expr {$cell_height - 4.8}]
+    # A guarded box reaches 0.835 um past the outer stripe, and a pfet box is
+    # 1.84 um taller than its finger. One-sided gate contacts move the
+    # diffusion 0.18 um off the box centre, away from the contacts.
+    set source_x      [expr {$source_left + $source_outer + 0.835}]
+    set source_right  [expr {$source_x + $source_outer + 0.835}]
+    set source_box    [expr {$source_finger + 1.84}]
+    set low_box_y     [expr {$source_bottom + $source_box / 2.0}]
+    set low_y         [expr {$low_box_y + 0.18}]
+    set high_box_y    [expr {$low_box_y + $source_box}]
+    set high_y        [expr {$high_box_y - 0.18}]
+    set vdd_y         [expr {$source_bottom + $source_box}]
+
+    # D bus through the drains of the top half
+    set d_bus        [expr {$high_y + $source_half - 0.5}]
+    set cg_y         [expr {$d_bus - $bus_offset}]
     set y_bus        [expr {$cg_y - $bus_offset}]
     set cs_bus       $cg_y
-    set d_bus        [expr {$cg_y + $bus_offset}]
+    set cell_height  [expr {$cg_y + 4.8}]
 
     # The cascode's diffusion tops out with the common gate's, and without top
     # gate contacts it sits 0.155 um above its box centre.
@@ -132,58 +142,60 @@ proc draw_rgc_buffer {} {
     set cc_box_y     [expr {$cc_y - 0.155}]
     set ncg_y        [expr {$cc_y - $cc_half - 0.32}]
 
-    set sink_x   [expr {0.8 + $sink_outer + 0.485 + 0.17 + 0.18}]
-    set source_x [expr {$sink_x + $sink_outer + 0.835 + $well_gap + $source_outer + 0.835}]
+    # XMYE sits 0.155 um below its box centre without bottom gate contacts.
+    set sink_box_y   [expr {$rail_height - 0.2 + $sink_half + 0.745}]
+    set sink_y       [expr {$sink_box_y - 0.155}]
+    set sink_x       [expr {$sink_left + $sink_outer + 0.835}]
+    set cell_width   [expr {$sink_x + $sink_outer + 0.835 + $sink_gap}]
+
     set cg_x     [expr {$gate_x - $cg_outer - 0.48}]
 
     # A guard ring's outer edge is 0.655 um beyond the outer stripe.
     set cc_x     [expr {$cg_x - $cg_outer - 0.655 - $ring_gap - 0.655 - $cc_outer}]
+    set rail_left [expr {$cc_x - $cc_outer - 0.655}]
 
     # ------------------------------------------------------------------------
-    # Boost sink XMYE
+    # Boost source XMDE, two halves with the supply rail between them
     # ------------------------------------------------------------------------
-    layout_device nfet_01v8 XMYE $sink_x $sink_box_y \
-        w $sink_finger l $sink_length nf $sink_fingers guard 1 botc 0 viagb 100
+    layout_device pfet_01v8 XMDE_1 $source_x $low_box_y \
+        w $source_finger l $source_length nf $half_fingers guard 1 topc 0 viagt 100
+    layout_device pfet_01v8 XMDE_2 $source_x $high_box_y \
+        w $source_finger l $source_length nf $half_fingers guard 1 botc 0 viagb 100
 
-    for {set k 0} {$k <= $sink_fingers} {incr k} {
-        set x [expr {$sink_x + ($k - $sink_fingers / 2.0) * $sink_pitch}]
+    # sources to the middle rail, drains on a bus in each half
+    set d_low [expr {$low_y + $source_half - 0.9}]
+    for {set k 0} {$k <= $half_fingers} {incr k} {
+        set x [expr {$source_x + ($k - $half_fingers / 2.0) * $source_pitch}]
         if {$k % 2 == 0} {
-            layout_rect metal1 [expr {$x - 0.115}] [expr {$rail_height - 0.1}] \
-                [expr {$x + 0.115}] [expr {$sink_y - $sink_half + 0.1}]
+            layout_rect metal1 [expr {$x - 0.115}] [expr {$low_y + $source_half - 0.1}] \
+                [expr {$x + 0.115}] [expr {$high_y - $source_half + 0.1}]
         } else {
-            layout_via1 $x $y_bus
-        }
-    }
-
-    # NT bar on the top pads
-    set nt_y [expr {$sink_y + $sink_half + 0.275}]
-    layout_rect metal1 0 [expr {$nt_y - 0.115}] [expr {$sink_x + $sink_outer - 0.165}] [expr {$nt_y + 0.115}]
-    layout_via1 [expr {$port_size / 2.0}] $nt_y
-
-    # ------------------------------------------------------------------------
-    # Boost source XMDE
-    # ------------------------------------------------------------------------
-    layout_device pfet_01v8 XMDE $source_x $source_box_y \
-        w $source_finger l $source_length nf $source_fingers guard 1 topc 0 viagt 100
-
-    for {set k 0} {$k <= $source_fingers} {incr k} {
-        set x [expr {$source_x + ($k - $source_fingers / 2.0) * $source_pitch}]
-        if {$k % 2 == 0} {
-            layout_rect metal1 [expr {$x - 0.115}] [expr {$source_y + $source_half - 0.1}] \
-                [expr {$x + 0.115}] [expr {$rail_y + 0.1}]
-        } else {
+            layout_via1 $x $d_low
             layout_via1 $x $d_bus
             if {![info exists d_first]} {set d_first $x}
         }
     }
 
-    # PT bar under the bottom pads, out over the sink in metal2
-    set pt_y [expr {$source_y - $source_half - 0.32}]
-    set pt_x [expr {$source_x - $source_outer + 0.145 + $source_length / 2.0}]
-    layout_rect metal1 [expr {$source_x - $source_outer + 0.165}] [expr {$pt_y - 0.115}] \
-        [expr {$source_x + $source_outer - 0.165}] [expr {$pt_y + 0.115}]
-    layout_via1 $pt_x $pt_y
-    layout_rect metal2 0 [expr {$pt_y - 0.2}] $pt_x [expr {$pt_y + 0.2}]
+    # supply rail between the halves
+    layout_rect metal1 0 [expr {$vdd_y - 0.5}] $source_right [expr {$vdd_y + 0.5}]
+    layout_via1 [expr {$port_size / 2.0}] $vdd_y
+
+    # lower drains up the right side to the D bus
+    set d_x [expr {$source_right + 0.4}]
+    layout_rect metal2 [expr {$d_first - 0.16}] [expr {$d_low - 0.25}] [expr {$d_x + 0.2}] [expr {$d_low + 0.25}]
+    layout_rect metal2 [expr {$d_x - 0.2}] [expr {$d_low - 0.25}] [expr {$d_x + 0.2}] [expr {$d_bus + 0.25}]
+
+    # PT bars on the outer pads, joined up the left side
+    set pt_x    [expr {$source_left - 0.3}]
+    set pad_end [expr {$source_x + $source_outer - 0.165}]
+    set pt_low  [expr {$low_y - $source_half - 0.32}]
+    set pt_high [expr {$high_y + $source_half + 0.32}]
+    foreach y [list $pt_low $pt_high] {
+        layout_rect metal1 [expr {$pt_x - 0.16}] [expr {$y - 0.115}] $pad_end [expr {$y + 0.115}]
+        layout_via1 $pt_x $y
+    }
+    layout_rect metal2 [expr {$pt_x - 0.2}] $pt_low [expr {$pt_x + 0.2}] $pt_high
+    layout_rect metal2 0 [expr {$pt_high - 0.2}] $pt_x [expr {$pt_high + 0.2}]
 
     # ------------------------------------------------------------------------
     # Common gate XMCG
@@ -195,6 +207,7 @@ proc draw_rgc_buffer {} {
         set x [expr {$cg_x + ($k - $cg_fingers / 2.0) * $cg_pitch}]
         if {$k % 2 == 0} {
             layout_via1 $x $y_bus
+            if {![info exists y_first]} {set y_first $x}
         } else {
             layout_via1 $x $cs_bus
             set cs_last $x
@@ -239,47 +252,72 @@ proc draw_rgc_buffer {} {
     layout_rect metal2 [expr {$cc_x - $cc_outer - 0.16}] [expr {$cs_bus - 0.25}] \
         [expr {$cs_last + 0.16}] [expr {$cs_bus + 0.25}]
 
-    # NCG bar on the bottom pads, out to the right edge in metal2
+    # NCG bar on the bottom pads, down to the lower edge in metal2
     set pad_reach [expr {($cc_fingers - 1) / 2.0 * $cc_pitch + 0.145}]
     set ncg_x     [expr {$cc_x + ($cc_fingers - 1) / 2.0 * $cc_pitch}]
     layout_rect metal1 [expr {$cc_x - $pad_reach}] [expr {$cc_y - $cc_half - 0.39}] \
         [expr {$cc_x + $pad_reach}] [expr {$cc_y - $cc_half - 0.16}]
     layout_via1 $ncg_x $ncg_y
-    layout_rect metal2 [expr {$ncg_x - 0.16}] [expr {$ncg_y - 0.2}] $cell_width [expr {$ncg_y + 0.2}]
+    layout_rect metal2 [expr {$ncg_x - 0.2}] 0 [expr {$ncg_x + 0.2}] [expr {$ncg_y + 0.16}]
 
     # ring strip down to the rail
     layout_rect metal1 [expr {$cc_x - 0.5}] [expr {$rail_height - 0.1}] \
         [expr {$cc_x + 0.5}] [expr {$cc_y - $cc_half - 0.7}]
 
     # ------------------------------------------------------------------------
+    # Boost sink XMYE
+    # ------------------------------------------------------------------------
+    layout_device nfet_01v8 XMYE $sink_x $sink_box_y \
+        w $sink_finger l $sink_length nf $sink_fingers guard 1 botc 0 viagb 100
+
+    set ye_y [expr {$sink_y + $sink_half - 1.0}]
+    for {set k 0} {$k <= $sink_fingers} {incr k} {
+        set x [expr {$sink_x + ($k - $sink_fingers / 2.0) * $sink_pitch}]
+        if {$k % 2 == 0} {
+            layout_rect metal1 [expr {$x - 0.115}] [expr {$rail_height - 0.1}] \
+                [expr {$x + 0.115}] [expr {$sink_y - $sink_half + 0.1}]
+        } else {
+            layout_via1 $x $ye_y
+            set ye_last $x
+        }
+    }
+
+    # NT bar on the top pads, out to the right edge
+    set nt_y [expr {$sink_y + $sink_half + 0.275}]
+    layout_rect metal1 [expr {$sink_x - $sink_outer + 0.165}] [expr {$nt_y - 0.115}] \
+        $cell_width [expr {$nt_y + 0.115}]
+    layout_via1 [expr {$cell_width - $port_size / 2.0}] $nt_y
+
+    # ------------------------------------------------------------------------
     # Y and D
     # ------------------------------------------------------------------------
-    layout_rect metal2 0 [expr {$y_bus - 0.25}] [expr {$cg_x + $cg_outer + 0.16}] [expr {$y_bus + 0.25}]
+    # Y from the common-gate sources down to the XMYE drains
+    layout_rect metal2 [expr {$y_first - 0.16}] [expr {$y_bus - 0.25}] [expr {$y_x + 0.2}] [expr {$y_bus + 0.25}]
+    layout_rect metal2 [expr {$y_x - 0.2}] [expr {$ye_y - 0.25}] [expr {$y_x + 0.2}] [expr {$y_bus + 0.25}]
+    layout_rect metal2 [expr {$y_x - 0.2}] [expr {$ye_y - 0.25}] [expr {$ye_last + 0.16}] [expr {$ye_y + 0.25}]
     layout_rect metal2 [expr {$d_first - 0.16}] [expr {$d_bus - 0.25}] $cell_width [expr {$d_bus + 0.25}]
 
     # ------------------------------------------------------------------------
     # Rails and ports
     # ------------------------------------------------------------------------
-    set vdd_right [expr {$gate_x - $port_size / 2.0 - 0.6}]
-    layout_rect metal1 0 0 $cell_width $rail_height
-    layout_rect metal1 0 $rail_y $vdd_right $cell_height
-    layout_rect via1 0.2 0.3 [expr {$cell_width - 0.2}] [expr {$rail_height - 0.3}]
-    layout_rect via1 0.2 [expr {$rail_y + 0.3}] [expr {$vdd_right - 0.2}] [expr {$cell_height - 0.3}]
+    layout_rect metal1 $rail_left 0 $cell_width $rail_height
+    layout_rect metal2 $sink_left 0 $cell_width $rail_height
+    layout_rect via1 [expr {$sink_left + 0.2}] 0.3 [expr {$cell_width - 0.2}] [expr {$rail_height - 0.3}]
 
     set half_port [expr {$port_size / 2.0}]
-    layout_port Y   1 0 [expr {$y_bus - $half_port}] $port_size [expr {$y_bus + $half_port}]
+    layout_port Y   1 [expr {$y_x - 0.25}] [expr {$y_bus - 0.25}] [expr {$y_x + 0.25}] [expr {$y_bus + 0.25}]
     layout_port G   2 [expr {$gate_x - $half_port}] [expr {$cell_height - $port_size}] \
         [expr {$gate_x + $half_port}] $cell_height
     layout_port D   3 [expr {$cell_width - $port_size}] [expr {$d_bus - $half_port}] \
         $cell_width [expr {$d_bus + $half_port}]
     set cs_x [expr {($cc_x + $cc_outer + $cg_x - $cg_outer) / 2.0}]
     layout_port CS  4 [expr {$cs_x - 0.25}] [expr {$cs_bus - 0.25}] [expr {$cs_x + 0.25}] [expr {$cs_bus + 0.25}]
-    layout_port NCG 5 [expr {$cell_width - $port_size}] [expr {$ncg_y - $half_port}] \
-        $cell_width [expr {$ncg_y + $half_port}]
-    layout_port NT  6 0 [expr {$nt_y - $half_port}] $port_size [expr {$nt_y + $half_port}]
-    layout_port PT  7 0 [expr {$pt_y - $half_port}] $port_size [expr {$pt_y + $half_port}]
-    layout_port VDD 8 0 $rail_y $vdd_right $cell_height
-    layout_port VSS 9 0 0 $cell_width $rail_height
+    layout_port NCG 5 [expr {$ncg_x - $half_port}] 0 [expr {$ncg_x + $half_port}] $port_size
+    layout_port NT  6 [expr {$cell_width - $port_size}] [expr {$nt_y - $half_port}] \
+        $cell_width [expr {$nt_y + $half_port}]
+    layout_port PT  7 0 [expr {$pt_high - $half_port}] $port_size [expr {$pt_high + $half_port}]
+    layout_port VDD 8 0 [expr {$vdd_y - $half_port}] $port_size [expr {$vdd_y + $half_port}]
+    layout_port VSS 9 $sink_left 0 $cell_width $rail_height
 
     select clear
     box values 0 0 0 0
@@ -784,15 +822,16 @@ proc draw_sink_pair {} {
 
     # device sizes
     set sink_w          180.0
-    set sink_l          3.0
+    set sink_l          4.5
     set sink_nf         12
     set cascode_w       60.0
     set cascode_l       0.5
     set cascode_nf      4
 
-    # each sink is two units (ABBA) with a one-finger dummy at both row ends
+    # each sink is four units of three fingers, ABBA over BAAB, with a
+    # one-finger dummy at both ends of each row
     set sink_finger     [expr {$sink_w / $sink_nf}]
-    set sink_unit_nf    [expr {$sink_nf / 2}]
+    set sink_unit_nf    [expr {$sink_nf / 4}]
     set cascode_finger  [expr {$cascode_w / $cascode_nf}]
     set sink_pitch      [expr {$sink_l + 0.29}]
     set cascode_pitch   [expr {$cascode_l + 0.29}]
@@ -800,6 +839,7 @@ proc draw_sink_pair {} {
     set sink_dhalf      [expr {($sink_pitch + 0.29) / 2.0}]
     set cascode_half    [expr {($cascode_nf * $cascode_pitch + 0.29) / 2.0}]
     set gap             0.6
+    set row_gap         2.2
 
     # column centers
     set columns [pair_columns 2.4 $sink_dhalf $sink_half $gap]
@@ -809,89 +849,118 @@ proc draw_sink_pair {} {
     set right_edge [expr {$right_diff + 2.3}]
 
     # row edges, the cascode fingers match the sink fingers
-    set bottom 2.0
-    set top    [expr {$bottom + $sink_finger}]
-    set y      [expr {($bottom + $top) / 2.0}]
-    set cascode_y [expr {$bottom + $cascode_finger / 2.0}]
+    set bottom1 2.0
+    set top1    [expr {$bottom1 + $sink_finger}]
+    set bottom2 [expr {$top1 + $row_gap}]
+    set top2    [expr {$bottom2 + $sink_finger}]
+    set row1_y  [expr {($bottom1 + $top1) / 2.0}]
+    set row2_y  [expr {($bottom2 + $top2) / 2.0}]
+    set mid_y   [expr {($top1 + $bottom2) / 2.0}]
 
-    # sink array
+    # sink rows, A as XMYS and B as XMXS
     pair_row nfet_01v8 {XMND1 XMYS_1 XMXS_1 XMXS_2 XMYS_2 XMND2} \
-        $sink_finger $sink_l $sink_unit_nf $columns $y
+        $sink_finger $sink_l $sink_unit_nf $columns $row1_y
+    pair_row nfet_01v8 {XMND3 XMXS_3 XMYS_3 XMYS_4 XMXS_4 XMND4} \
+        $sink_finger $sink_l $sink_unit_nf $columns $row2_y
 
     # X sink cascode
-    pair_device nfet_01v8 XMXC $cascode_finger $cascode_l $cascode_nf $xc $cascode_y
+    pair_device nfet_01v8 XMXC $cascode_finger $cascode_l $cascode_nf $xc $row1_y
 
-    # tap ring
+    # tap ring, and a strip between the rows, as the top of the lower row is
+    # over 15 um from the outer strips (LU.2)
     set tap_left  1.3
     set tap_right [expr {$right_diff + 0.6}]
-    set tap_top   [expr {$top + 2.4}]
+    set tap_top   [expr {$top2 + 1.5}]
     pair_tap p $tap_left 0.375 [expr {$tap_right + 0.45}] 0.825
     pair_tap p $tap_left $tap_top [expr {$tap_right + 0.45}] [expr {$tap_top + 0.45}]
     pair_tap p $tap_left 0.375 [expr {$tap_left + 0.45}] [expr {$tap_top + 0.45}]
     pair_tap p $tap_right 0.375 [expr {$tap_right + 0.45}] [expr {$tap_top + 0.45}]
+    pair_tap p $tap_left [expr {$mid_y - 0.225}] [expr {$tap_right + 0.45}] [expr {$mid_y + 0.225}]
 
     # VSS rail and sheet
     pair_paint mcon   [expr {$tap_left + 0.3}] 0.515 [expr {$tap_right + 0.15}] 0.685
     pair_paint metal1 0 0 $right_edge 1.2
     pair_paint metal2 0 0 $right_edge 1.2
     pair_paint via1   0.3 0.8 [expr {$right_edge - 0.3}] 1.06
-    pair_paint metal2 [expr {$x0 - $sink_dhalf}] 1.2 [expr {$x5 + $sink_dhalf}] [expr {$bottom + 1.1}]
+    pair_paint metal2 [expr {$x0 - $sink_dhalf}] 1.2 [expr {$x5 + $sink_dhalf}] [expr {$bottom1 + 1.1}]
 
-    # dummies
+    # dummies, one strip through both rows, tied to the middle tap
     foreach x [list $x0 $x5] {
-        pair_paint metal1 [expr {$x - $sink_dhalf + 0.03}] [expr {$bottom - 0.39}] \
-            [expr {$x + $sink_dhalf - 0.03}] [expr {$top + 0.39}]
-        pair_via1 $x [expr {$bottom + 0.6}]
+        pair_paint metal1 [expr {$x - $sink_dhalf + 0.03}] [expr {$bottom1 - 0.39}] \
+            [expr {$x + $sink_dhalf - 0.03}] [expr {$top2 + 0.39}]
+        pair_paint mcon [expr {$x - $sink_dhalf + 0.4}] [expr {$mid_y - 0.085}] \
+            [expr {$x + $sink_dhalf - 0.4}] [expr {$mid_y + 0.085}]
+        pair_via1 $x [expr {$bottom1 + 0.6}]
     }
 
     # sink sources and drains
-    set vss_y [expr {$bottom + 0.6}]
-    set y_y   [expr {$bottom + 1.9}]
-    set xs_y  [expr {$top - 2.0}]
-    set out_y [expr {$top - 0.9}]
-    pair_unit_vias $columns $sink_half $sink_l $sink_unit_nf $vss_y $y_y $vss_y $xs_y
+    set vss1_y [expr {$bottom1 + 0.6}]
+    set y1_y   [expr {$bottom1 + 1.9}]
+    set xs1_y  [expr {$top1 - 0.9}]
+    set xs2_y  [expr {$bottom2 + 0.9}]
+    set y2_y   [expr {$bottom2 + 2.2}]
+    set vss2_y [expr {$top2 - 0.6}]
+    set out_y  $y1_y
+    pair_unit_vias $columns $sink_half $sink_l $sink_unit_nf $vss1_y $y1_y $vss1_y $xs1_y
+    pair_unit_vias $columns $sink_half $sink_l $sink_unit_nf $vss2_y $xs2_y $vss2_y $y2_y
+    foreach x [list $x0 $x5] {
+        pair_via1 $x $vss2_y
+    }
+    pair_paint metal2 [expr {$x0 - $sink_dhalf}] [expr {$vss2_y - 0.3}] \
+        [expr {$x5 + $sink_dhalf}] [expr {$vss2_y + 0.3}]
 
     # cascode sources and drains
     for {set k 0} {$k <= $cascode_nf} {incr k} {
         set sx [pair_stripe $xc $cascode_half $cascode_l $k]
         if {$k % 2 == 0} {
-            pair_via1 $sx $xs_y
+            pair_via1 $sx $xs1_y
         } else {
             pair_via1 $sx $out_y
         }
     }
 
     # Y, xs and OUT straps
-    set last [expr {$sink_unit_nf - 1}]
-    pair_paint metal2 0 [expr {$y_y - 0.3}] \
-        [expr {[pair_stripe $x4 $sink_half $sink_l $last] + 0.2}] [expr {$y_y + 0.3}]
-    pair_paint metal2 [expr {[pair_stripe $x2 $sink_half $sink_l 1] - 0.2}] [expr {$xs_y - 0.3}] \
-        [expr {[pair_stripe $xc $cascode_half $cascode_l $cascode_nf] + 0.2}] [expr {$xs_y + 0.3}]
+    # The two Y straps meet on metal3 at the left edge, as NB and NC leave
+    # on metal2 between them.
+    set last  [expr {$sink_unit_nf - 1}]
+    set xs_x  [pair_stripe $xc $cascode_half $cascode_l 0]
+    pair_paint metal2 0 [expr {$y1_y - 0.3}] \
+        [expr {[pair_stripe $x4 $sink_half $sink_l $last] + 0.2}] [expr {$y1_y + 0.3}]
+    pair_paint metal2 0 [expr {$y2_y - 0.3}] \
+        [expr {[pair_stripe $x3 $sink_half $sink_l $last] + 0.2}] [expr {$y2_y + 0.3}]
+    layout_via2 0.5 $y1_y
+    layout_via2 0.5 $y2_y
+    pair_paint metal3 0.31 $y1_y 0.69 $y2_y
+    pair_paint metal2 [expr {[pair_stripe $x2 $sink_half $sink_l 1] - 0.2}] [expr {$xs1_y - 0.3}] \
+        [expr {[pair_stripe $xc $cascode_half $cascode_l $cascode_nf] + 0.2}] [expr {$xs1_y + 0.3}]
+    pair_paint metal2 [expr {[pair_stripe $x1 $sink_half $sink_l 1] - 0.2}] [expr {$xs2_y - 0.3}] \
+        [expr {$xs_x + 0.2}] [expr {$xs2_y + 0.3}]
+    pair_paint metal2 [expr {$xs_x - 0.2}] $xs1_y [expr {$xs_x + 0.2}] $xs2_y
     pair_paint metal2 [expr {[pair_stripe $xc $cascode_half $cascode_l 1] - 0.2}] [expr {$out_y - 0.3}] \
         $right_edge [expr {$out_y + 0.3}]
 
-    # sink gate bar
-    # The bar rises 0.3 um above the dummy pads so that it can pass them, as
-    # a dummy's metal1 is wider than 3 um at this length.
-    set nb_strip [expr {$top + 0.69}]
-    pair_paint metal1 [expr {$x1 - $sink_half}] [expr {$top + 0.16}] \
-        [expr {$x4 + $sink_half}] [expr {$nb_strip + 0.3}]
-    pair_paint metal1 0 $nb_strip [expr {$x1 - $sink_half}] [expr {$nb_strip + 0.3}]
-    pair_via1 0.5 [expr {$nb_strip + 0.15}]
+    # sink gate band between the rows
+    pair_paint metal1 [expr {$x1 - $sink_half}] [expr {$top1 + 0.16}] \
+        [expr {$x4 + $sink_half}] [expr {$bottom2 - 0.16}]
+    set nb_x [expr {$x1 - $sink_half + 0.3}]
+    pair_via1 $nb_x $mid_y
+    pair_paint metal2 0 [expr {$mid_y - 0.2}] [expr {$nb_x + 0.13}] [expr {$mid_y + 0.2}]
 
-    # cascode gate
-    set nc_y [expr {$top + 1.85}]
-    pair_paint metal1 [expr {$xc - $cascode_half}] [expr {$top + 0.16}] \
-        [expr {$xc + $cascode_half}] [expr {$nc_y + 0.25}]
-    pair_via1 $xc $nc_y
-    pair_paint metal2 0 [expr {$nc_y - 0.25}] [expr {$xc + 0.3}] [expr {$nc_y + 0.25}]
+    # cascode gate, up past the upper row to a line along the top
+    set nc_x [expr {$xc + 0.6}]
+    set nc_y [expr {$top2 + 0.9}]
+    pair_paint metal1 [expr {$xc - $cascode_half}] [expr {$top1 + 0.16}] \
+        [expr {$xc + $cascode_half}] [expr {$mid_y + 0.16}]
+    pair_via1 $nc_x $mid_y
+    pair_paint metal2 [expr {$nc_x - 0.2}] $mid_y [expr {$nc_x + 0.2}] [expr {$nc_y + 0.25}]
+    pair_paint metal2 0 [expr {$nc_y - 0.25}] [expr {$nc_x + 0.2}] [expr {$nc_y + 0.25}]
 
     # ports
     set ports [list \
-        Y   0 [expr {$y_y - 0.5}] 1.0 [expr {$y_y + 0.5}] \
+        Y   0 [expr {$y1_y - 0.5}] 1.0 [expr {$y1_y + 0.5}] \
         OUT [expr {$right_edge - 1.0}] [expr {$out_y - 0.5}] $right_edge [expr {$out_y + 0.5}] \
-        NB  0 [expr {$nb_strip - 0.35}] 1.0 [expr {$nb_strip + 0.65}] \
-        NC  0 [expr {$nc_y - 0.25}] 1.0 [expr {$nc_y + 0.75}] \
+        NB  0 [expr {$mid_y - 0.5}] 1.0 [expr {$mid_y + 0.5}] \
+        NC  0 [expr {$nc_y - 0.25}] 1.0 [expr {$nc_y + 0.25}] \
         VSS 0 0 $right_edge 1.2]
     set index 1
     foreach {name px0 py0 px1 py1} $ports {
@@ -1705,30 +1774,36 @@ proc draw_vcii_core {} {
     lassign $core_size(gain_bank)   bank_w  bank_h
     lassign $core_size(fvf_buffer)  fvf_w   fvf_h
 
-    # common-gate column, boost output straight above the common-gate gate
+    # common-gate block, boost output straight above the common-gate gate
     core_place rgc_buffer 0 0
     lassign [core_pin rgc_buffer G] gx1 gy1 gx2 gy2
     set out_x [expr {([lindex $::core_pins(boost_amp,OUT) 0] + [lindex $::core_pins(boost_amp,OUT) 2]) / 2.0}]
     set boost_x [expr {($gx1 + $gx2) / 2.0 - $out_x}]
     set boost_y [expr {$rgc_h + 1.0}]
     core_place boost_amp $boost_x $boost_y
-    set column1 [expr {max($rgc_w, $boost_x + $boost_w)}]
     set left    [expr {min(0.0, $boost_x)}]
 
-    # mirror over the sinks, right-aligned on the X strap
-    set sink_x   [expr {$column1 + 10.2}]
+    # sink lines down over the common-gate block, the Y line through its Y port
+    set y_track  [lindex [core_pin_centre rgc_buffer Y] 0]
+    set nb_track [expr {$y_track + $pitch}]
+    set nc_track [expr {$nb_track + $pitch}]
+
+    # sinks beside the boost amplifier, mirror under their right end, both on the X strap
+    set sink_x   [expr {$nc_track + 1.5}]
     set right2   [expr {$sink_x + $sink_w}]
-    core_place sink_pair $sink_x 0
-    core_place pmos_mirror [expr {$right2 - $mirror_w}] [expr {$sink_h + 2.0}]
+    set fvf_y    [expr {$bank_h + 8.0}]
+    set sink_y   [expr {$fvf_y + $fvf_h - $sink_h}]
+    set mirror_y [expr {$sink_y - $mirror_h - 1.0}]
+    core_place sink_pair $sink_x $sink_y
+    core_place pmos_mirror [expr {$right2 - $mirror_w}] $mirror_y
 
     # gain bank under the follower
     set x_strap  [expr {$right2 + 3.0}]
     set column3  [expr {$right2 + 6.0}]
     core_place gain_bank $column3 0
-    set fvf_y    [expr {$bank_h + 8.0}]
     core_place fvf_buffer $column3 $fvf_y
 
-    set top [expr {max($boost_y + $boost_h, $sink_h + 2.0 + $mirror_h, $fvf_y + $fvf_h)}]
+    set top [expr {max($boost_y + $boost_h, $sink_y + $sink_h, $fvf_y + $fvf_h)}]
     set right [expr {$column3 + max($bank_w, $fvf_w)}]
 
     # X, one metal2 strap
@@ -1747,32 +1822,39 @@ proc draw_vcii_core {} {
     lassign [core_pin boost_amp OUT] ox1 oy1 ox2 oy2
     layout_rect metal2 [expr {max($gx1, $ox1)}] $gy2 [expr {min($gx2, $ox2)}] $oy1
 
-    # left channel, common-gate column ports
+    # left channel, common-gate block and boost amplifier ports
+    # VRY, the boost reference, lies between YS and the boost ground track, as
+    # the bias lines beside it carry the supply ripple.
     set track [expr {$left - 1.5}]
-    foreach {cell name port} {rgc_buffer Y Y rgc_buffer NT NT rgc_buffer PT PT
-                               boost_amp INN YS boost_amp INP VRY boost_amp PB PBT} {
-        core_drop $cell $name $track [expr {$port eq "Y" ? "" : $port}]
-        set left_track($port) $track
+    foreach {cell name port} {rgc_buffer PT PT boost_amp PB PBT boost_amp INN YS boost_amp INP VRY} {
+        core_drop $cell $name $track $port
         set track [expr {$track - $pitch}]
     }
-    set vdd_left $track
+    set vss_left $track
+    set vdd_left [expr {$track - $pitch}]
 
-    # channel between the columns, mirror input, cascode bias and sink bias
-    set track [expr {$column1 + 1.5}]
-    set d_track $track
-    set y1 [core_stub rgc_buffer D $d_track]
-    set y2 [core_stub pmos_mirror IN $d_track]
-    core_wire metal3 $d_track $y1 $d_track $y2
-    set track [expr {$track + $pitch}]
-    core_drop rgc_buffer NCG $track NCG
-    set track [expr {$track + $pitch}]
-    foreach {cell name port} {sink_pair Y Y sink_pair NB NB sink_pair NC NC pmos_mirror PC PC} {
-        core_drop $cell $name $track [expr {$port eq "NC" ? "" : $port}]
-        set middle_track($port) $track
-        set track [expr {$track + $pitch}]
-    }
+    # sink lines, Y joined to the common-gate block on the way down
+    set y [core_stub sink_pair Y $y_track]
+    lassign [core_pin_centre rgc_buffer Y] x y_low
+    layout_via2 $y_track $y_low 0.25
+    core_wire metal3 $y_track $y $y_track $bottom
+    core_bottom_port Y $y_track
+    core_drop sink_pair NB $nb_track NB
+    core_drop sink_pair NC $nc_track
 
-    # gain bank ports, straight down
+    # channel between the common-gate block and the mirror
+    set track [expr {$rgc_w + 1.5}]
+    set y1 [core_stub rgc_buffer D $track]
+    set y2 [core_stub pmos_mirror IN $track]
+    core_wire metal3 $track $y1 $track $y2
+    set track [expr {$track + $pitch}]
+    core_drop rgc_buffer NT $track NT
+    set track [expr {$track + $pitch}]
+    core_drop pmos_mirror PC $track PC
+    set vss_middle [expr {$track + $pitch}]
+
+    # common-gate cascode bias and gain bank ports, straight down
+    core_drop rgc_buffer NCG [lindex [core_pin_centre rgc_buffer NCG] 0] NCG
     foreach name {VREF S1 S1B S2 S2B S3 S3B} {
         core_drop gain_bank $name [lindex [core_pin_centre gain_bank $name] 0] $name
     }
@@ -1795,10 +1877,8 @@ proc draw_vcii_core {} {
     }
     set vss_fvf $track
 
-    # nets with two legs, joined under the blocks
-    core_join $left_track(Y) $middle_track(Y) [expr {$bottom + 3.0}]
-    core_bottom_port Y $middle_track(Y)
-    core_join $middle_track(NC) $right_track(NC) [expr {$bottom + 1.5}]
+    # NC, with two legs, joined under the blocks
+    core_join $nc_track $right_track(NC) [expr {$bottom + 1.5}]
     core_bottom_port NC $right_track(NC)
 
     # output
@@ -1815,13 +1895,17 @@ proc draw_vcii_core {} {
     layout_rect metal4 [expr {$vdd_left - 1.0}] $bus_low $edge $bus_high
     layout_port VSS [core_index VSS] [expr {$vdd_left - 1.0}] $bus_low $vdd_left $bus_high metal4
     set bus_y [expr {($bus_low + $bus_high) / 2.0}]
-    foreach cell {rgc_buffer sink_pair gain_bank} {
+    foreach cell {rgc_buffer gain_bank} {
         lassign [core_pin_centre $cell VSS] x y
         layout_via2 $x $y 0.25
         core_wire metal3 $x $y $x $bus_y
         layout_via3 $x $bus_y 0.25
     }
-    foreach {cell track} [list boost_amp [expr {$vdd_left - $pitch}] fvf_buffer $vss_fvf] {
+    lassign [core_pin_centre sink_pair VSS] x y
+    layout_via2 $vss_middle $y 0.25
+    core_wire metal3 $vss_middle $y $vss_middle $bus_y
+    layout_via3 $vss_middle $bus_y 0.25
+    foreach {cell track} [list boost_amp $vss_left fvf_buffer $vss_fvf] {
         set y [core_stub $cell VSS $track]
         core_wire metal3 $track $y $track $bus_y
         layout_via3 $track $bus_y 0.25
@@ -1831,8 +1915,8 @@ proc draw_vcii_core {} {
     set vdd_low  [expr {$top + 2.0}]
     set vdd_high [expr {$top + 4.0}]
     set vdd_y    [expr {($vdd_low + $vdd_high) / 2.0}]
-    layout_rect metal4 [expr {$vdd_left - 2.2}] $vdd_low $edge $vdd_high
-    layout_port VDD [core_index VDD] [expr {$vdd_left - 2.2}] $vdd_low [expr {$vdd_left - 1.2}] $vdd_high metal4
+    layout_rect metal4 [expr {$vdd_left - 1.0}] $vdd_low $edge $vdd_high
+    layout_port VDD [core_index VDD] [expr {$vdd_left - 1.0}] $vdd_low $vdd_left $vdd_high metal4
     foreach cell {boost_amp pmos_mirror fvf_buffer} {
         lassign [core_pin_centre $cell VDD] x y
         layout_via2 $x $y 0.25
