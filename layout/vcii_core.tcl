@@ -68,104 +68,134 @@ proc draw_rgc_buffer {} {
     set cg_width        20.0
     set cg_length       0.15
     set cg_fingers      4
-    set sink_width      144.0
+    set cc_width        96.0
+    set cc_length       0.3
+    set cc_fingers      8
+    set sink_width      216.0
     set sink_length     3.0
-    set sink_fingers    6
-    set source_width    96.0
-    set source_length   2.0
-    set source_fingers  6
+    set sink_fingers    8
+    set source_width    288.0
+    set source_length   4.0
+    set source_fingers  16
 
     # ------------------------------------------------------------------------
     # Floorplan
     # ------------------------------------------------------------------------
-    set cell_width      49.5
     set rail_height     1.4
     set port_size       1.0
-    set well_gap        1.0
     set gate_x          48.5
     set bus_offset      1.2
+    set ring_gap        0.6
+    set source_left     1.9
+    set source_bottom   1.0
+    set sink_left       50.0
+    set sink_gap        1.0
+    set y_x             50.6
 
     load rgc_buffer
     box values 0 0 0 0
 
     set cg_finger     [expr {$cg_width / $cg_fingers}]
+    set cc_finger     [expr {$cc_width / $cc_fingers}]
     set sink_finger   [expr {$sink_width / $sink_fingers}]
+    set half_fingers  [expr {$source_fingers / 2}]
     set source_finger [expr {$source_width / $source_fingers}]
 
     # The nfet generator stretches its finger pitch to 0.48 um at short L
     set cg_pitch     [expr {max($cg_length + 0.29, 0.48)}]
+    set cc_pitch     [expr {max($cc_length + 0.29, 0.48)}]
     set sink_pitch   [expr {$sink_length + 0.29}]
     set source_pitch [expr {$source_length + 0.29}]
 
     set cg_half     [expr {$cg_finger / 2.0}]
+    set cc_half     [expr {$cc_finger / 2.0}]
     set sink_half   [expr {$sink_finger / 2.0}]
     set source_half [expr {$source_finger / 2.0}]
 
     set cg_outer     [expr {$cg_fingers / 2.0 * $cg_pitch}]
+    set cc_outer     [expr {$cc_fingers / 2.0 * $cc_pitch}]
     set sink_outer   [expr {$sink_fingers / 2.0 * $sink_pitch}]
-    set source_outer [expr {$source_fingers / 2.0 * $source_pitch}]
+    set source_outer [expr {$half_fingers / 2.0 * $source_pitch}]
 
-    # One-sided gate contacts move the diffusion off the box centre,
-    # 0.155 um down for the sink and 0.18 um up for the source.
+    # A guarded box reaches 0.835 um past the outer stripe, and a pfet box is
+    # 1.84 um taller than its finger. One-sided gate contacts move the
+    # diffusion 0.18 um off the box centre, away from the contacts.
+    set source_x      [expr {$source_left + $source_outer + 0.835}]
+    set source_right  [expr {$source_x + $source_outer + 0.835}]
+    set source_box    [expr {$source_finger + 1.84}]
+    set low_box_y     [expr {$source_bottom + $source_box / 2.0}]
+    set low_y         [expr {$low_box_y + 0.18}]
+    set high_box_y    [expr {$low_box_y + $source_box}]
+    set high_y        [expr {$high_box_y - 0.18}]
+    set vdd_y         [expr {$source_bottom + $source_box}]
+
+    # D bus through the drains of the top half
+    set d_bus        [expr {$high_y + $source_half - 0.5}]
+    set cg_y         [expr {$d_bus - $bus_offset}]
+    set y_bus        [expr {$cg_y - $bus_offset}]
+    set cs_bus       $cg_y
+    set cell_height  [expr {$cg_y + 4.8}]
+
+    # The cascode's diffusion tops out with the common gate's, and without top
+    # gate contacts it sits 0.155 um above its box centre.
+    set cc_y         [expr {$cg_y + $cg_half - $cc_half}]
+    set cc_box_y     [expr {$cc_y - 0.155}]
+    set ncg_y        [expr {$cc_y - $cc_half - 0.32}]
+
+    # XMYE sits 0.155 um below its box centre without bottom gate contacts.
     set sink_box_y   [expr {$rail_height - 0.2 + $sink_half + 0.745}]
     set sink_y       [expr {$sink_box_y - 0.155}]
-    set rail_y       [expr {$sink_box_y + $sink_half + 0.895 + 0.76}]
-    set cell_height  [expr {$rail_y + $rail_height}]
-    set source_box_y [expr {$rail_y - $source_half - 0.54}]
-    set source_y     [expr {$source_box_y + 0.18}]
-    set cg_y         [expr {$cell_height - 4.8}]
-    set y_bus        [expr {$cg_y - $bus_offset}]
-    set d_bus        [expr {$cg_y + $bus_offset}]
+    set sink_x       [expr {$sink_left + $sink_outer + 0.835}]
+    set cell_width   [expr {$sink_x + $sink_outer + 0.835 + $sink_gap}]
 
-    set sink_x   [expr {0.8 + $sink_outer + 0.485 + 0.17 + 0.18}]
-    set source_x [expr {$sink_x + $sink_outer + 0.835 + $well_gap + $source_outer + 0.835}]
     set cg_x     [expr {$gate_x - $cg_outer - 0.48}]
 
-    # ------------------------------------------------------------------------
-    # Boost sink XMYE
-    # ------------------------------------------------------------------------
-    layout_device nfet_01v8 XMYE $sink_x $sink_box_y \
-        w $sink_finger l $sink_length nf $sink_fingers guard 1 botc 0 viagb 100
+    # A guard ring's outer edge is 0.655 um beyond the outer stripe.
+    set cc_x     [expr {$cg_x - $cg_outer - 0.655 - $ring_gap - 0.655 - $cc_outer}]
+    set rail_left [expr {$cc_x - $cc_outer - 0.655}]
 
-    for {set k 0} {$k <= $sink_fingers} {incr k} {
-        set x [expr {$sink_x + ($k - $sink_fingers / 2.0) * $sink_pitch}]
+    # ------------------------------------------------------------------------
+    # Boost source XMDE, two halves with the supply rail between them
+    # ------------------------------------------------------------------------
+    layout_device pfet_01v8 XMDE_1 $source_x $low_box_y \
+        w $source_finger l $source_length nf $half_fingers guard 1 topc 0 viagt 100
+    layout_device pfet_01v8 XMDE_2 $source_x $high_box_y \
+        w $source_finger l $source_length nf $half_fingers guard 1 botc 0 viagb 100
+
+    # sources to the middle rail, drains on a bus in each half
+    set d_low [expr {$low_y + $source_half - 0.9}]
+    for {set k 0} {$k <= $half_fingers} {incr k} {
+        set x [expr {$source_x + ($k - $half_fingers / 2.0) * $source_pitch}]
         if {$k % 2 == 0} {
-            layout_rect metal1 [expr {$x - 0.115}] [expr {$rail_height - 0.1}] \
-                [expr {$x + 0.115}] [expr {$sink_y - $sink_half + 0.1}]
+            layout_rect metal1 [expr {$x - 0.115}] [expr {$low_y + $source_half - 0.1}] \
+                [expr {$x + 0.115}] [expr {$high_y - $source_half + 0.1}]
         } else {
-            layout_via1 $x $y_bus
-        }
-    }
-
-    # NT bar on the top pads
-    set nt_y [expr {$sink_y + $sink_half + 0.275}]
-    layout_rect metal1 0 [expr {$nt_y - 0.115}] [expr {$sink_x + $sink_outer - 0.165}] [expr {$nt_y + 0.115}]
-    layout_via1 [expr {$port_size / 2.0}] $nt_y
-
-    # ------------------------------------------------------------------------
-    # Boost source XMDE
-    # ------------------------------------------------------------------------
-    layout_device pfet_01v8 XMDE $source_x $source_box_y \
-        w $source_finger l $source_length nf $source_fingers guard 1 topc 0 viagt 100
-
-    for {set k 0} {$k <= $source_fingers} {incr k} {
-        set x [expr {$source_x + ($k - $source_fingers / 2.0) * $source_pitch}]
-        if {$k % 2 == 0} {
-            layout_rect metal1 [expr {$x - 0.115}] [expr {$source_y + $source_half - 0.1}] \
-                [expr {$x + 0.115}] [expr {$rail_y + 0.1}]
-        } else {
+            layout_via1 $x $d_low
             layout_via1 $x $d_bus
             if {![info exists d_first]} {set d_first $x}
         }
     }
 
-    # PT bar under the bottom pads, out over the sink in metal2
-    set pt_y [expr {$source_y - $source_half - 0.32}]
-    set pt_x [expr {$source_x - $source_outer + 0.145 + $source_length / 2.0}]
-    layout_rect metal1 [expr {$source_x - $source_outer + 0.165}] [expr {$pt_y - 0.115}] \
-        [expr {$source_x + $source_outer - 0.165}] [expr {$pt_y + 0.115}]
-    layout_via1 $pt_x $pt_y
-    layout_rect metal2 0 [expr {$pt_y - 0.2}] $pt_x [expr {$pt_y + 0.2}]
+    # supply rail between the halves
+    layout_rect metal1 0 [expr {$vdd_y - 0.5}] $source_right [expr {$vdd_y + 0.5}]
+    layout_via1 [expr {$port_size / 2.0}] $vdd_y
+
+    # lower drains up the right side to the D bus
+    set d_x [expr {$source_right + 0.4}]
+    layout_rect metal2 [expr {$d_first - 0.16}] [expr {$d_low - 0.25}] [expr {$d_x + 0.2}] [expr {$d_low + 0.25}]
+    layout_rect metal2 [expr {$d_x - 0.2}] [expr {$d_low - 0.25}] [expr {$d_x + 0.2}] [expr {$d_bus + 0.25}]
+
+    # PT bars on the outer pads, joined up the left side
+    set pt_x    [expr {$source_left - 0.3}]
+    set pad_end [expr {$source_x + $source_outer - 0.165}]
+    set pt_low  [expr {$low_y - $source_half - 0.32}]
+    set pt_high [expr {$high_y + $source_half + 0.32}]
+    foreach y [list $pt_low $pt_high] {
+        layout_rect metal1 [expr {$pt_x - 0.16}] [expr {$y - 0.115}] $pad_end [expr {$y + 0.115}]
+        layout_via1 $pt_x $y
+    }
+    layout_rect metal2 [expr {$pt_x - 0.2}] $pt_low [expr {$pt_x + 0.2}] $pt_high
+    layout_rect metal2 0 [expr {$pt_high - 0.2}] $pt_x [expr {$pt_high + 0.2}]
 
     # ------------------------------------------------------------------------
     # Common gate XMCG
@@ -177,8 +207,10 @@ proc draw_rgc_buffer {} {
         set x [expr {$cg_x + ($k - $cg_fingers / 2.0) * $cg_pitch}]
         if {$k % 2 == 0} {
             layout_via1 $x $y_bus
+            if {![info exists y_first]} {set y_first $x}
         } else {
-            layout_via1 $x $d_bus
+            layout_via1 $x $cs_bus
+            set cs_last $x
         }
     }
 
@@ -202,30 +234,90 @@ proc draw_rgc_buffer {} {
         [expr {$cg_x + 0.5}] [expr {$cg_y - $cg_half - 0.7}]
 
     # ------------------------------------------------------------------------
+    # Cascode XMCC
+    # ------------------------------------------------------------------------
+    layout_device nfet_01v8 XMCC $cc_x $cc_box_y \
+        w $cc_finger l $cc_length nf $cc_fingers guard 1 topc 0 viagb 100
+
+    for {set k 0} {$k <= $cc_fingers} {incr k} {
+        set x [expr {$cc_x + ($k - $cc_fingers / 2.0) * $cc_pitch}]
+        if {$k % 2 == 0} {
+            layout_via1 $x $cs_bus
+        } else {
+            layout_via1 $x $d_bus
+        }
+    }
+
+    # CS, one short strap to the common-gate drains
+    layout_rect metal2 [expr {$cc_x - $cc_outer - 0.16}] [expr {$cs_bus - 0.25}] \
+        [expr {$cs_last + 0.16}] [expr {$cs_bus + 0.25}]
+
+    # NCG bar on the bottom pads, down to the lower edge in metal2
+    set pad_reach [expr {($cc_fingers - 1) / 2.0 * $cc_pitch + 0.145}]
+    set ncg_x     [expr {$cc_x + ($cc_fingers - 1) / 2.0 * $cc_pitch}]
+    layout_rect metal1 [expr {$cc_x - $pad_reach}] [expr {$cc_y - $cc_half - 0.39}] \
+        [expr {$cc_x + $pad_reach}] [expr {$cc_y - $cc_half - 0.16}]
+    layout_via1 $ncg_x $ncg_y
+    layout_rect metal2 [expr {$ncg_x - 0.2}] 0 [expr {$ncg_x + 0.2}] [expr {$ncg_y + 0.16}]
+
+    # ring strip down to the rail
+    layout_rect metal1 [expr {$cc_x - 0.5}] [expr {$rail_height - 0.1}] \
+        [expr {$cc_x + 0.5}] [expr {$cc_y - $cc_half - 0.7}]
+
+    # ------------------------------------------------------------------------
+    # Boost sink XMYE
+    # ------------------------------------------------------------------------
+    layout_device nfet_01v8 XMYE $sink_x $sink_box_y \
+        w $sink_finger l $sink_length nf $sink_fingers guard 1 botc 0 viagb 100
+
+    set ye_y [expr {$sink_y + $sink_half - 1.0}]
+    for {set k 0} {$k <= $sink_fingers} {incr k} {
+        set x [expr {$sink_x + ($k - $sink_fingers / 2.0) * $sink_pitch}]
+        if {$k % 2 == 0} {
+            layout_rect metal1 [expr {$x - 0.115}] [expr {$rail_height - 0.1}] \
+                [expr {$x + 0.115}] [expr {$sink_y - $sink_half + 0.1}]
+        } else {
+            layout_via1 $x $ye_y
+            set ye_last $x
+        }
+    }
+
+    # NT bar on the top pads, out to the right edge
+    set nt_y [expr {$sink_y + $sink_half + 0.275}]
+    layout_rect metal1 [expr {$sink_x - $sink_outer + 0.165}] [expr {$nt_y - 0.115}] \
+        $cell_width [expr {$nt_y + 0.115}]
+    layout_via1 [expr {$cell_width - $port_size / 2.0}] $nt_y
+
+    # ------------------------------------------------------------------------
     # Y and D
     # ------------------------------------------------------------------------
-    layout_rect metal2 0 [expr {$y_bus - 0.25}] [expr {$cg_x + $cg_outer + 0.16}] [expr {$y_bus + 0.25}]
+    # Y from the common-gate sources down to the XMYE drains
+    layout_rect metal2 [expr {$y_first - 0.16}] [expr {$y_bus - 0.25}] [expr {$y_x + 0.2}] [expr {$y_bus + 0.25}]
+    layout_rect metal2 [expr {$y_x - 0.2}] [expr {$ye_y - 0.25}] [expr {$y_x + 0.2}] [expr {$y_bus + 0.25}]
+    layout_rect metal2 [expr {$y_x - 0.2}] [expr {$ye_y - 0.25}] [expr {$ye_last + 0.16}] [expr {$ye_y + 0.25}]
     layout_rect metal2 [expr {$d_first - 0.16}] [expr {$d_bus - 0.25}] $cell_width [expr {$d_bus + 0.25}]
 
     # ------------------------------------------------------------------------
     # Rails and ports
     # ------------------------------------------------------------------------
-    set vdd_right [expr {$gate_x - $port_size / 2.0 - 0.6}]
-    layout_rect metal1 0 0 $cell_width $rail_height
-    layout_rect metal1 0 $rail_y $vdd_right $cell_height
-    layout_rect via1 0.2 0.3 [expr {$cell_width - 0.2}] [expr {$rail_height - 0.3}]
-    layout_rect via1 0.2 [expr {$rail_y + 0.3}] [expr {$vdd_right - 0.2}] [expr {$cell_height - 0.3}]
+    layout_rect metal1 $rail_left 0 $cell_width $rail_height
+    layout_rect metal2 $sink_left 0 $cell_width $rail_height
+    layout_rect via1 [expr {$sink_left + 0.2}] 0.3 [expr {$cell_width - 0.2}] [expr {$rail_height - 0.3}]
 
     set half_port [expr {$port_size / 2.0}]
-    layout_port Y   1 0 [expr {$y_bus - $half_port}] $port_size [expr {$y_bus + $half_port}]
+    layout_port Y   1 [expr {$y_x - 0.25}] [expr {$y_bus - 0.25}] [expr {$y_x + 0.25}] [expr {$y_bus + 0.25}]
     layout_port G   2 [expr {$gate_x - $half_port}] [expr {$cell_height - $port_size}] \
         [expr {$gate_x + $half_port}] $cell_height
     layout_port D   3 [expr {$cell_width - $port_size}] [expr {$d_bus - $half_port}] \
         $cell_width [expr {$d_bus + $half_port}]
-    layout_port NT  4 0 [expr {$nt_y - $half_port}] $port_size [expr {$nt_y + $half_port}]
-    layout_port PT  5 0 [expr {$pt_y - $half_port}] $port_size [expr {$pt_y + $half_port}]
-    layout_port VDD 6 0 $rail_y $vdd_right $cell_height
-    layout_port VSS 7 0 0 $cell_width $rail_height
+    set cs_x [expr {($cc_x + $cc_outer + $cg_x - $cg_outer) / 2.0}]
+    layout_port CS  4 [expr {$cs_x - 0.25}] [expr {$cs_bus - 0.25}] [expr {$cs_x + 0.25}] [expr {$cs_bus + 0.25}]
+    layout_port NCG 5 [expr {$ncg_x - $half_port}] 0 [expr {$ncg_x + $half_port}] $port_size
+    layout_port NT  6 [expr {$cell_width - $port_size}] [expr {$nt_y - $half_port}] \
+        $cell_width [expr {$nt_y + $half_port}]
+    layout_port PT  7 0 [expr {$pt_high - $half_port}] $port_size [expr {$pt_high + $half_port}]
+    layout_port VDD 8 0 [expr {$vdd_y - $half_port}] $port_size [expr {$vdd_y + $half_port}]
+    layout_port VSS 9 $sink_left 0 $cell_width $rail_height
 
     select clear
     box values 0 0 0 0
@@ -248,13 +340,13 @@ proc draw_boost_amp {} {
     # Sizes
     # ------------------------------------------------------------------------
     set tail_width      420.0
-    set tail_length     1.0
+    set tail_length     0.5
     set tail_fingers    30
     set pair_width      90.0
-    set pair_length     0.7
+    set pair_length     0.6
     set pair_fingers    6
-    set load_width      14.0
-    set load_length     0.18
+    set load_width      17.0
+    set load_length     0.22
     set load_fingers    2
 
     # ------------------------------------------------------------------------
@@ -289,10 +381,10 @@ proc draw_boost_amp {} {
     set pair_half [expr {$pair_finger / 2.0}]
     set load_half [expr {$load_finger / 2.0}]
 
-    # Pair band first, tail band above it, rail on top
+    # Pair band first, tail band above it, rail on top, loads on the ground rail
     set pair_y   [expr {$rail_height + 0.6 + $pair_half + $well_margin}]
     set well_top [expr {$pair_y + $pair_half + $well_margin}]
-    set load_y   [expr {$pair_y - $bus_step - 1.75}]
+    set load_y   [expr {$rail_height + 1.18 + $load_half}]
 
     # Without top contacts the generated tail sits 0.18 um above its box centre
     set tail_box_y [expr {$well_top + $well_gap + $tail_half + 0.92}]
@@ -534,12 +626,14 @@ proc pair_tap {type x0 y0 x1 y1} {
     }
 }
 
-# Column centres of a dummy, A, B, B, A, dummy row starting at x = left
-proc pair_columns {left dhalf half gap} {
+# Column centres of a dummy, A, B, B, A, dummy row starting at x = left,
+# with room for a tap between the B units when centre is wider than gap
+proc pair_columns {left dhalf half gap {centre 0}} {
+    set centre [expr {max($centre, $gap)}]
     set x0 [expr {$left + $dhalf}]
     set x1 [expr {$x0 + $dhalf + $gap + $half}]
     set x2 [expr {$x1 + 2 * $half + $gap}]
-    set x3 [expr {$x2 + 2 * $half + $gap}]
+    set x3 [expr {$x2 + 2 * $half + $centre}]
     set x4 [expr {$x3 + 2 * $half + $gap}]
     set x5 [expr {$x4 + $half + $gap + $dhalf}]
     return [list $x0 $x1 $x2 $x3 $x4 $x5]
@@ -553,14 +647,15 @@ proc pair_row {model names finger length unit_fingers columns y} {
 }
 
 # Source and drain vias of the four units. Left units have sources on even
-# stripes, right units are mirrored.
+# stripes, right units are mirrored, so an even unit has sources at both ends.
 proc pair_unit_vias {columns half length unit_fingers a_source a_drain b_source b_drain} {
     lassign $columns x0 x1 x2 x3 x4
     foreach {x source drain flip} [list $x1 $a_source $a_drain 0 $x2 $b_source $b_drain 0 \
                                         $x3 $b_source $b_drain 1 $x4 $a_source $a_drain 1] {
         for {set k 0} {$k <= $unit_fingers} {incr k} {
             set sx [pair_stripe $x $half $length $k]
-            pair_via1 $sx [expr {($k + $flip) % 2 == 0 ? $source : $drain}]
+            set mk [expr {$flip ? $unit_fingers - $k : $k}]
+            pair_via1 $sx [expr {$mk % 2 == 0 ? $source : $drain}]
         }
     }
 }
@@ -570,9 +665,9 @@ proc draw_pmos_mirror {} {
     box 0 0 0 0
 
     # device sizes
-    set mirror_w        200.0
-    set mirror_l        0.7
-    set mirror_nf       10
+    set mirror_w        280.0
+    set mirror_l        1.0
+    set mirror_nf       14
     set cascode_w       60.0
     set cascode_l       0.35
     set cascode_nf      6
@@ -589,9 +684,10 @@ proc draw_pmos_mirror {} {
     set cascode_half    [expr {($cascode_unit_nf * $cascode_pitch + 0.29) / 2.0}]
     set cascode_dhalf   [expr {($cascode_pitch + 0.29) / 2.0}]
     set gap             0.6
+    set centre_gap      1.4
 
     # column centers
-    set columns [pair_columns 2.4 $mirror_dhalf $mirror_half $gap]
+    set columns [pair_columns 2.4 $mirror_dhalf $mirror_half $gap $centre_gap]
     lassign $columns x0 x1 x2 x3 x4 x5
     set right_diff [expr {$x5 + $mirror_dhalf}]
     set right_edge [expr {$right_diff + 2.3}]
@@ -620,6 +716,11 @@ proc draw_pmos_mirror {} {
     pair_tap n $tap_left $tap_top [expr {$tap_right + 0.45}] [expr {$tap_top + 0.45}]
     pair_tap n $tap_left 0.3 [expr {$tap_left + 0.45}] [expr {$tap_top + 0.45}]
     pair_tap n $tap_right 0.3 [expr {$tap_right + 0.45}] [expr {$tap_top + 0.45}]
+
+    # The middle of a 20 um mirror row is over 15 um from the ring (latch-up
+    # rule LU.3), so a tap between the B units reaches up to the top strip.
+    set xb [expr {($x2 + $x3) / 2.0}]
+    pair_tap n [expr {$xb - 0.225}] [expr {$mirror_bottom - 0.2}] [expr {$xb + 0.225}] [expr {$tap_top + 0.45}]
 
     # VDD rail and sheet
     set tap_y [expr {$tap_top + 0.225}]
@@ -674,7 +775,6 @@ proc draw_pmos_mirror {} {
     foreach x [list $x1 $x4] {
         pair_paint metal2 [expr {$x - 0.25}] [expr {$ca_y - 0.25}] [expr {$x + 0.25}] [expr {$a_y + 0.3}]
     }
-    set xb [expr {($x2 + $x3) / 2.0}]
     pair_paint metal2 [expr {$xb - 0.25}] [expr {$cb_y - 0.25}] [expr {$xb + 0.25}] [expr {$b_y + 0.3}]
 
     # mirror gate bar
@@ -721,16 +821,17 @@ proc draw_sink_pair {} {
     box 0 0 0 0
 
     # device sizes
-    set sink_w          90.0
-    set sink_l          1.5
-    set sink_nf         6
+    set sink_w          180.0
+    set sink_l          4.5
+    set sink_nf         12
     set cascode_w       60.0
     set cascode_l       0.5
     set cascode_nf      4
 
-    # each sink is two units (ABBA) with a one-finger dummy at both row ends
+    # each sink is four units of three fingers, ABBA over BAAB, with a
+    # one-finger dummy at both ends of each row
     set sink_finger     [expr {$sink_w / $sink_nf}]
-    set sink_unit_nf    [expr {$sink_nf / 2}]
+    set sink_unit_nf    [expr {$sink_nf / 4}]
     set cascode_finger  [expr {$cascode_w / $cascode_nf}]
     set sink_pitch      [expr {$sink_l + 0.29}]
     set cascode_pitch   [expr {$cascode_l + 0.29}]
@@ -738,6 +839,7 @@ proc draw_sink_pair {} {
     set sink_dhalf      [expr {($sink_pitch + 0.29) / 2.0}]
     set cascode_half    [expr {($cascode_nf * $cascode_pitch + 0.29) / 2.0}]
     set gap             0.6
+    set row_gap         2.2
 
     # column centers
     set columns [pair_columns 2.4 $sink_dhalf $sink_half $gap]
@@ -747,88 +849,118 @@ proc draw_sink_pair {} {
     set right_edge [expr {$right_diff + 2.3}]
 
     # row edges, the cascode fingers match the sink fingers
-    set bottom 2.0
-    set top    [expr {$bottom + $sink_finger}]
-    set y      [expr {($bottom + $top) / 2.0}]
-    set cascode_y [expr {$bottom + $cascode_finger / 2.0}]
+    set bottom1 2.0
+    set top1    [expr {$bottom1 + $sink_finger}]
+    set bottom2 [expr {$top1 + $row_gap}]
+    set top2    [expr {$bottom2 + $sink_finger}]
+    set row1_y  [expr {($bottom1 + $top1) / 2.0}]
+    set row2_y  [expr {($bottom2 + $top2) / 2.0}]
+    set mid_y   [expr {($top1 + $bottom2) / 2.0}]
 
-    # sink array
+    # sink rows, A as XMYS and B as XMXS
     pair_row nfet_01v8 {XMND1 XMYS_1 XMXS_1 XMXS_2 XMYS_2 XMND2} \
-        $sink_finger $sink_l $sink_unit_nf $columns $y
+        $sink_finger $sink_l $sink_unit_nf $columns $row1_y
+    pair_row nfet_01v8 {XMND3 XMXS_3 XMYS_3 XMYS_4 XMXS_4 XMND4} \
+        $sink_finger $sink_l $sink_unit_nf $columns $row2_y
 
     # X sink cascode
-    pair_device nfet_01v8 XMXC $cascode_finger $cascode_l $cascode_nf $xc $cascode_y
+    pair_device nfet_01v8 XMXC $cascode_finger $cascode_l $cascode_nf $xc $row1_y
 
-    # tap ring
+    # tap ring, and a strip between the rows, as the top of the lower row is
+    # over 15 um from the outer strips (LU.2)
     set tap_left  1.3
     set tap_right [expr {$right_diff + 0.6}]
-    set tap_top   [expr {$top + 2.4}]
+    set tap_top   [expr {$top2 + 1.5}]
     pair_tap p $tap_left 0.375 [expr {$tap_right + 0.45}] 0.825
     pair_tap p $tap_left $tap_top [expr {$tap_right + 0.45}] [expr {$tap_top + 0.45}]
     pair_tap p $tap_left 0.375 [expr {$tap_left + 0.45}] [expr {$tap_top + 0.45}]
     pair_tap p $tap_right 0.375 [expr {$tap_right + 0.45}] [expr {$tap_top + 0.45}]
+    pair_tap p $tap_left [expr {$mid_y - 0.225}] [expr {$tap_right + 0.45}] [expr {$mid_y + 0.225}]
 
     # VSS rail and sheet
     pair_paint mcon   [expr {$tap_left + 0.3}] 0.515 [expr {$tap_right + 0.15}] 0.685
     pair_paint metal1 0 0 $right_edge 1.2
     pair_paint metal2 0 0 $right_edge 1.2
     pair_paint via1   0.3 0.8 [expr {$right_edge - 0.3}] 1.06
-    pair_paint metal2 [expr {$x0 - $sink_dhalf}] 1.2 [expr {$x5 + $sink_dhalf}] [expr {$bottom + 1.1}]
+    pair_paint metal2 [expr {$x0 - $sink_dhalf}] 1.2 [expr {$x5 + $sink_dhalf}] [expr {$bottom1 + 1.1}]
 
-    # dummies
+    # dummies, one strip through both rows, tied to the middle tap
     foreach x [list $x0 $x5] {
-        pair_paint metal1 [expr {$x - $sink_dhalf + 0.03}] [expr {$bottom - 0.39}] \
-            [expr {$x + $sink_dhalf - 0.03}] [expr {$top + 0.39}]
-        pair_via1 $x [expr {$bottom + 0.6}]
+        pair_paint metal1 [expr {$x - $sink_dhalf + 0.03}] [expr {$bottom1 - 0.39}] \
+            [expr {$x + $sink_dhalf - 0.03}] [expr {$top2 + 0.39}]
+        pair_paint mcon [expr {$x - $sink_dhalf + 0.4}] [expr {$mid_y - 0.085}] \
+            [expr {$x + $sink_dhalf - 0.4}] [expr {$mid_y + 0.085}]
+        pair_via1 $x [expr {$bottom1 + 0.6}]
     }
 
     # sink sources and drains
-    set vss_y [expr {$bottom + 0.6}]
-    set y_y   [expr {$bottom + 1.9}]
-    set xs_y  [expr {$top - 2.0}]
-    set out_y [expr {$top - 0.9}]
-    pair_unit_vias $columns $sink_half $sink_l $sink_unit_nf $vss_y $y_y $vss_y $xs_y
+    set vss1_y [expr {$bottom1 + 0.6}]
+    set y1_y   [expr {$bottom1 + 1.9}]
+    set xs1_y  [expr {$top1 - 0.9}]
+    set xs2_y  [expr {$bottom2 + 0.9}]
+    set y2_y   [expr {$bottom2 + 2.2}]
+    set vss2_y [expr {$top2 - 0.6}]
+    set out_y  $y1_y
+    pair_unit_vias $columns $sink_half $sink_l $sink_unit_nf $vss1_y $y1_y $vss1_y $xs1_y
+    pair_unit_vias $columns $sink_half $sink_l $sink_unit_nf $vss2_y $xs2_y $vss2_y $y2_y
+    foreach x [list $x0 $x5] {
+        pair_via1 $x $vss2_y
+    }
+    pair_paint metal2 [expr {$x0 - $sink_dhalf}] [expr {$vss2_y - 0.3}] \
+        [expr {$x5 + $sink_dhalf}] [expr {$vss2_y + 0.3}]
 
     # cascode sources and drains
     for {set k 0} {$k <= $cascode_nf} {incr k} {
         set sx [pair_stripe $xc $cascode_half $cascode_l $k]
         if {$k % 2 == 0} {
-            pair_via1 $sx $xs_y
+            pair_via1 $sx $xs1_y
         } else {
             pair_via1 $sx $out_y
         }
     }
 
     # Y, xs and OUT straps
-    set last [expr {$sink_unit_nf - 1}]
-    pair_paint metal2 0 [expr {$y_y - 0.3}] \
-        [expr {[pair_stripe $x4 $sink_half $sink_l $last] + 0.2}] [expr {$y_y + 0.3}]
-    pair_paint metal2 [expr {[pair_stripe $x2 $sink_half $sink_l 1] - 0.2}] [expr {$xs_y - 0.3}] \
-        [expr {[pair_stripe $xc $cascode_half $cascode_l $cascode_nf] + 0.2}] [expr {$xs_y + 0.3}]
+    # The two Y straps meet on metal3 at the left edge, as NB and NC leave
+    # on metal2 between them.
+    set last  [expr {$sink_unit_nf - 1}]
+    set xs_x  [pair_stripe $xc $cascode_half $cascode_l 0]
+    pair_paint metal2 0 [expr {$y1_y - 0.3}] \
+        [expr {[pair_stripe $x4 $sink_half $sink_l $last] + 0.2}] [expr {$y1_y + 0.3}]
+    pair_paint metal2 0 [expr {$y2_y - 0.3}] \
+        [expr {[pair_stripe $x3 $sink_half $sink_l $last] + 0.2}] [expr {$y2_y + 0.3}]
+    layout_via2 0.5 $y1_y
+    layout_via2 0.5 $y2_y
+    pair_paint metal3 0.31 $y1_y 0.69 $y2_y
+    pair_paint metal2 [expr {[pair_stripe $x2 $sink_half $sink_l 1] - 0.2}] [expr {$xs1_y - 0.3}] \
+        [expr {[pair_stripe $xc $cascode_half $cascode_l $cascode_nf] + 0.2}] [expr {$xs1_y + 0.3}]
+    pair_paint metal2 [expr {[pair_stripe $x1 $sink_half $sink_l 1] - 0.2}] [expr {$xs2_y - 0.3}] \
+        [expr {$xs_x + 0.2}] [expr {$xs2_y + 0.3}]
+    pair_paint metal2 [expr {$xs_x - 0.2}] $xs1_y [expr {$xs_x + 0.2}] $xs2_y
     pair_paint metal2 [expr {[pair_stripe $xc $cascode_half $cascode_l 1] - 0.2}] [expr {$out_y - 0.3}] \
         $right_edge [expr {$out_y + 0.3}]
 
-    # sink gate bar
-    # The bar rises 0.2 um above the dummy pads so that it can pass them.
-    set nb_strip [expr {$top + 0.59}]
-    pair_paint metal1 [expr {$x1 - $sink_half}] [expr {$top + 0.16}] \
-        [expr {$x4 + $sink_half}] [expr {$nb_strip + 0.3}]
-    pair_paint metal1 0 $nb_strip [expr {$x1 - $sink_half}] [expr {$nb_strip + 0.3}]
-    pair_via1 0.5 [expr {$nb_strip + 0.15}]
+    # sink gate band between the rows
+    pair_paint metal1 [expr {$x1 - $sink_half}] [expr {$top1 + 0.16}] \
+        [expr {$x4 + $sink_half}] [expr {$bottom2 - 0.16}]
+    set nb_x [expr {$x1 - $sink_half + 0.3}]
+    pair_via1 $nb_x $mid_y
+    pair_paint metal2 0 [expr {$mid_y - 0.2}] [expr {$nb_x + 0.13}] [expr {$mid_y + 0.2}]
 
-    # cascode gate
-    set nc_y [expr {$top + 1.85}]
-    pair_paint metal1 [expr {$xc - $cascode_half}] [expr {$top + 0.16}] \
-        [expr {$xc + $cascode_half}] [expr {$nc_y + 0.25}]
-    pair_via1 $xc $nc_y
-    pair_paint metal2 0 [expr {$nc_y - 0.25}] [expr {$xc + 0.3}] [expr {$nc_y + 0.25}]
+    # cascode gate, up past the upper row to a line along the top
+    set nc_x [expr {$xc + 0.6}]
+    set nc_y [expr {$top2 + 0.9}]
+    pair_paint metal1 [expr {$xc - $cascode_half}] [expr {$top1 + 0.16}] \
+        [expr {$xc + $cascode_half}] [expr {$mid_y + 0.16}]
+    pair_via1 $nc_x $mid_y
+    pair_paint metal2 [expr {$nc_x - 0.2}] $mid_y [expr {$nc_x + 0.2}] [expr {$nc_y + 0.25}]
+    pair_paint metal2 0 [expr {$nc_y - 0.25}] [expr {$nc_x + 0.2}] [expr {$nc_y + 0.25}]
 
     # ports
     set ports [list \
-        Y   0 [expr {$y_y - 0.5}] 1.0 [expr {$y_y + 0.5}] \
+        Y   0 [expr {$y1_y - 0.5}] 1.0 [expr {$y1_y + 0.5}] \
         OUT [expr {$right_edge - 1.0}] [expr {$out_y - 0.5}] $right_edge [expr {$out_y + 0.5}] \
-        NB  0 [expr {$nb_strip - 0.35}] 1.0 [expr {$nb_strip + 0.65}] \
-        NC  0 [expr {$nc_y - 0.25}] 1.0 [expr {$nc_y + 0.75}] \
+        NB  0 [expr {$mid_y - 0.5}] 1.0 [expr {$mid_y + 0.5}] \
+        NC  0 [expr {$nc_y - 0.25}] 1.0 [expr {$nc_y + 0.25}] \
         VSS 0 0 $right_edge 1.2]
     set index 1
     foreach {name px0 py0 px1 py1} $ports {
@@ -1197,7 +1329,7 @@ proc draw_fvf_buffer {} {
     #                finger  length  fingers
     set size(XMS)  {  10      4       4  }
     set size(XMK)  {   5      0.5     2  }
-    set size(XMN)  {   7.5    1.5     2  }
+    set size(XMN)  {   7.5    3       4  }
     set size(XM1)  {  10      0.15   15  }
     set size(XMPA) {   5      1      29  }
     set size(XMPB) {   5      1      29  }
@@ -1211,7 +1343,7 @@ proc draw_fvf_buffer {} {
     # device origins
     #                  x       y
     set at(XMK)   {  4.16    3.835 }
-    set at(XMN)   {  8.56    5.085 }
+    set at(XMN)   { 35.60   21.80  }
     set at(XMG)   { 15.80    5.085 }
     set at(XM2)   { 20.50    6.335 }
     set at(XM1)   { 31.77    8.085 }
@@ -1234,7 +1366,7 @@ proc draw_fvf_buffer {} {
 
     foreach {name device options} {
         XMK  nfet_01v8 {}
-        XMN  nfet_01v8 {}
+        XMN  nfet_01v8 {viagr 100}
         XMG  nfet_01v8 {}
         XM2  nfet_01v8 {}
         XM1  nfet_01v8 {}
@@ -1267,7 +1399,7 @@ proc draw_fvf_buffer {} {
 
     # ground
     layout_rect metal1 0 0 $width 0.75
-    foreach {left right} {2.8 5.52  6.2 10.92  13.44 18.16  19.45 21.55} {
+    foreach {left right} {2.8 5.52  13.44 18.16  19.45 21.55} {
         fvf_buffer_mcon [expr {$left + 0.1}] 0.465 [expr {$right - 0.1}] 0.635
     }
     layout_rect metal1 0.3 0 1.1 13.215
@@ -1377,7 +1509,8 @@ proc draw_fvf_buffer {} {
     fvf_buffer_via1 9.83 29.7
     layout_rect metal1 9.65 29.55 26.18 29.85
     fvf_buffer_via1 26.0 29.7
-    layout_rect metal2 36.2 13.87 36.6 30.0
+    layout_rect metal2 26.4 13.2 26.8 29.85
+    fvf_buffer_via1 26.6 13.36
 
     # A: R2A, top plate of XCB
     fvf_buffer_via1 11.72 37.6
@@ -1400,7 +1533,7 @@ proc draw_fvf_buffer {} {
     # -------------------------------------------------------------------------
 
     # sources to ring
-    foreach {left right} {6.2 6.77  10.35 10.92  13.44 14.01  17.59 18.16} {
+    foreach {left right} {13.44 14.01  17.59 18.16} {
         layout_rect locali $left 2.5 $right 8.0
     }
     foreach {left right} {19.45 20.02  20.98 21.55} {
@@ -1408,18 +1541,15 @@ proc draw_fvf_buffer {} {
     }
 
     # K
-    foreach x {3.37 4.95 8.56} {
+    foreach x {3.37 4.95} {
         fvf_buffer_via1 $x 2.0
     }
-    layout_rect metal2 3.21 1.8 8.72 2.2
+    layout_rect metal2 3.21 1.8 6.19 2.2
 
     # gate bars
     layout_rect metal1 2.02 0.945 4.785 1.175
     fvf_buffer_via1 2.2 1.06
     layout_rect metal2 2.07 0 2.33 1.24
-    layout_rect metal1 6.935 0.945 11.68 1.175
-    fvf_buffer_via1 11.5 1.06
-    layout_rect metal2 11.37 0 11.63 1.24
     layout_rect metal1 12.72 0.945 17.425 1.175
     fvf_buffer_via1 12.9 1.06
     layout_rect metal2 12.77 0 13.03 1.24
@@ -1455,10 +1585,55 @@ proc draw_fvf_buffer {} {
     fvf_buffer_via1 20.5 5.6
 
     # gate bars and link
-    layout_rect metal1 28.0 13.245 36.6 13.475
+    layout_rect metal1 26.42 13.245 36.6 13.475
     layout_rect metal1 28.0 2.695 36.6 2.925
-    layout_rect metal1 36.2 2.695 36.6 14.13
-    fvf_buffer_via1 36.4 14.0
+    layout_rect metal1 36.2 2.695 36.6 13.475
+
+    # -------------------------------------------------------------------------
+    # Shift sink XMN
+    # -------------------------------------------------------------------------
+
+    # XMN sits in the free space over the follower well, so K and NSH come up
+    # from the bottom row on metal3.
+    set pitch 3.29
+    set xn [lindex $at(XMN) 0]
+    set diff_bottom [expr {[lindex $at(XMN) 1] - 3.75}]
+    set vss_y [expr {$diff_bottom + 1.0}]
+    set k_y   [lindex $at(XMN) 1]
+
+    # sources and ring on VSS, drains on K
+    for {set k 0} {$k <= 4} {incr k} {
+        set x [expr {$xn + ($k - 2) * $pitch}]
+        fvf_buffer_via1 $x [expr {$k % 2 ? $k_y : $vss_y}]
+    }
+    fvf_buffer_via1 [expr {$xn + 7.15}] $vss_y
+    layout_rect metal2 [expr {$xn - 2 * $pitch - 0.16}] [expr {$vss_y - 0.25}] 43.2 [expr {$vss_y + 0.25}]
+    layout_rect metal2 29.75 [expr {$k_y - 0.25}] [expr {$xn + $pitch + 0.16}] [expr {$k_y + 0.25}]
+
+    # VSS down the right side, under Z in metal1
+    layout_rect metal2 42.8 6.47 43.2 [expr {$vss_y + 0.25}]
+    fvf_buffer_via1 43.0 6.65
+    layout_rect metal1 42.8 0.2 43.2 6.78
+
+    # gate bar, NSH
+    set nsh_x 31.4
+    layout_rect metal1 [expr {$xn - 1.5 * $pitch - 1.5}] [expr {$diff_bottom - 0.65}] \
+        [expr {$xn + 1.5 * $pitch + 1.5}] [expr {$diff_bottom - 0.16}]
+    fvf_buffer_via1 $nsh_x [expr {$diff_bottom - 0.4}]
+    layout_rect metal2 [expr {$nsh_x - 0.19}] [expr {$diff_bottom - 1.35}] \
+        [expr {$nsh_x + 0.19}] [expr {$diff_bottom - 0.22}]
+    layout_via2 $nsh_x [expr {$diff_bottom - 1.15}]
+    layout_via2 11.5 0.5
+    layout_rect metal3 11.3 0.5 11.7 2.2
+    layout_rect metal3 11.3 1.8 [expr {$nsh_x + 0.2}] 2.2
+    layout_rect metal3 [expr {$nsh_x - 0.2}] 1.8 [expr {$nsh_x + 0.2}] [expr {$diff_bottom - 1.15}]
+
+    # K from XMK
+    layout_via2 6.0 2.0
+    layout_rect metal3 5.8 2.0 6.2 3.2
+    layout_rect metal3 5.8 2.8 30.2 3.2
+    layout_rect metal3 29.8 2.8 30.2 $k_y
+    layout_via2 30.0 $k_y
 
     # -------------------------------------------------------------------------
     # Ports
@@ -1547,7 +1722,7 @@ proc core_stub_x {cell name x} {
 }
 
 proc core_index {name} {
-    set ports {Y YS Z X VREF S1 S1B S2 S2B S3 S3B NB NC PC VRY PSH NSH PBT PBF NBF NT PT VDD VSS}
+    set ports {Y YS Z X VREF S1 S1B S2 S2B S3 S3B NB NC NCG PC VRY PSH NSH PBT PBF NBF NT PT VDD VSS}
     set index [lsearch -exact $ports $name]
     if {$index < 0} {error "not a core port: $name"}
     return [expr {$index + 1}]
@@ -1599,30 +1774,36 @@ proc draw_vcii_core {} {
     lassign $core_size(gain_bank)   bank_w  bank_h
     lassign $core_size(fvf_buffer)  fvf_w   fvf_h
 
-    # common-gate column, boost output straight above the common-gate gate
+    # common-gate block, boost output straight above the common-gate gate
     core_place rgc_buffer 0 0
     lassign [core_pin rgc_buffer G] gx1 gy1 gx2 gy2
     set out_x [expr {([lindex $::core_pins(boost_amp,OUT) 0] + [lindex $::core_pins(boost_amp,OUT) 2]) / 2.0}]
     set boost_x [expr {($gx1 + $gx2) / 2.0 - $out_x}]
     set boost_y [expr {$rgc_h + 1.0}]
     core_place boost_amp $boost_x $boost_y
-    set column1 [expr {max($rgc_w, $boost_x + $boost_w)}]
     set left    [expr {min(0.0, $boost_x)}]
 
-    # mirror over the sinks, right-aligned on the X strap
-    set sink_x   [expr {$column1 + 9.0}]
+    # sink lines down over the common-gate block, the Y line through its Y port
+    set y_track  [lindex [core_pin_centre rgc_buffer Y] 0]
+    set nb_track [expr {$y_track + $pitch}]
+    set nc_track [expr {$nb_track + $pitch}]
+
+    # sinks beside the boost amplifier, mirror under their right end, both on the X strap
+    set sink_x   [expr {$nc_track + 1.5}]
     set right2   [expr {$sink_x + $sink_w}]
-    core_place sink_pair $sink_x 0
-    core_place pmos_mirror [expr {$right2 - $mirror_w}] [expr {$sink_h + 2.0}]
+    set fvf_y    [expr {$bank_h + 8.0}]
+    set sink_y   [expr {$fvf_y + $fvf_h - $sink_h}]
+    set mirror_y [expr {$sink_y - $mirror_h - 1.0}]
+    core_place sink_pair $sink_x $sink_y
+    core_place pmos_mirror [expr {$right2 - $mirror_w}] $mirror_y
 
     # gain bank under the follower
     set x_strap  [expr {$right2 + 3.0}]
     set column3  [expr {$right2 + 6.0}]
     core_place gain_bank $column3 0
-    set fvf_y    [expr {$bank_h + 8.0}]
     core_place fvf_buffer $column3 $fvf_y
 
-    set top [expr {max($boost_y + $boost_h, $sink_h + 2.0 + $mirror_h, $fvf_y + $fvf_h)}]
+    set top [expr {max($boost_y + $boost_h, $sink_y + $sink_h, $fvf_y + $fvf_h)}]
     set right [expr {$column3 + max($bank_w, $fvf_w)}]
 
     # X, one metal2 strap
@@ -1641,30 +1822,39 @@ proc draw_vcii_core {} {
     lassign [core_pin boost_amp OUT] ox1 oy1 ox2 oy2
     layout_rect metal2 [expr {max($gx1, $ox1)}] $gy2 [expr {min($gx2, $ox2)}] $oy1
 
-    # left channel, common-gate column ports
+    # left channel, common-gate block and boost amplifier ports
+    # VRY, the boost reference, lies between YS and the boost ground track, as
+    # the bias lines beside it carry the supply ripple.
     set track [expr {$left - 1.5}]
-    foreach {cell name port} {rgc_buffer Y Y rgc_buffer NT NT rgc_buffer PT PT
-                               boost_amp INN YS boost_amp INP VRY boost_amp PB PBT} {
-        core_drop $cell $name $track [expr {$port eq "Y" ? "" : $port}]
-        set left_track($port) $track
+    foreach {cell name port} {rgc_buffer PT PT boost_amp PB PBT boost_amp INN YS boost_amp INP VRY} {
+        core_drop $cell $name $track $port
         set track [expr {$track - $pitch}]
     }
-    set vdd_left $track
+    set vss_left $track
+    set vdd_left [expr {$track - $pitch}]
 
-    # channel between the columns, mirror input and sink bias
-    set track [expr {$column1 + 1.5}]
-    set d_track $track
-    set y1 [core_stub rgc_buffer D $d_track]
-    set y2 [core_stub pmos_mirror IN $d_track]
-    core_wire metal3 $d_track $y1 $d_track $y2
+    # sink lines, Y joined to the common-gate block on the way down
+    set y [core_stub sink_pair Y $y_track]
+    lassign [core_pin_centre rgc_buffer Y] x y_low
+    layout_via2 $y_track $y_low 0.25
+    core_wire metal3 $y_track $y $y_track $bottom
+    core_bottom_port Y $y_track
+    core_drop sink_pair NB $nb_track NB
+    core_drop sink_pair NC $nc_track
+
+    # channel between the common-gate block and the mirror
+    set track [expr {$rgc_w + 1.5}]
+    set y1 [core_stub rgc_buffer D $track]
+    set y2 [core_stub pmos_mirror IN $track]
+    core_wire metal3 $track $y1 $track $y2
     set track [expr {$track + $pitch}]
-    foreach {cell name port} {sink_pair Y Y sink_pair NB NB sink_pair NC NC pmos_mirror PC PC} {
-        core_drop $cell $name $track [expr {$port eq "NC" ? "" : $port}]
-        set middle_track($port) $track
-        set track [expr {$track + $pitch}]
-    }
+    core_drop rgc_buffer NT $track NT
+    set track [expr {$track + $pitch}]
+    core_drop pmos_mirror PC $track PC
+    set vss_middle [expr {$track + $pitch}]
 
-    # gain bank ports, straight down
+    # common-gate cascode bias and gain bank ports, straight down
+    core_drop rgc_buffer NCG [lindex [core_pin_centre rgc_buffer NCG] 0] NCG
     foreach name {VREF S1 S1B S2 S2B S3 S3B} {
         core_drop gain_bank $name [lindex [core_pin_centre gain_bank $name] 0] $name
     }
@@ -1687,10 +1877,8 @@ proc draw_vcii_core {} {
     }
     set vss_fvf $track
 
-    # nets with two legs, joined under the blocks
-    core_join $left_track(Y) $middle_track(Y) [expr {$bottom + 3.0}]
-    core_bottom_port Y $middle_track(Y)
-    core_join $middle_track(NC) $right_track(NC) [expr {$bottom + 1.5}]
+    # NC, with two legs, joined under the blocks
+    core_join $nc_track $right_track(NC) [expr {$bottom + 1.5}]
     core_bottom_port NC $right_track(NC)
 
     # output
@@ -1707,13 +1895,17 @@ proc draw_vcii_core {} {
     layout_rect metal4 [expr {$vdd_left - 1.0}] $bus_low $edge $bus_high
     layout_port VSS [core_index VSS] [expr {$vdd_left - 1.0}] $bus_low $vdd_left $bus_high metal4
     set bus_y [expr {($bus_low + $bus_high) / 2.0}]
-    foreach cell {rgc_buffer sink_pair gain_bank} {
+    foreach cell {rgc_buffer gain_bank} {
         lassign [core_pin_centre $cell VSS] x y
         layout_via2 $x $y 0.25
         core_wire metal3 $x $y $x $bus_y
         layout_via3 $x $bus_y 0.25
     }
-    foreach {cell track} [list boost_amp [expr {$vdd_left - $pitch}] fvf_buffer $vss_fvf] {
+    lassign [core_pin_centre sink_pair VSS] x y
+    layout_via2 $vss_middle $y 0.25
+    core_wire metal3 $vss_middle $y $vss_middle $bus_y
+    layout_via3 $vss_middle $bus_y 0.25
+    foreach {cell track} [list boost_amp $vss_left fvf_buffer $vss_fvf] {
         set y [core_stub $cell VSS $track]
         core_wire metal3 $track $y $track $bus_y
         layout_via3 $track $bus_y 0.25
@@ -1723,8 +1915,8 @@ proc draw_vcii_core {} {
     set vdd_low  [expr {$top + 2.0}]
     set vdd_high [expr {$top + 4.0}]
     set vdd_y    [expr {($vdd_low + $vdd_high) / 2.0}]
-    layout_rect metal4 [expr {$vdd_left - 2.2}] $vdd_low $edge $vdd_high
-    layout_port VDD [core_index VDD] [expr {$vdd_left - 2.2}] $vdd_low [expr {$vdd_left - 1.2}] $vdd_high metal4
+    layout_rect metal4 [expr {$vdd_left - 1.0}] $vdd_low $edge $vdd_high
+    layout_port VDD [core_index VDD] [expr {$vdd_left - 1.0}] $vdd_low $vdd_left $vdd_high metal4
     foreach cell {boost_amp pmos_mirror fvf_buffer} {
         lassign [core_pin_centre $cell VDD] x y
         layout_via2 $x $y 0.25
