@@ -18,7 +18,7 @@ Ix    0    xh.xdut.x        dc 0 ac 0
 
 .control
 set num_threads=1
-save z y xh.xdut.xcore.g xh.xdut.vry xh.xdut.xcore.xboost.tail xh.xdut.xcore.d xh.xdut.x
+save z y xh.xdut.xcore.g xh.xdut.vry xh.xdut.xcore.btail xh.xdut.xcore.d xh.xdut.x
 
 * Ripple at Z and along its path, 1 V on VDD
 ac dec 1 1meg 10meg
@@ -26,7 +26,7 @@ let zv   = mag(v(z))
 let yv   = mag(v(y))
 let gv   = mag(v(xh.xdut.xcore.g))
 let ryv  = mag(v(xh.xdut.vry))
-let tv   = mag(v(xh.xdut.xcore.xboost.tail))
+let tv   = mag(v(xh.xdut.xcore.btail))
 let dv   = mag(v(xh.xdut.xcore.d))
 let xv   = mag(v(xh.xdut.x))
 

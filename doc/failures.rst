@@ -323,3 +323,119 @@ Symptom. The model bench's deck had no bias tree when its ``cell`` key named onl
 Cause. A command bench's netlist holds only the cells that its ``cell`` key lists.
 
 Fix. The bench lists every library cell, and it fails with a message when ``[library] cells`` names a cell that its netlist lacks, following includes.
+
+1.32 Supply ripple through the common-gate drain
+------------------------------------------------
+
+Symptom. On the extracted core, 10 mV of VDD ripple at 10 MHz stood for 1.02 uA of input current at tt and 1.44 uA at fast_hot, the same at every code, against 0.12 to 0.16 uA at 1 MHz.
+
+Cause. The ripple entered as voltage on Y, 42 uV for 10 mV at 10 MHz on the schematic at tt, and the detector's 20 mS at 10 MHz turned it into current. The mirror input D sits a fixed VSG below VDD, so it followed VDD at 0.98 V/V, and the common-gate device at L = 0.15 um (gds 0.19 mS, gm times ro of 14) turned that into 1.9 uA of current for 10 mV. The boost loop holds Y against it at low frequency, and above about 1 MHz the detector takes a growing share. A run of the schematic deck at tt, with each candidate node held in turn at its operating point by a DC source, split the 4.2 mV/V at Y at 10 MHz into 3.1 mV/V through the common-gate drain, 0.40 through the boost tail, 0.42 through VRY and 0.16 through the NT line.
+
+Fix. An NMOS cascode (W = 96 um, L = 0.3 um) between the common-gate drain CS and D, biased from a new line NCG, a replica diode over 40 kOhm with 4 pF of MOS gate capacitance. D kicks NCG through the cascode's gate capacitance, so the line needs that capacitance (96 mV/V on NCG at 10 MHz without it). CS now moves 60 mV/V, and the common-gate path falls from 3.1 to 0.24 mV/V at Y.
+
+1.33 Boost tail ripple onto VRY at slow_cold
+--------------------------------------------
+
+Symptom. With the cascode, the schematic gave 0.25 uA per 10 mV at tt but 0.73 uA at slow_cold, 10 MHz.
+
+Cause. At ss and -10 C the boost tail source had 0.18 V across it against a saturation voltage of 0.14 V, and its gate line PBT followed VDD at only 0.96 V/V, so the tail node rippled at 103 mV/V. The input pair's gate capacitance carried about 3% of that onto VRY, whose 10.8 pF is its only load at 10 MHz, and the loop copies VRY to Y. Holding either the tail source or VRY quiet in the schematic deck took Y from 1.74 to 0.43 mV/V.
+
+Fix. The tail source is L = 0.5 um (0.11 V of saturation voltage), PBT carries 10 pF of PMOS gate capacitance to VDD beside its MIM tile, and VRY has 21.6 pF behind 50 kOhm, the same corner and start-up time as before with half the impedance at 10 MHz. A shorter input pair (L = 0.5 um) also cut the tail ripple but lost the boost gain at slow_hot (bandwidth 9.7 MHz), and was not kept.
+
+1.34 Boost load noise against the boost loop margin
+---------------------------------------------------
+
+Symptom. About 95% of the input noise at tt came from the boost amplifier's NMOS load (W = 14 um, L = 0.18 um), 91% of it flicker noise.
+
+Cause. The load's input-referred flicker noise falls with the square of its length at a fixed current, but its output resistance rises with the length, which raises the boost gain and lowers the output pole below the loop's crossing at 60 pF. The following attempts on the schematic give the worst noise over the four corners against the 60 pF margin at slow_cold and tt.
+
+.. list-table:: Boost load attempts, schematic
+   :header-rows: 1
+
+   * - Load W/L (um), pair L (um), tail
+     - Noise (uA)
+     - Margin, slow_cold and tt (deg)
+     - Bandwidth at slow_hot, code 11 (MHz)
+   * - 14/0.18, 0.7, 420 uA (before)
+     - 0.863
+     - 61.5, 58.4
+     - 11.8
+   * - 20/0.25, 0.6, 420 uA
+     - 0.685
+     - 42.8, 49.4
+     - 12.7
+   * - 28/0.36, 0.5, 420 uA
+     - 0.590
+     - 43.2, 51.1
+     - 10.9
+   * - 17/0.22, 0.6, 420 uA
+     - 0.729
+     - 52.3, 61.9
+     - 12.0
+   * - 20/0.25, 0.6, 420 uA, 4 kOhm and 1 pF from G to VSS
+     - 0.676
+     - 63.0, 63.5 (320 pF: 48.8, 51.6)
+     - 14.4
+   * - 28/0.36, 0.7, 420 uA, 5 kOhm and 10 pF from G to VSS
+     - 0.566
+     - 91.2, 92.4
+     - 8.1
+   * - 17/0.22, 0.6, 590 uA (kept)
+     - 0.707
+     - 58.3, 68.8
+     - 14.5
+
+The small lead-lag network at G moved the worst margin to 320 pF and doubled the recovery time, and the large one put a doublet near 1 MHz that held recovery at 180 to 220 ns. A larger tail raises the output pole with its current, and this tail comes from a wider NB device on the PBT line (14 uA for 590 uA), so it does not follow the beta multiplier.
+
+Fix. Load W = 17 um, L = 0.22 um, pair L = 0.6 um and a 590 uA tail. Power at tt rises to 2.6 mW on the schematic.
+
+1.35 X offset above the new 20 mV row
+-------------------------------------
+
+Symptom. The X offset sigma at code 11 was 32.1 mV at tt over 30 extracted samples, and 28.9 mV over 300 schematic samples.
+
+Cause. A DC run of the schematic deck with each device's gate shifted in turn by its own Pelgrom sigma (3.36 mV um for nfet_01v8 and 5.86 mV um for pfet_01v8, over the square root of W L) split the 26.1 mV at tt into the mirror pair (18.1 mV), the boost-current copies (13.7 mV, most of it the small unit devices XMBC and XMBA of the beta multiplier), the sinks (11.1 mV), the shift current's copies (4.8 mV), the two PB copies that set the Y level and the X sink's drain level (3.9 mV) and the boost amplifier's offset (2.6 mV). The same shifts drawn at random reproduce 24 mismatch samples within 2 mV each, so the sum is linear. The parts that the plan left out were the two level references and the boost amplifier, which move the Y and X sinks' drains apart, and the mirror's gm/I of 18 per volt at slow_cold, higher than the plan assumed.
+
+Fix. Four attempts, each run with the same breakdown at slow_cold.
+
+.. list-table:: X offset attempts, schematic, slow_cold
+   :header-rows: 1
+
+   * - Attempt
+     - Sigma from the breakdown (mV)
+     - Cost
+   * - Mirror at 280 um2, sinks at 540 um2, copies 1:1 with units the size of the copies
+     - 23.0
+     - none seen
+   * - Y level and X sink drain level from one current, shift sinks at 90 um2
+     - 22.2 (the two references drop out)
+     - none seen
+   * - Mirror sources degenerated by 470 Ohm
+     - not kept
+     - cascode at 42 mV at the two-photon peak, ratio 1.88
+   * - Mirror and sinks at 80 uA with the boost copies carrying 115 uA, PMOS copies at L = 4 um
+     - 17.7 (15.0 at tt)
+     - none seen
+   * - Mirror at 1.5 times the area
+     - not kept
+     - 0.6 MHz of bandwidth at slow_hot
+
+The mirror pair is still the largest part (15.2 mV at slow_cold). A larger or more degenerated mirror costs the bandwidth or the cascode's headroom, which is set at slow_cold by the mirror's VSG.
+
+1.36 X capacitance estimate 20 to 29% high
+------------------------------------------
+
+Symptom. ``bandwidth_ratio --x-cap`` printed 404 to 446 fF on the extracted core against the model's fitted 335 to 358 fF.
+
+Cause. It took the X pole from the bandwidth ratio as though only one other pole shaped the response, and used the low-frequency transimpedance as the X resistance. On a test deck with fixed poles and 300 fF at X the old estimate read 380 fF (+27%). From the Z responses alone only the time constant can be found, because raising the current gain and C_X by one factor while lowering R_X by it leaves every response unchanged.
+
+Fix. The estimator fits the ratio of the two codes' responses, in which the common poles cancel, for the X time constant, and takes the X resistance from the X node (the bench saves it). It recovers 300.0 and 450.0 fF on two test decks, and reads within 1 to 3% of the model's X capacitance on the extracted core.
+
+1.37 Garbled raw files read as good
+-----------------------------------
+
+Symptom. A two_photon raw file with the first half of its binary body zeroed gave ``ratio = 4.91`` and exit 0.
+
+Cause. spicelib decodes a body without checking its length against the header's counts, and the measurement refused only a decreasing axis.
+
+Fix. The reader checks the header's point and variable counts against the body's length (binary) or its lines (ASCII), and the axis for a finite, strictly increasing run, before spicelib decodes. spicelib returns the absolute value of a time vector, so the time axis's sign and order are checked on the body's own first column. Every command has tests with a zeroed, a truncated and a short body.

@@ -2,7 +2,7 @@
 * boost_amp.spice    gain-boost amplifier of the common-gate device
 * =============================================================================
 
-.subckt boost_amp INP INN OUT PB VDD VSS
+.subckt boost_amp INP INN OUT TAIL PB VDD VSS
 
 * Tail
 XMPT  tail PB   VDD  VDD  sky130_fd_pr__pfet_01v8 w=420 l=0.5 nf=30 ad=60.9 as=65.25 pd=428.7 ps=459.32 $ 42 PBT units, 590 uA raise the output pole, L = 0.5 um stays saturated at ss and -10 C

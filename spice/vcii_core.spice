@@ -5,8 +5,8 @@
 * YS is the boost amplifier's sense input, joined to Y at the top level.
 * The stability bench opens it to inject its test signal. X is a port so
 * that benches reach it by one name in the schematic and the drawn cell.
-* XSINK, XSHIFT and FA are named here so that benches probe them by one
-* name in the schematic and in the extracted core.
+* XSINK, XSHIFT, FA, BTAIL and CS are named here so that benches probe them
+* by one name in the schematic and in the extracted core.
 
 .include rgc_buffer.spice
 .include boost_amp.spice
@@ -18,7 +18,7 @@
 .subckt vcii_core Y YS Z X VREF S1 S1B S2 S2B S3 S3B NB NC NCG PC VRY PSH NSH PBT PBF NBF NT PT VDD VSS
 
 Xrgc    Y    G    D    CS   NCG  NT   PT   VDD  VSS     rgc_buffer
-Xboost  VRY  YS   G    PBT  VDD  VSS         boost_amp
+Xboost  VRY  YS   G    BTAIL PBT VDD VSS         boost_amp
 Xmirror D    X    PC   VDD                   pmos_mirror
 Xsinks  Y    X    XSINK NB  NC   VSS          sink_pair
 Xbank   X    VREF S1   S1B  S2   S2B  S3  S3B  VSS        gain_bank
