@@ -429,7 +429,7 @@ Symptom. ``bandwidth_ratio --x-cap`` printed 404 to 446 fF on the extracted core
 
 Cause. It took the X pole from the bandwidth ratio as though only one other pole shaped the response, and used the low-frequency transimpedance as the X resistance. On a test deck with fixed poles and 300 fF at X the old estimate read 380 fF (+27%). From the Z responses alone only the time constant can be found, because raising the current gain and C_X by one factor while lowering R_X by it leaves every response unchanged.
 
-Fix. The estimator fits the ratio of the two codes' responses, in which the common poles cancel, for the X time constant, and takes the X resistance from the X node (the bench saves it). It recovers 300.0 and 450.0 fF on two test decks, and reads within 1 to 3% of the model's X capacitance on the extracted core.
+Fix. The estimator fits the ratio of the two codes' responses, in which the common poles cancel, for the X time constant, and takes the X resistance from the X node (the bench saves it). It recovers 300.0 and 450.0 fF on two test decks, and read within 1 to 3% of the model's X capacitance on the extracted core as it was before the changes of notes 1.32 to 1.35. On the changed core the ratio of the 16 kOhm and 2 kOhm responses rises 5% between 1 and 10 MHz before it falls (8.02 to 8.43 at tt), which no single X pole gives, so the estimator refuses it (18% off its best fit) and the bandwidth_ratio row no longer asks for it. The X capacitance is now the model bench's fit of the X port at each code (``cx_code11_ff``).
 
 1.37 Garbled raw files read as good
 -----------------------------------

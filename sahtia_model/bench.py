@@ -183,6 +183,7 @@ def figures(parameters, ports, measured):
         values[f"noise_error_{cdet}_pct"] = (pair["model"] / pair["transistors"] - 1) * 100
     for code, port in sorted(ports.items()):
         values[f"rx_code{int(code):02b}_kohm"] = port["rx"] / 1e3
+        values[f"cx_code{int(code):02b}_ff"] = port["cx"] * 1e15
     bad = [name for name, value in values.items() if not np.isfinite(value)]
     if bad:
         raise ModelError(f"{', '.join(bad)} came out infinite or NaN")
