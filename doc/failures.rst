@@ -189,7 +189,7 @@ Symptom. The X rest level at code 11 has a sigma of 28 to 33 mV over 30 mismatch
 
 Cause. The kit's pfet_01v8 mismatch is about twice the plan's Pelgrom estimate at the mirror's bias, where gm/I is near 12 per volt. A schematic run with the mirror pair at four times its area (W = 400 um, L = 1.4 um) brought the sigma from 27.7 mV to 22.1 mV at slow_hot, so the mirror pair alone gives about 19 mV. The sinks and the boost-current copies give most of the rest.
 
-Fix. None. Every mismatch sample keeps the transimpedance within 20% (17.0% at worst, slow_hot, code 00, and 17.6% after the gain logic and bias changes of note 1.26, with a sigma of 34 to 37 mV at X) and the two-photon ratio within 1.91 to 2.00, and the follower keeps its saturation at the two-photon peak. A mirror of four times the area at the same W/L would put four times the gate capacitance on the mirror input, whose pole near 90 MHz is already in the bandwidth budget.
+Fix. None. Every mismatch sample keeps the transimpedance within 20% (17.0% at worst, slow_hot, code 00, and 17.6% after the gain logic and bias changes of note 1.26, with a sigma of 34 to 37 mV at X) and the two-photon ratio within 1.91 to 2.00, and the follower keeps its saturation at the two-photon peak. A mirror of four times the area at the same W/L would put four times the gate capacitance on the mirror input, whose pole near 90 MHz is already in the bandwidth budget. Note 1.35 takes the offset down to the 20 mV row.
 
 1.21 Code-change glitch grown
 -----------------------------
@@ -439,3 +439,12 @@ Symptom. A two_photon raw file with the first half of its binary body zeroed gav
 Cause. spicelib decodes a body without checking its length against the header's counts, and the measurement refused only a decreasing axis.
 
 Fix. The reader checks the header's point and variable counts against the body's length (binary) or its lines (ASCII), and the axis for a finite, strictly increasing run, before spicelib decodes. spicelib returns the absolute value of a time vector, so the time axis's sign and order are checked on the body's own first column. Every command has tests with a zeroed, a truncated and a short body.
+
+1.38 Follower row that could not fail
+-------------------------------------
+
+Symptom. ``follower_stability`` read 0% at every corner, because the peak of Z was the last point of its window, and its bench drove the follower's schematic alone.
+
+Cause. The window ended before Z had settled. Stepping Y instead would not help, because the input pole and the mirror pole filter the step, so a follower at 45 degrees would read only 2 to 4%.
+
+Fix. ``follower_step`` now steps 5 uA into the X port of the whole front end at code 00 with a 1 ns edge through 10 MOhm, on the extracted core, and reads Z over 1.3 us with the final value from the last 10%. Z settles from below, so the row reads 0.001 to 0.34% (``signoff run``), and the bench prints the peak's time and the step size so that a monotonic settling is seen as such. In a copy with XCX removed from the schematic and the layout, the same bench read 11.3% at tt and 13.2% at fast_hot, with the peak 7.3 ns after the step (``signoff sim signoff/sahtia.toml follower_step --corner tt,fast_hot`` on the extracted copy), so the figure moves when the follower loses its margin. The row still holds without XCX, so no planted fault removes it.

@@ -1,6 +1,6 @@
 # sahtia
 
-sahtia is a transimpedance front end for the receiver of an optical wireless link that detects light with a silicon photomultiplier (SiPM). It is a second-generation voltage conveyor (VCII) on SKY130 at 1.8 V. The detector's photon current pulses enter the low-impedance port Y, a regulated common-gate stage and a cascoded PMOS mirror carry them to the high-impedance port X, and the selected gain resistor turns them into a voltage that a flipped voltage follower copies to Z. No loop encloses the gain resistor, so the bandwidth holds when the gain changes. The gain is 2, 4, 8 or 16 kOhm, set by two pins.
+sahtia is a transimpedance front end for the receiver of an optical wireless link that detects light with a silicon photomultiplier (SiPM). It is a second-generation voltage conveyor (VCII) on SKY130 at 1.8 V. The detector's photon current pulses enter the low-impedance port Y, a regulated and cascoded common-gate stage and a cascoded PMOS mirror carry them to the high-impedance port X, and the selected gain resistor turns them into a voltage that a flipped voltage follower copies to Z. No loop encloses the gain resistor, so the bandwidth holds when the gain changes. The gain is 2, 4, 8 or 16 kOhm, set by two pins.
 
 ## 1. Block diagram
 
@@ -14,18 +14,18 @@ The detector is read at its cathode, so a photon draws current out of Y, and X a
  G1 G0 --> gain_decode (routed kit cells) --> switch_driver --> gain_bank switches
 ```
 
-The common-gate current is the mirror's 120 uA plus a boost current from a beta multiplier in the bias tree, which rises with temperature as the common-gate gm falls. The boost current is drawn from Y and given back at the mirror input, so the mirror and the X sink keep 120 uA. The cells are listed in the following table.
+The common-gate current is the mirror's 80 uA plus a boost current of 115 uA from a beta multiplier in the bias tree, which rises with temperature as the common-gate gm falls. The boost current is drawn from Y and given back at the mirror input, so the mirror and the sinks carry only 80 uA, and their mismatch, which sets most of the X offset, scales with it. A cascode between the common gate and the mirror input keeps supply ripple on the mirror input from reaching Y. The cells are listed in the following table.
 
 | Cell | File | Contents |
 |---|---|---|
-| rgc_buffer | spice/rgc_buffer.spice | common-gate NMOS at L = 0.15 um, the boost-current copies at Y and at the mirror input |
-| boost_amp | spice/boost_amp.spice | PMOS-input pair at L = 0.7 um with NMOS mirror load, 420 uA tail |
+| rgc_buffer | spice/rgc_buffer.spice | common-gate NMOS at L = 0.15 um with its cascode on line NCG, the boost-current copies at Y and at the mirror input |
+| boost_amp | spice/boost_amp.spice | PMOS-input pair at L = 0.6 um with an NMOS mirror load at L = 0.22 um, 590 uA tail at L = 0.5 um |
 | pmos_mirror | spice/pmos_mirror.spice | low-voltage cascode PMOS mirror |
-| sink_pair | spice/sink_pair.spice | matched Y and X sinks in one array, X sink cascode |
+| sink_pair | spice/sink_pair.spice | matched Y and X sinks in one two-row common-centroid array, X sink cascode |
 | gain_bank | spice/gain_bank.spice | res_high_po string with NMOS tap switches and half-size dummies |
 | fvf_buffer | spice/fvf_buffer.spice | level shift of X and a flipped voltage follower with an in-loop shift |
 | vcii_core | spice/vcii_core.spice | parent of the six cells above, drawn as one layout |
-| bias_tree | spice/bias_tree.spice | decoupled bias lines from IREF, shift current VREF over a res_high_po, filtered 0.25 V boost reference, beta multiplier with start-up |
+| bias_tree | spice/bias_tree.spice | decoupled bias lines from IREF, shift current VREF over a res_high_po, filtered 0.25 V boost reference and the X sink cascode line from one current, the cascode line NCG, beta multiplier with start-up whose units are the size of their copies |
 | gain_decode | rtl/gain_decode.sv | decode of G1 G0 into three tap selects, synthesised and routed by the stock flow; `make logic` writes its routed netlist as SPICE of kit cells into build/logic/ |
 | switch_driver | spice/switch_driver.spice | weak pin pull-downs, and the timed edges that line up each dummy's charge with its switch's |
 | sahtia_top | spice/sahtia_top.spice | top cell, the core with the bias tree, the gain logic and the switch driver |
