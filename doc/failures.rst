@@ -420,7 +420,7 @@ Fix. Four attempts, each run with the same breakdown at slow_cold.
      - not kept
      - 0.6 MHz of bandwidth at slow_hot
 
-The mirror pair is still the largest part (15.2 mV at slow_cold). A larger or more degenerated mirror costs the bandwidth or the cascode's headroom, which is set at slow_cold by the mirror's VSG.
+The mirror pair is still the largest part (15.2 mV at slow_cold). A larger or more degenerated mirror costs the bandwidth or the cascode's headroom, which is set at slow_cold by the mirror's VSG. The row holds at tt and slow_cold on the extracted core (16.7 and 19.9 mV over its 30 samples). At the crossing ff_high_passives_cold, where the resistors are high and the devices fast, ``make crossings`` read 20.3 mV, and that case stands in ``signoff/pending``.
 
 1.36 X capacitance estimate 20 to 29% high
 ------------------------------------------

@@ -45,38 +45,41 @@ The top cell `sahtia_top` has the following ports.
 
 ## 3. Results
 
-The table below gives the worst figure of each row over the four CI corners, tt (tt, 1.80 V, 27 C), slow_cold (ss, 1.71 V, -10 C, resistors and capacitors high), slow_hot (ss, 1.71 V, 85 C, high) and fast_hot (ff, 1.89 V, 85 C, low). The extracted column comes from `signoff run signoff/sahtia.toml` (SIGNOFF PASS) on the drawn and extracted `vcii_core`, with the bias tree and the switch driver as schematics with junction areas and estimated wire loads, and the gain logic as its routed netlist of kit cells. The schematic column comes from `signoff sim signoff/sahtia.toml` with `--schematic` and every deck bench (`make datasheet`), so every block was its schematic. The model rows judge the Verilog-A model fitted to the extracted core, and the logic rows judge the RTL and the routed decode. The datasheet, `doc/datasheet.rst`, gives every row at every corner with a model column. The follower row is judged on the follower alone, from its schematic (section 3.1).
+The table below gives the worst figure of each row over the four CI corners, tt (tt, 1.80 V, 27 C), slow_cold (ss, 1.71 V, -10 C, resistors and capacitors high), slow_hot (ss, 1.71 V, 85 C, high) and fast_hot (ff, 1.89 V, 85 C, low). The extracted column comes from `signoff run signoff/sahtia.toml` (SIGNOFF PASS) on the drawn and extracted `vcii_core`, with the bias tree and the switch driver as schematics with junction areas and estimated wire loads, and the gain logic as its routed netlist of kit cells. The schematic column comes from `signoff sim signoff/sahtia.toml` with `--schematic` and every deck bench (`make datasheet`), so every block was its schematic. A mismatch row draws other samples on the schematic than on the extracted core, whose devices are split into fingers. The model rows judge the Verilog-A model fitted to the extracted core, and the logic rows judge the RTL and the routed decode. The datasheet, `doc/datasheet.rst`, gives every row at every corner with a model column.
 
 | Row | Limit | Schematic, worst (corner) | Extracted, worst (corner) |
 |---|---|---|---|
-| transimpedance error, codes 00 to 11 | within 20% | +15.7% (slow_hot, code 00) | +15.7% (slow_hot, code 00), -15.1% (fast_hot, code 11) |
-| bandwidth, 320 pF, 6 pF load | 10 MHz or more | 12.60 MHz (slow_hot, code 11) | 11.32 MHz (slow_hot, code 11) |
-| bandwidth at 16 k over 2 k | 0.7 or more | 0.849 (slow_cold) | 0.772 (slow_cold) |
-| input noise, 1 kHz to 10 MHz, 16 k | 1.0 uA or less | 0.884 uA (fast_hot) | 0.885 uA (fast_hot) |
-| two photons over one, 16 k | 1.8 to 2.2 | 1.955 (slow_hot) | 1.971 (slow_hot) |
-| the same over 10 mismatch samples, tt | 1.8 to 2.2 | 1.973 | 1.982 |
-| recovery to 1%, 16 k | 120 ns or less | 56.8 ns (slow_hot) | 63.1 ns (slow_hot) |
-| idle power, tt | 3 mW or less | 2.03 mW | 2.03 mW |
+| transimpedance error, codes 00 to 11 | within 20% | +15.8% (slow_hot, code 00) | +15.8% (slow_hot, code 00), -15.0% (fast_hot, code 11) |
+| bandwidth, 320 pF, 6 pF load | 10 MHz or more | 11.61 MHz (fast_hot, code 00) | 11.61 MHz (fast_hot, code 00) |
+| bandwidth at 16 k over 2 k | 0.7 or more | 1.003 (slow_cold) | 0.871 (slow_cold) |
+| input noise, 1 kHz to 10 MHz, 16 k | 1.0 uA or less | 0.706 uA (fast_hot) | 0.708 uA (fast_hot) |
+| two photons over one, 16 k | 1.8 to 2.2 | 1.919 (slow_hot) | 1.942 (slow_hot) |
+| the same over 10 mismatch samples at each corner | 1.8 to 2.2 | 1.905 (slow_hot) | 1.932 (slow_hot) |
+| recovery to 1%, 16 k | 120 ns or less | 59.4 ns (slow_hot) | 77.2 ns (slow_hot) |
+| idle power, tt | 3 mW or less | 2.68 mW | 2.68 mW |
 | pulse train, codes that hold, tt | 4 | 4 | 4 |
 | single photons, codes within 0.6 to 1.2 of R x 16 uA | 4 | 4 (each corner) | 4 (each corner) |
-| boost loop phase margin, 60, 320, 1280 pF | 45 deg or more | 60.9 deg (tt, 60 pF) | 54.6 deg (tt, 60 pF) |
-| follower overshoot, 6 pF | 20% or less | 0% (each corner) | not extracted (3.1) |
+| boost loop phase margin, 60, 320, 1280 pF | 45 deg or more | 57.9 deg (slow_cold, 60 pF) | 51.6 deg (slow_cold, 60 pF) |
+| follower overshoot, step into X, 6 pF | 20% or less | 0.41% (fast_hot) | 0.34% (fast_hot) |
 | shift-current loop phase margin (own row) | 45 deg or more | 67.5 deg (slow_cold) | 67.8 deg (slow_cold) |
-| start-up after a 10 us ramp | 10 us or less | 6.24 us (slow_hot) | 6.24 us (slow_hot) |
-| Z after the ramp against the running level (own row) | within 5 mV | 0.010 mV (slow_hot) | 0.011 mV (slow_hot) |
-| first photon after the ramp over R x 16 uA (own row) | 0.6 to 1.2 | 1.040 (slow_cold) | 0.787 (fast_hot) |
-| boost-current gate line after the ramp (own row) | within 5 mV | 0.0003 mV | 0.0003 mV |
-| model bandwidth against the transistors, 8 k, 320 pF | within 10% | not run | +3.3% (slow_hot) |
-| model Z resistance (own row) | 30 Ohm or less | not run | 20.5 Ohm (fast_hot) |
+| start-up after a 10 us ramp | 10 us or less | 7.55 us (slow_hot) | 7.56 us (slow_hot) |
+| Z after the ramp against the running level (own row) | within 5 mV | 0.056 mV (slow_hot) | 0.057 mV (slow_hot) |
+| first photon after the ramp over R x 16 uA (own row) | 0.6 to 1.2 | 1.128 (slow_cold) | 1.099 (slow_cold) |
+| boost-current gate line after the ramp (own row) | within 5 mV | 0.0005 mV | 0.0005 mV |
+| supply ripple of 10 mV as input current, 1 and 10 MHz, every code (own row) | 0.5 uA or less | 0.349 uA (slow_cold, code 00) | 0.436 uA (slow_cold, code 00) |
+| X offset sigma, 16 k, 30 samples, tt and slow_cold, servo off (own row) | 20 mV or less | 11.4 mV (slow_cold) | 19.9 mV (slow_cold) |
+| model bandwidth against the transistors, 8 k, 320 pF | within 10% | not run | +6.4% (slow_cold) |
+| model Z resistance (own row) | 30 Ohm or less | not run | 20.3 Ohm (fast_hot) |
 | decoder testbench failures | 0 | 0 (RTL) | 0 (RTL) |
 | unknown outputs after power-up, Icarus | 0 | 0 (RTL) | 0 (RTL) |
 | flow violations, slow and fast | 0 | 0 | 0 |
 | setup and hold slack, slow and fast, 5% derate | 0 ns or more | 3.73 ns and 0.28 ns | 3.73 ns and 0.28 ns |
-| bandwidth at 1280 pF (stretch) | 3 MHz or more | 4.28 MHz (slow_hot) | 4.19 MHz (slow_hot) |
-| transimpedance sigma/mean, 30 samples, tt (stretch) | 1.5% or less | 0.86% (code 00) | 0.82% (code 00) |
-| Y input resistance at 1 MHz (stretch, reported) | 40 Ohm or less | 28.5 Ohm (slow_hot) | 28.7 Ohm (slow_hot) |
+| bandwidth at 1280 pF (stretch) | 3 MHz or more | 3.23 MHz (fast_hot, code 00) | 3.29 MHz (fast_hot, code 00) |
+| transimpedance sigma/mean, 30 samples, tt (stretch) | 1.5% or less | 0.58% (code 00) | 0.89% (code 01) |
+| Y input resistance at 1 MHz (stretch, reported) | 40 Ohm or less | 32.3 Ohm (fast_hot) | 31.1 Ohm (fast_hot) |
+| input noise margin (stretch, own row) | 0.75 uA or less | 0.706 uA (fast_hot) | 0.708 uA (fast_hot) |
 
-Rows marked own are the project's own rows in `signoff/sahtia.toml`, beside the locked ones. `signoff run signoff/vcii_core.toml` on the drawn core gives zero DRC errors in the KLayout and Magic decks, an LVS match (48 devices and 23 ports after merging), 11.32 MHz for `core_bandwidth` at slow_hot, code 11, and SIGNOFF PASS. The core measures 16,072 um2 (`vcii_core.area_um2`, 163 by 99 um) with 1,250 fF of extracted wiring.
+Rows marked own are the project's own rows in `signoff/sahtia.toml`, beside the locked ones. `signoff run signoff/vcii_core.toml` on the drawn core gives zero DRC errors in the KLayout and Magic decks, an LVS match (49 devices and 25 ports after merging), 11.61 MHz for `core_bandwidth` at fast_hot, code 00, and SIGNOFF PASS. The core measures 19,578 um2 (`vcii_core.area_um2`, 199 by 99 um) with 1,732 fF of extracted wiring.
 
 ### 3.1 Printed figures and limits of the benches
 
@@ -84,33 +87,28 @@ The same extracted run printed the figures below, which no row judges.
 
 | Figure | Value | Bench |
 |---|---|---|
-| common-gate drain-source voltage at the two-photon peak | 275 mV at slow_cold | two_photon |
-| shift source drain-source voltage at the two-photon peak | 293 mV at slow_cold | two_photon |
-| follower node A against its gate, least | 166 mV below at fast_hot | two_photon |
-| X sink cascode drain-source voltage, code 11 | 219 mV at slow_hot (saturation voltage 112 mV in a schematic operating point) | transimpedance |
-| X rest level, code 11 | 494 to 504 mV | transimpedance |
-| X capacitance estimated from the X pole | 404 to 446 fF (313 fF on the schematic at slow_cold) | bandwidth_ratio |
-| code-change glitch at Z in the pulse train, tt | 0.89 mV (1.52, 1.81 and 2.82 mV at slow_cold, slow_hot and fast_hot from `signoff sim` of chain_train) | chain_train |
-| Y input resistance at 1 MHz | 18.7 Ohm at tt, 20.1 at slow_cold, 28.7 at slow_hot, 23.9 at fast_hot | y_impedance |
+| common-gate drain-source voltage at the two-photon peak | 148 mV at slow_cold, 130 mV at fast_hot | two_photon |
+| common-gate cascode drain-source voltage at the two-photon peak | 119 mV at slow_cold | two_photon |
+| shift source drain-source voltage at the two-photon peak | 255 mV at slow_cold | two_photon |
+| follower node A against its gate, least | 147 mV below at tt | two_photon |
+| X sink cascode drain-source voltage, code 11 | 224 mV at slow_hot | transimpedance |
+| X rest level, code 11 | 480 to 515 mV | transimpedance |
+| X capacitance at code 11 from the model's X port fit | 365 to 397 fF | model |
+| code-change glitch at Z in the pulse train, tt | 0.64 mV | chain_train |
+| Y input resistance at 1 MHz | 13.0 Ohm at tt, 9.1 at slow_cold, 23.5 at slow_hot, 31.1 at fast_hot | y_impedance |
+| supply ripple at Y for 10 mV at 10 MHz, code 11 | 6.7 uV at tt, 12.9 uV at slow_cold | supply_rejection |
 
-The supply rejection has no limit. The `supply_rejection` bench drives VDD with an AC source and gives Z over VDD at 16 kOhm, and the input current that 10 mV of ripple stands for. The following figures come from `signoff sim signoff/sahtia.toml supply_rejection` at each corner on the extracted core, because `signoff run` runs only benches that a row judges.
+The supply ripple entered as voltage on Y. The mirror input follows VDD, and before the common gate had its cascode the common gate's output conductance passed that ripple to Y, which the detector's 20 mS at 10 MHz turned into 1.02 uA (tt) to 1.44 uA (fast_hot) of input current for 10 mV. At slow_cold a second path ran from the boost tail, close to triode there, through the input pair's gates onto VRY. The datasheet's section 8 gives the ripple along the path at each corner (`signoff sim signoff/sahtia.toml supply_rejection --at gain=3`), and `doc/failures.rst` (notes 1.32 and 1.33) the runs that found it.
 
-| Corner | Z/VDD at 1 MHz | Z/VDD at 10 MHz | 10 mV at 1 MHz as input current | 10 mV at 10 MHz as input current |
-|---|---|---|---|---|
-| tt | -14.4 dB | +2.7 dB | 0.12 uA | 1.02 uA |
-| slow_cold | -12.6 dB | +6.1 dB | 0.13 uA | 1.40 uA |
-| slow_hot | -13.6 dB | +3.5 dB | 0.12 uA | 1.08 uA |
-| fast_hot | -13.2 dB | +4.3 dB | 0.16 uA | 1.44 uA |
+The follower row runs `follower_step`, which steps 5 uA into the X port of the whole front end at code 00 through 10 MOhm with a 1 ns edge, on the extracted core, and reads Z over 1.3 us with the final value from the last 10%. Z settles from below at tt and slow_cold, so the figure there is near zero. In a copy with XCX removed from the schematic and the layout, it read 11.3% at tt and 13.2% at fast_hot on the extracted core, with the peak 7.3 ns after the step. With 15 pF at Z in place of 6 pF it reads 2.7% at fast_hot (datasheet, section 10).
 
-The follower row runs `follower_step`, which drives the follower alone from its schematic through 2 kOhm, because the core's X is no port of the drawn cell. The follower inside the extracted core is exercised by the two_photon, recovery and chain rows.
+The crossings of the specification's ranges and the mismatch runs at slow_cold and slow_hot are recorded in `doc/crossings.rst`, made by `make crossings` and `make mismatch` outside CI on this netlist. Every row held at the seven crossings except the X offset at ff_high_passives_cold, 20.3 mV against 20 mV, which stands in `signoff/pending`. The X offset sigma at code 11 is 16.7 mV at tt and 19.9 mV at slow_cold over the row's 30 samples, and the datasheet's section 9 gives the headroom at slow_cold with three of those sigmas.
 
-The crossings of the specification's ranges and the mismatch runs at slow_cold and slow_hot are recorded in `doc/crossings.rst`, made by `make crossings` and `make mismatch` outside CI, last run on this netlist (the routed gain logic and the trimmed beta multiplier). Every row held there, and every mismatch sample kept the transimpedance within 20% (17.6% at worst, slow_hot, code 00) and the two-photon ratio within 1.91 to 1.99. The X offset at code 11 has a sigma of 34 to 37 mV, more than twice the plan's budget (`doc/failures.rst`, note 1.20).
-
-The four planted faults are caught at every corner that their rows run: the start-up device on the wrong line (startup_boost_bias, -644 mV), the boost pair's dummies strapped to its output in the layout (boost_loop_stability, 42.7 deg), the follower's bias diode drawn at two units (model_z_resistance, 36.4 Ohm at fast_hot) and the gain code bits swapped in the RTL (logic_bench, 48 failures). A fifth, a mirror half its width in the schematic, is caught by LVS in `signoff/vcii_core.toml`.
+The four planted faults are caught at every corner that their rows run: the start-up device on the wrong line (startup_boost_bias), the boost pair's dummies strapped to its output in the layout (boost_loop_stability, 41.2 deg at slow_cold, 60 pF), the follower's bias diode drawn at two units (model_z_resistance) and the gain code bits swapped in the RTL (logic_bench). A fifth, a mirror half its width in the schematic, is caught by LVS in `signoff/vcii_core.toml`.
 
 ### 3.2 Model and gain logic
 
-The Verilog-A model's bandwidth at 8 kOhm and 320 pF agrees with the extracted transistors within 3.3% at every corner (+1.0% at tt, +2.8% at slow_cold, +3.3% at slow_hot, -0.1% at fast_hot). Its fitted parameters, the detector sweep from 60 to 1280 pF at every code and corner, and the pulse trains at 5 Mpulse/s are recorded in `doc/model_runs.rst` by `make model-sweep` and `make model-train`. At 1280 pF the model gives 4.15 MHz at worst (slow_hot, code 11).
+The Verilog-A model's bandwidth at 8 kOhm and 320 pF agrees with the extracted transistors within 6.4% at every corner (+3.1% at tt, +6.4% at slow_cold, +1.7% at slow_hot, -1.6% at fast_hot). The model fits its Y impedance below 30 MHz, where the bandwidth is set. Its input noise terms are fitted to the extracted transistors' input noise at 16 kOhm and 320 pF, and the model then gives the integrated input noise within 0.9% of the transistors' with a 1280 pF detector and 11 to 15% high with 60 pF, because one detector cannot separate the shunt noise from the series noise's flicker part. Its fitted parameters, the detector sweep from 60 to 1280 pF at every code and corner, and the pulse trains at 5 Mpulse/s are recorded in `doc/model_runs.rst` by `make model-sweep` and `make model-train`. At 1280 pF the model gives 3.44 MHz at worst (fast_hot, code 11). The model is linear, so its two-photon ratio in the pulse trains is 2 by construction.
 
 The gain decode passes its testbench (96 checks in every order of code changes, 0 failures) and the power-up test in Icarus (0 unknown outputs). The stock flow routes it on sky130hd with no violation, and its worst slacks over the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty with a 5% derate are 3.73 ns of setup and 0.28 ns of hold against a 50 ns virtual link clock. `chain` and `chain_train` simulate the routed netlist of kit cells, with the wire capacitance of its SPEF, driving the transistor switch driver.
 
@@ -120,7 +118,7 @@ The plots in `doc/` are generated by `make plots` (doc/plots.py and doc/layout_p
 
 ## 4. Use
 
-The project needs these tools on the machine: ngspice 45, Magic, Netgen, KLayout, OpenVAF, Icarus Verilog, Yosys and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on this machine. It builds the layout, runs every bench at every corner, checks DRC and LVS of the drawn core, and judges each figure against the specification's locked limits in `signoff/sahtia.limits.toml` and `signoff/vcii_core.limits.toml`. Only a run that ends SIGNOFF PASS is signed off. While rows or parts stand in `signoff/pending`, a clean run ends SIGNOFF OPEN.
+The project needs these tools on the machine: ngspice 45, Magic, Netgen, KLayout, OpenVAF, Icarus Verilog, Yosys and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on this machine. It builds the layout, runs every bench at every corner, checks DRC and LVS of the drawn core, and judges each figure against the specification's locked limits in `signoff/sahtia.limits.toml` and `signoff/vcii_core.limits.toml`. Only a run that ends SIGNOFF PASS is signed off. A row or part of a configuration that stands in `signoff/pending` makes a clean run end SIGNOFF OPEN, and a case that no configuration judges, such as a crossing, stands there under a key of its own, which `make test` prints before the runs.
 
 Build the stimuli, draw the core into `build/vcii_core.gds`, route the gain logic and write its netlist into `build/logic/`, and compile the model into `build/model/`:
 
