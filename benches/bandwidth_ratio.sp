@@ -13,14 +13,14 @@ Xh    vdd  iref y z g1s g0s f1 f2 harness cdet={cdet}
 
 .control
 set num_threads=1
-save z vdd xh.xdut.x
+save z vdd
 ac dec 40 10k 1g
-write bw_2k.raw v(z) v(xh.xdut.x)
+write bw_2k.raw v(z)
 op
 let supply = v(vdd)
 alter vg1 dc = $&supply
 alter vg0 dc = $&supply
 ac dec 40 10k 1g
-write bw_16k.raw v(z) v(xh.xdut.x)
+write bw_16k.raw v(z)
 .endc
 .end

@@ -9,7 +9,7 @@ import sys
 import numpy as np
 
 from . import MeasureError, analysis, raw, schedule, stimulus
-from .bandwidth import bw_3db, x_pole_capacitance, x_time_constant
+from .bandwidth import bw_3db, x_pole_capacitance
 from .pulse import baseline, peak, settle_time
 
 NS = schedule.NS
@@ -81,9 +81,8 @@ def run_bandwidth_ratio(options):
                                f"are not swept over the same frequencies")
         # the sweeps are driven by a unit AC current, so volts are ohms
         resistance = abs(high[vectors[-1]][0])
-        tau = x_time_constant(freq, high[vector], low[vector])[1]
         capacitance = x_pole_capacitance(freq, high[vector], low[vector], resistance)
-        figures["x_tau_ns"] = tau / NS
+        figures["x_tau_ns"] = capacitance * resistance / NS
         figures["x_cap_ff"] = capacitance * 1e15
 
     for name, value in figures.items():
