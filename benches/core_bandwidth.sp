@@ -2,6 +2,7 @@
 .include benches/harness.inc
 .include spice/bias_tree.spice
 .include spice/switch_driver.spice
+.include spice/baseline_servo.spice
 .include build/logic/gain_decode.spice
 .param gain=3 cdet=320p
 

@@ -248,3 +248,28 @@ The fourth table holds the findings of the review of the drawn core, the model a
      - moderate
      - A device-by-device breakdown found the rest in the mirror's gm/I at cold, the two level references and the boost amplifier's offset (failure 1.35). The headroom at slow_cold is given with three sigmas in the datasheet.
      - x_offset, two_photon_mismatch at slow_cold. Met.
+   * - 36
+     - A res_high_po sense resistor of 1 MOhm on X is about 1,030 um long and puts 71 to 83 fF on X.
+     - serious
+     - The sense element is an NMOS of W 1 um and L 4 um in weak inversion (XMSX), drawn in the core beside the X strap, whose gate line NSX comes from a replica diode at 12.5 nA in the servo. It gives about 2 MOhm at rest and saturates at 12.5 nA, with the route to the servo on XF.
+     - servo rows, schematic. The device in the drawn core and bandwidth_ratio at slow_cold with it are not yet run, and stand in ``signoff/pending``.
+   * - 37
+     - A weak integrator slews at about 0.5 V/ms, so it cannot settle in 2 ms after SERVO rises.
+     - serious
+     - A transmission gate holds the capacitor when SERVO is low, and a fast-acquire current of 100 nA, 33 times the code 11 tail, runs for about 0.5 ms after SERVO rises or after power-up with SERVO high.
+     - The settling row after SERVO rises is not yet built and stands in ``signoff/pending``.
+   * - 38
+     - Power-up with SERVO high leaves the capacitor at an unknown level.
+     - serious
+     - The actuator is a degenerated NMOS, so a capacitor at VSS, as it starts, leaves the actuator off. The servo's bias line is taken from NB, so the integrator and its acquire timer start only when the bias tree has started. The locked start-up rows are judged with SERVO open.
+     - The servo start-up row is not yet built and stands in ``signoff/pending``.
+   * - 42
+     - A unity-gain window of 0.2 to 3 kHz either settles slowly or removes a level change within one bit at 10 kbit/s.
+     - moderate
+     - The integrator tail is a stack of sixteen PMOS units whose bypasses scale it as one over the gain resistor, so the crossover holds over the codes, and the actuator's degeneration is res_high_po like the gain string.
+     - servo_loop_unity_gain and servo_loop_phase, schematic. 0.44 to 0.75 kHz and 88 to 93 degrees at codes 00 and 11 with 0 and 20 uA. The model's wander at 10 kbit/s is not yet run.
+   * - 43
+     - The millisecond rows could take about 80 minutes a corner at a 5 ns step.
+     - moderate
+     - The loop, offset, baseline and transimpedance rows are AC and operating-point benches. The millisecond benches are not yet built.
+     - CPU time of the servo rows in the first CI run.

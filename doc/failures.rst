@@ -448,3 +448,21 @@ Symptom. ``follower_stability`` read 0% at every corner, because the peak of Z w
 Cause. The window ended before Z had settled. Stepping Y instead would not help, because the input pole and the mirror pole filter the step, so a follower at 45 degrees would read only 2 to 4%.
 
 Fix. ``follower_step`` now steps 5 uA into the X port of the whole front end at code 00 with a 1 ns edge through 10 MOhm, on the extracted core, and reads Z over 1.3 us with the final value from the last 10%. Z settles from below, so the row reads 0.001 to 0.34% (``signoff run``), and the bench prints the peak's time and the step size so that a monotonic settling is seen as such. In a copy with XCX removed from the schematic and the layout, the same bench read 11.3% at tt and 13.2% at fast_hot, with the peak 7.3 ns after the step (``signoff sim signoff/sahtia.toml follower_step --corner tt,fast_hot`` on the extracted copy), so the figure moves when the follower loses its margin. The row still holds without XCX, so no planted fault removes it.
+
+1.39 Servo actuator out of range with ambient light
+---------------------------------------------------
+
+Symptom. With 20 uA drawn from Y at code 11 and tt, the first cut of the servo left X 140 mV high, its capacitor at 1.50 V and the actuator at 20.9 uA (``signoff sim signoff/sahtia.toml servo_dc --schematic``).
+
+Cause. The PMOS mirror that sources the actuator current into Y was W 8 um at L 4 um, too weak for 29 uA, so its gate sat at 0.21 V and the degenerated NMOS ran in triode with the integrator pinned at its top.
+
+Fix. The mirror is W 40 um at L 2 um. The capacitor now sits at 0.91 to 1.12 V with 20 uA drawn and the X change between 0 and 20 uA is 1.6 to 2.3 mV at the four corners.
+
+1.40 Servo unity-gain frequency below its window
+------------------------------------------------
+
+Symptom. With 16 pF of integrating capacitance the servo loop crossed at 0.24 to 0.31 kHz, under the 0.35 kHz floor (``servo_loop``, schematic, codes 00 and 11).
+
+Cause. The hand estimate took the degenerated actuator's transconductance as 1/13 kOhm at both currents, and the integrator's weak-inversion gm/I at its 27 C value.
+
+Fix. The capacitor is 8 pF in two PMOS accumulation devices. The loop now crosses at 0.44 to 0.75 kHz with 88 to 93 degrees of margin at codes 00 and 11, with 0 and 20 uA drawn, at the four corners.
