@@ -251,8 +251,8 @@ The fourth table holds the findings of the review of the drawn core, the model a
    * - 36
      - A res_high_po sense resistor of 1 MOhm on X is about 1,030 um long and puts 71 to 83 fF on X.
      - serious
-     - The sense element is an NMOS of W 1 um and L 4 um in weak inversion (XMSX), drawn in the core under the lower end of the X strap, whose gate line NSX comes from a replica diode at 12.5 nA in the servo. It gives about 2 MOhm at rest and saturates at 12.5 nA, and the route to the servo is on the core's port XF. The extracted X wiring rose by 0.5 fF.
-     - bandwidth_ratio at slow_cold on the extracted core with the device drawn and SERVO open, and the servo rows (``signoff run``).
+     - The sense element is an NMOS of W 1 um and L 4 um in weak inversion (XMSX), whose gate line NSX comes from a replica diode at 12.5 nA. It gives about 2 MOhm at rest and saturates at 12.5 nA, with about 1 fF on X, and the route to the integrator is on XF. It is still in the servo's schematic on the core's X port. Drawn in the core it moved the fixed-seed X offset draw past its row (failure 1.41), so drawing it stands in ``signoff/pending``.
+     - servo rows, schematic of the servo on the extracted core. bandwidth_ratio at slow_cold with the device drawn is not yet run.
    * - 37
      - A weak integrator slews at about 0.5 V/ms, so it cannot settle in 2 ms after SERVO rises.
      - serious

@@ -466,3 +466,12 @@ Symptom. With 16 pF of integrating capacitance the servo loop crossed at 0.24 to
 Cause. The hand estimate took the degenerated actuator's transconductance as 1/13 kOhm at both currents, and the integrator's weak-inversion gm/I at its 27 C value.
 
 Fix. The capacitor is 8 pF in two PMOS accumulation devices. The loop now crosses at 0.44 to 0.75 kHz with 88 to 93 degrees of margin at codes 00 and 11, with 0 and 20 uA drawn, at the four corners.
+
+1.41 Drawn servo sense device and the X offset draw
+---------------------------------------------------
+
+Symptom. With the servo's sense device XMSX drawn in the core under the lower end of the X strap (DRC clean, LVS 50 devices and 27 ports, X wiring 0.5 fF higher), ``signoff run signoff/sahtia.toml`` failed x_offset at slow_cold with 20.79 mV against 20 mV, and read 17.43 mV at tt, against 19.9 and 16.7 mV on the core without it. SERVO was open, so the device was off.
+
+Cause. The extracted core has one device more, so the fixed-seed mismatch run draws other samples for the same devices. The X offset at slow_cold had only 0.1 mV of margin (note 1.35), and a new draw moved it by 0.9 mV. No run separated the draw from any electrical effect of the off device.
+
+Fix. None yet. The drawing is taken out again and the device stays in the servo's schematic on the core's X port, which ``signoff/pending`` lists. The X offset margin without the servo must grow before the core changes again.
