@@ -27,6 +27,8 @@ set ambv = "$&ambset"
 let x0 = v(xh.xdut.x)
 let xoff = (v(xh.xdut.x) - v(xh.vref))*1000
 let vc0 = v(xh.xdut.xservo.vc)
+* Actuator current from the degeneration voltage over its nominal 10 kOhm,
+* so it reads high at resistors low and low at resistors high.
 let ia0 = (v(xh.xdut.xservo.vs))/10k*1e6
 set x0v = "$&x0"
 echo "x_offset_mv = $&xoff"

@@ -3,8 +3,9 @@
 * =============================================================================
 
 * XF is X behind the sense device and XFS the integrator's input, joined at
-* the top level, so the loop bench opens them. The servo sources the DC current into Y that the detector and the
-* mismatch of the pairs draw, so the common gate keeps its rest current.
+* the top level, so the loop bench opens them. The servo sources the DC
+* current into Y that the detector and the mismatch of the pairs draw, so
+* the common gate keeps its rest current.
 
 .subckt baseline_servo SERVO X XF XFS VREF Y SEL1 SEL2 SEL3 NB VDD VSS
 
