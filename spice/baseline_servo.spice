@@ -76,8 +76,11 @@ XMBC1  t14   sel1n t12  VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.12 as=0.
 
 * Fast acquire
 * Two units in parallel add 100 nA to the tail while the timer runs, 33
-* times the code 11 tail and 5 times the code 00 tail.
-XMAE   a0    acqn  VDD  VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
+* times the code 11 tail and 5 times the code 00 tail. XMAG fades the
+* current out over about 0.1 ms as the timer ramp nears VDD, because a
+* sudden stop leaves the load's gate charge on VC as a 12 mV step at X.
+XMAE   ae    svn   VDD  VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58     $ off with the servo
+XMAG   a0    ct    ae   VDD  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58     $ fades out as the timer ramp nears VDD
 XMA1   tail  psv   a0   VDD  sky130_fd_pr__pfet_01v8 w=1    l=20   ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMA2   tail  psv   a0   VDD  sky130_fd_pr__pfet_01v8 w=1    l=20   ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -86,11 +89,16 @@ XMA2   tail  psv   a0   VDD  sky130_fd_pr__pfet_01v8 w=1    l=20   ad=0.29 as=0.
 * -----------------------------------------------------------------------------
 * WL of 64 um2 in the pair and 72 um2 in the load for an offset under 1 mV,
 * since this offset is the X offset in servo mode. The output rises with XF.
+* Each load device sits under a wide device on the same gate (a self
+* cascode). That raises the gain about five times and takes the systematic
+* offset at tt from 2.4 to 0.4 mV.
 
 XMI1   d1    XFS   tail VDD  sky130_fd_pr__pfet_01v8 w=8    l=8    nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 XMI2   vc    VF    tail VDD  sky130_fd_pr__pfet_01v8 w=8    l=8    nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
-XML1   d1    d1    VSS  VSS  sky130_fd_pr__nfet_01v8 w=6    l=12   nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XML2   vc    d1    VSS  VSS  sky130_fd_pr__nfet_01v8 w=6    l=12   nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XML1   d1l   d1    VSS  VSS  sky130_fd_pr__nfet_01v8 w=6    l=12   nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XML2   d2l   d1    VSS  VSS  sky130_fd_pr__nfet_01v8 w=6    l=12   nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMLC1  d1    d1    d1l  VSS  sky130_fd_pr__nfet_01v8 w=15   l=1    nf=2 ad=2.175 as=4.35 pd=17.18 ps=34.36 $ 30 times the W/L of the load
+XMLC2  vc    d1    d2l  VSS  sky130_fd_pr__nfet_01v8 w=15   l=1    nf=2 ad=2.175 as=4.35 pd=17.18 ps=34.36
 
 * Integrating capacitor
 * PMOS in accumulation, its well on VSS, so VC is referred to ground and
@@ -141,8 +149,8 @@ XMSV   VF    NSX   VREF VSS  sky130_fd_pr__nfet_01v8 w=1    l=4    ad=0.29 as=0.
 * Acquire timer
 * -----------------------------------------------------------------------------
 * After SERVO rises, or after power-up with SERVO high, 6 nA charges 4 pF
-* past the inverter's threshold in about 0.5 ms, and the fast acquire runs
-* until then. SERVO low empties the capacitor.
+* towards VDD, and the fast acquire fades out between about 0.6 and 0.8 ms.
+* SERVO low empties the capacitor.
 
 XMKP1  k1    psv   VDD  VDD  sky130_fd_pr__pfet_01v8 w=1    l=20   ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMKP2  k2    psv   k1   VDD  sky130_fd_pr__pfet_01v8 w=1    l=20   ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -154,16 +162,6 @@ XMKP7  k7    psv   k6   VDD  sky130_fd_pr__pfet_01v8 w=1    l=20   ad=0.29 as=0.
 XMKP8  ct    psv   k7   VDD  sky130_fd_pr__pfet_01v8 w=1    l=20   ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMKC   VSS   ct    VSS  VSS  sky130_fd_pr__nfet_01v8 w=24   l=20   nf=2 ad=3.48 as=6.96 pd=27.16 ps=54.32  $ 4 pF
 XMKR   ct    svn   VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* Timer inverter, long devices for little crossing current on the slow ramp
-XMKIP  ctl   ct    VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=2    ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMKIN  ctl   ct    VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2    ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* acqn is low while SERVO is high and the timer runs
-XMNAP1 acqn  sv    VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMNAP2 acqn  ctl   VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMNAN1 acqn  sv    nan  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMNAN2 nan   ctl   VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * -----------------------------------------------------------------------------
 * Wiring (estimated)
@@ -181,6 +179,8 @@ CwNSK  nsk   VSS  3f
 CwPSV  psv   VSS  10f
 CwTAIL tail  VSS  3f
 CwCT   ct    VSS  3f
+CwD1   d1    VSS  3f
+CwAE   ae    VSS  2f
 CwSV   sv    VSS  5f
 CwSVN  svn   VSS  5f
 CwSRV  SERVO VSS  5f
