@@ -9,8 +9,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STIMULI := benches/chain_stimulus.inc benches/chain_train_stimulus.inc
 BENCHES := transimpedance bandwidth bandwidth_ratio noise two_photon recovery power shift_loop \
            chain chain_train boost_loop follower_step startup y_impedance supply_rejection
+SERVO_BENCHES := servo_dc servo_loop servo_ambient servo_noise servo_power servo_curves servo_modes
 
-.PHONY: all stimulus layout logic sim plots datasheet crossings mismatch test pytest signoff clean model model-fit model-sweep model-train
+.PHONY: all stimulus layout logic sim plots datasheet datasheet-servo crossings mismatch test pytest signoff clean model model-fit model-sweep model-train
 
 all: stimulus layout logic model
 
@@ -65,6 +66,7 @@ plots: all
 
 # Datasheet, generated from the sign-off runs
 datasheet: all model-sweep
+	signoff sim signoff/sahtia.toml $(SERVO_BENCHES) -j 3 --out build/signoff/datasheet_servo
 	signoff run signoff/vcii_core.toml
 	signoff run signoff/sahtia.toml
 	signoff sim signoff/sahtia.toml $(BENCHES) --schematic --out build/signoff/datasheet_schematic
@@ -73,6 +75,12 @@ datasheet: all model-sweep
 	signoff sim signoff/sahtia.toml follower_step --corner tt,slow_cold,slow_hot,fast_hot --at extra_load=9p \
 	    --out build/signoff/datasheet_follower
 	$(PYTHON) doc/datasheet.py
+
+# Servo section of the datasheet, and its plots
+datasheet-servo: all
+	signoff sim signoff/sahtia.toml $(SERVO_BENCHES) -j 3 --out build/signoff/datasheet_servo
+	$(PYTHON) doc/datasheet.py --section servo
+	$(PYTHON) doc/plots.py servo
 
 # Model records outside CI, written to doc/model_runs.rst and its plots
 # The fit may fail at a corner; the records then note that corner as failed.

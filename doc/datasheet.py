@@ -54,6 +54,18 @@ SHORT_NAMES = {
     "supply_rejection":      "10 mV supply ripple as input current",
     "x_offset":              "X offset sigma, 16 k, servo off",
     "noise_margin":          "input noise with margin, 16 k",
+    "servo_ambient_ratio":   "servo, two photons over one, 20 uA drawn",
+    "servo_ambient_peak":    "servo, single photon, 20 uA drawn",
+    "servo_baseline":        "servo, X change for 20 uA drawn",
+    "servo_offset":          "servo, X offset sigma, 16 k",
+    "servo_loop_unity_gain": "servo loop unity-gain frequency",
+    "servo_loop_phase":      "servo loop phase margin",
+    "servo_noise":           "servo, input noise, 16 k",
+    "servo_transimpedance":  "servo, transimpedance at 100 kHz",
+    "servo_power":           "servo, added power",
+    "servo_settle":          "servo settling after SERVO rises",
+    "servo_startup":         "servo settling after the supply ramp",
+    "servo_startup_pulse":   "servo, first photon after settling",
 }
 
 PASSED = {"pass": "passed", "fail": "failed"}
@@ -66,6 +78,12 @@ PATH_FIGURES = ["y_10mhz_uv", "g_10mhz_uv", "vry_10mhz_uv", "tail_10mhz_uv", "d_
 HEADROOM_FIGURES = ["cg_vds_min_mv", "cascode_vds_min_mv", "shift_source_vsd_min_mv",
                     "fvf_a_over_gate_min_mv", "x_peak_v"]
 FOLLOWER_FIGURES = ["overshoot_pct", "peak_ns", "z_step_mv"]
+AMBIENT_LEVELS = ["10u", "20u", "30u"]
+CURVE_FIGURES = ([f"x_on_{level}_mv" for level in AMBIENT_LEVELS]
+                 + [f"x_off_{level}_mv" for level in AMBIENT_LEVELS]
+                 + ["range_low_ua", "range_high_ua", "low_corner_hz"])
+MODE_FIGURES = ["x_on_mv", "x_hold_mv", "reacquire_us", "down_peak_mv", "up_peak_mv", "x_end_mv"]
+SERVO_HEADING = "13. Servo mode"
 
 # Run folders that signoff sim names after --at
 SUPPLY_RUN = "{corner}_gain_3.0"
@@ -159,6 +177,14 @@ def read_supply(folder):
 
 def read_follower(folder):
     return read_corner_runs(folder, "follower_step", FOLLOWER_RUN, FOLLOWER_FIGURES)
+
+
+def read_servo(folder):
+    return {
+        "values": read_values(Path(folder) / "spec" / "values.csv"),
+        "curves": read_corner_runs(folder, "servo_curves", "{corner}", CURVE_FIGURES),
+        "modes": read_corner_runs(folder, "servo_modes", "{corner}", MODE_FIGURES),
+    }
 
 
 def read_headroom(path):
@@ -514,6 +540,94 @@ def follower_block(overshoot, follower):
     return out
 
 
+def servo_row_lines(rows, values):
+    lines = []
+    for row in rows:
+        if not row["name"].startswith("servo_"):
+            continue
+        cells = []
+        for corner in CORNERS:
+            entries = [entry for entry in values.get(row["name"], [])
+                       if split_where(entry[0])[0] == corner]
+            picked = worst(row, entries)
+            cells.append(fmt(picked[1]) if picked else "not run")
+        if cells == ["not run"] * len(CORNERS):
+            raise DatasheetError(f"servo row {row['name']} has no value at any corner")
+        lines.append([row["name"], limit_text(row)] + cells + [row.get("unit", "")])
+    if not lines:
+        raise DatasheetError("no servo rows in the limits")
+    return lines
+
+
+def servo_block(rows, servo):
+    out = ["The following table gives the worst figure of each servo row at each corner, from "
+           "``make datasheet-servo`` (``signoff sim signoff/sahtia.toml`` on the servo benches, with the "
+           "drawn and extracted core and every other block as its schematic). A row runs at the corners "
+           "and codes that it names, and a corner that it leaves out says not run.", ""]
+    out += table("Servo rows", ["Row", "Limit"] + CORNERS + ["Unit"],
+                 servo_row_lines(rows, servo["values"]))
+    curves = servo["curves"]
+    out += ["The following table gives V(X) minus VREF at 16 kOhm against the DC current drawn from Y, "
+            "with the servo on and off, from DC sweeps of the ``servo_curves`` bench in the same runs. "
+            "Without the servo, X moves by R_gain times the current. The last two columns give the "
+            "servo's correction range, the currents between which X stays within 5 mV of VREF, "
+            "a negative current flowing into Y.", ""]
+    out += table(
+        "X against ambient current, 16 kOhm",
+        ["Corner"] + [f"On, {level}A (mV)" for level in AMBIENT_LEVELS]
+        + [f"Off, {level}A (mV)" for level in AMBIENT_LEVELS] + ["Range from (uA)", "Range to (uA)"],
+        [[corner] + [fmt(curves[corner][f"x_on_{level}_mv"]) for level in AMBIENT_LEVELS]
+         + [fmt(curves[corner][f"x_off_{level}_mv"]) for level in AMBIENT_LEVELS]
+         + [fmt(curves[corner]["range_low_ua"]), fmt(curves[corner]["range_high_ua"])]
+         for corner in CORNERS])
+    out += ["The servo turns the transimpedance into a band-pass. The following table gives its "
+            "low-frequency corner at 16 kOhm with 20 uA drawn from Y, where the transimpedance falls to "
+            "0.707 of its value at 100 kHz, from the AC run of the same bench.", ""]
+    out += table("Low-frequency corner, 16 kOhm, 20 uA drawn",
+                 ["Corner", "Corner frequency (Hz)"],
+                 [[corner, fmt(curves[corner]["low_corner_hz"])] for corner in CORNERS])
+    modes = servo["modes"]
+    out += ["The following table gives X during the mode changes of the ``servo_modes`` bench at 16 kOhm "
+            "with 20 uA drawn from Y. SERVO falls at 100 us and rises at 400 us, and the code steps from 11 "
+            "to 00 at 1.2 ms and back at 1.6 ms. The reacquire time runs from SERVO's rise until X stays "
+            "within 5 mV of VREF, and the last column gives X 0.3 to 0.4 ms after the code returns to 11.",
+            ""]
+    out += table(
+        "Mode changes, 16 kOhm, 20 uA drawn",
+        ["Corner", "X, servo on (mV)", "X, SERVO low (mV)", "Reacquire (us)",
+         "Peak after 11 to 00 (mV)", "Peak after 00 to 11 (mV)", "X at the end (mV)"],
+        [[corner] + [fmt(modes[corner][name]) for name in MODE_FIGURES] for corner in CORNERS])
+    return out
+
+
+def replace_section(text, heading_text, new_lines):
+    lines = text.splitlines()
+    if heading_text not in lines:
+        return "\n".join(lines).rstrip() + "\n\n" + "\n".join(new_lines).rstrip() + "\n"
+    start = lines.index(heading_text)
+    end = len(lines)
+    for index in range(start + 2, len(lines) - 1):
+        if re.fullmatch(r"\d+\. .+", lines[index]) and re.fullmatch(r"=+", lines[index + 1]):
+            end = index
+            break
+    return "\n".join(lines[:start] + new_lines + lines[end:]).rstrip() + "\n"
+
+
+def servo_section(inputs):
+    rows = read_rows(inputs["limits"])
+    servo = read_servo(inputs["servo"])
+    template = Path(inputs["template"]).read_text().splitlines()
+    if SERVO_HEADING not in template:
+        raise DatasheetError(f"no section {SERVO_HEADING!r} in the template")
+    start = template.index(SERVO_HEADING)
+    section = template[start:]
+    for index in range(start + 2, len(template) - 1):
+        if re.fullmatch(r"\d+\. .+", template[index]) and re.fullmatch(r"=+", template[index + 1]):
+            section = template[start:index]
+            break
+    return block(section, {"servo": servo_block(rows, servo)})
+
+
 def block(template_lines, blocks):
     out = []
     for line in template_lines:
@@ -538,6 +652,7 @@ def build(inputs):
     follower = read_follower(inputs["follower"])
     area = read_area(inputs["area"])
     crossings = read_crossings(inputs["crossings"])
+    servo = read_servo(inputs["servo"])
 
     blocks = {}
     corner_tables = []
@@ -562,6 +677,7 @@ def build(inputs):
     blocks["supply"] = supply_block(supply)
     blocks["headroom"] = headroom_block(headroom, x_offset_sigma(extracted))
     blocks["follower"] = follower_block(follower_overshoot(rows, extracted), follower)
+    blocks["servo"] = servo_block(rows, servo)
     blocks["crossings"] = table("Crossings", ["Crossing", "Bench", "Rows met", "Misses"],
                                 crossing_lines(crossings))
     blocks["mismatch"] = table("Mismatch runs", ["Run", "Row", "Verdict", "Worst sample"],
@@ -581,6 +697,9 @@ def main(argv=None):
     parser.add_argument("--follower", default="build/signoff/datasheet_follower")
     parser.add_argument("--area", default="build/signoff/vcii_core/report.json")
     parser.add_argument("--crossings", default="build/crossings")
+    parser.add_argument("--servo", default="build/signoff/datasheet_servo")
+    parser.add_argument("--section", choices=["servo"],
+                        help="rewrite only this section of the existing datasheet")
     parser.add_argument("--output", default="doc/datasheet.rst")
     args = parser.parse_args(argv)
     inputs = {
@@ -593,10 +712,14 @@ def main(argv=None):
         "follower": args.follower,
         "area": args.area,
         "crossings": args.crossings,
+        "servo": args.servo,
         "template": ROOT / "doc/datasheet.rst.in",
     }
     try:
-        text = build(inputs)
+        if args.section == "servo":
+            text = replace_section(Path(args.output).read_text(), SERVO_HEADING, servo_section(inputs))
+        else:
+            text = build(inputs)
     except DatasheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

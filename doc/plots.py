@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT))
 from sahtia_meas import raw, schedule  # noqa: E402
 
 RUNS = ROOT / "build" / "signoff" / "plots" / "spec"
+SERVO_RUNS = ROOT / "build" / "signoff" / "datasheet_servo" / "spec"
 DOC = ROOT / "doc"
 
 
@@ -80,8 +81,44 @@ def noise():
     fig.savefig(DOC / "noise_tt.png")
 
 
+def servo_ambient():
+    fig, axis = plt.subplots(figsize=(7, 3.2), dpi=90)
+    for name, label in (("xoff", "servo off"), ("xon", "servo on")):
+        data = raw.load(SERVO_RUNS / f"servo_curves/tt/servo_sweep_{name[1:]}.raw", [name])
+        axis.plot(data["i(i-sweep)"] * 1e6, data[name], lw=0.9, label=label)
+    axis.set_xlabel("DC current drawn from Y (uA)")
+    axis.set_ylabel("V(X) - VREF (mV)")
+    axis.set_title("X against ambient current, 16 kOhm, extracted core, tt", fontsize=9)
+    axis.grid(True, lw=0.3)
+    axis.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(DOC / "servo_ambient_tt.png")
+
+
+def servo_modes():
+    data = raw.load(SERVO_RUNS / "servo_modes/tt/servo_modes.raw", ["dx"])
+    fig, axis = plt.subplots(figsize=(7, 3.2), dpi=90)
+    axis.plot(data["time"] * 1e3, data["dx"], lw=0.8)
+    for edge, text in ((0.1, "SERVO low"), (0.4, "SERVO high"), (1.2, "code 00"), (1.6, "code 11")):
+        axis.axvline(edge, color="grey", lw=0.6, ls=":")
+        axis.text(edge + 0.01, 17, text, fontsize=8)
+    axis.set_ylim(-10, 20)
+    axis.set_xlabel("time (ms)")
+    axis.set_ylabel("V(X) - VREF (mV)")
+    axis.set_title("Servo mode changes, 16 kOhm, 20 uA drawn, extracted core, tt", fontsize=9)
+    axis.grid(True, lw=0.3)
+    fig.tight_layout()
+    fig.savefig(DOC / "servo_modes_tt.png")
+
+
 if __name__ == "__main__":
-    train()
-    response()
-    photons()
-    noise()
+    if sys.argv[1:] == ["servo"]:
+        servo_ambient()
+        servo_modes()
+    else:
+        train()
+        response()
+        photons()
+        noise()
+        servo_ambient()
+        servo_modes()

@@ -25,6 +25,7 @@ def inputs(**changes):
         "follower": CASE / "follower",
         "area": CASE / "report.json",
         "crossings": CASE / "crossings",
+        "servo": CASE / "servo",
         "template": CASE / "template.rst",
     }
     base.update(changes)
@@ -382,3 +383,94 @@ def test_follower_takes_larger_overshoot(order):
     entries = [(f"{corner} ", 1.0, "%") for corner in datasheet.CORNERS]
     entries += [("tt extra_load=0", 3.5, "%"), ("tt", 2.0, "%")][::order]
     assert datasheet.follower_overshoot(rows, {"follower_stability": entries})["tt"] == 3.5
+
+
+# -----------------------------------------------------------------------------
+# Servo section
+# -----------------------------------------------------------------------------
+
+def servo_table_line(text, first):
+    lines = text.splitlines()
+    start = lines.index(".. list-table:: Servo rows")
+    for index, line in enumerate(lines[start:], start=start):
+        if line == f"   * - {first}":
+            return [cell.strip().lstrip("*").strip()[2:] for cell in lines[index:index + 7]]
+    raise AssertionError(f"no line {first}")
+
+
+def test_servo_rows_worst_at_each_corner():
+    text = datasheet.build(inputs())
+    assert servo_table_line(text, "servo_baseline") == [
+        "servo_baseline", "-5 to 5 mV", "0.3", "0.45", "-0.6", "0.25", "mV"]
+    assert servo_table_line(text, "servo_power")[2:6] == ["0.04", "not run", "not run", "not run"]
+
+
+def test_servo_rows_in_both_orders(tmp_path):
+    folder = tmp_path / "servo"
+    shutil.copytree(CASE / "servo", folder)
+    lines = (folder / "spec" / "values.csv").read_text().splitlines()
+    (folder / "spec" / "values.csv").write_text("\n".join([lines[0]] + lines[:0:-1]) + "\n")
+    text = datasheet.build(inputs(servo=folder))
+    assert servo_table_line(text, "servo_baseline")[2:6] == ["0.3", "0.45", "-0.6", "0.25"]
+
+
+def test_servo_curves_and_modes():
+    text = datasheet.build(inputs())
+    assert "   * - slow_cold\n     - 0.6\n     - 0.8\n     - 2\n     - 161\n     - 321\n     - 481\n" \
+           "     - -10\n     - 29" in text
+    assert "   * - fast_hot\n     - 630\n" in text
+    assert "   * - slow_hot\n     - 0.9\n     - 332\n     - 602\n     - 7\n     - 10\n     - 3.1\n" in text
+
+
+def test_servo_log_missing_fails(tmp_path):
+    folder = tmp_path / "servo"
+    shutil.copytree(CASE / "servo", folder)
+    (folder / "spec" / "servo_modes" / "fast_hot" / "run.log").unlink()
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.build(inputs(servo=folder))
+
+
+def test_servo_figure_garbled_fails(tmp_path):
+    folder = tmp_path / "servo"
+    shutil.copytree(CASE / "servo", folder)
+    log = folder / "spec" / "servo_curves" / "tt" / "run.log"
+    log.write_text(log.read_text().replace("low_corner_hz = 600", "low_corner_hz = nan"))
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.build(inputs(servo=folder))
+
+
+def test_servo_row_never_run_fails(tmp_path):
+    folder = tmp_path / "servo"
+    shutil.copytree(CASE / "servo", folder)
+    values = folder / "spec" / "values.csv"
+    values.write_text("".join(line for line in values.read_text().splitlines(keepends=True)
+                              if not line.startswith("servo_power")))
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.build(inputs(servo=folder))
+
+
+def test_servo_section_replaced_alone():
+    old = "Head\n\n12. Other\n=========\n\nkeep\n\n13. Servo mode\n==============\n\nold\n\n" \
+          "14. Last\n========\n\ntail\n"
+    new = datasheet.replace_section(old, "13. Servo mode", ["13. Servo mode", "==============", "", "new", ""])
+    assert "old" not in new
+    assert new.index("keep") < new.index("new") < new.index("tail")
+
+
+def test_servo_section_appended_when_absent():
+    old = "Head\n\n12. Other\n=========\n\nkeep\n"
+    new = datasheet.replace_section(old, "13. Servo mode", ["13. Servo mode", "==============", "", "new"])
+    assert new.endswith("keep\n\n13. Servo mode\n==============\n\nnew\n")
+
+
+def test_servo_section_from_template():
+    lines = datasheet.servo_section(inputs())
+    assert lines[0] == "13. Servo mode"
+    assert any(line.startswith(".. list-table:: Servo rows") for line in lines)
+
+
+def test_servo_section_needs_its_heading(tmp_path):
+    template = tmp_path / "template.rst"
+    template.write_text("{{servo}}\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.servo_section(inputs(template=template))

@@ -62,3 +62,17 @@ figure  = "noise.in_rms_ua"
 max     = 0.75
 unit    = "uA"
 stretch = true
+
+[[spec]]
+name   = "servo_baseline"
+figure = "servo_dc.baseline_shift_mv"
+min    = -5
+max    = 5
+unit   = "mV"
+
+[[spec]]
+name    = "servo_power"
+figure  = "servo_power.added_mw"
+max     = 0.15
+unit    = "mW"
+corners = ["tt"]
