@@ -27,9 +27,9 @@ set ambv = "$&ambset"
 let x0 = v(xh.xdut.x)
 let xoff = (v(xh.xdut.x) - v(xh.vref))*1000
 let vc0 = v(xh.xdut.xservo.vc)
-* Actuator current from the degeneration voltage over its nominal 10 kOhm,
+* Actuator current from the degeneration voltage over its nominal 7.5 kOhm,
 * so it reads high at resistors low and low at resistors high.
-let ia0 = (v(xh.xdut.xservo.vs))/10k*1e6
+let ia0 = (v(xh.xdut.xservo.vs))/7.5k*1e6
 set x0v = "$&x0"
 echo "x_offset_mv = $&xoff"
 echo "vc_rest_v = $&vc0"
@@ -44,7 +44,7 @@ alter Iamb dc = $ambv
 op
 let dx = (v(xh.xdut.x) - $x0v)*1000
 let vc1 = v(xh.xdut.xservo.vc)
-let ia1 = (v(xh.xdut.xservo.vs))/10k*1e6
+let ia1 = (v(xh.xdut.xservo.vs))/7.5k*1e6
 echo "baseline_shift_mv = $&dx"
 echo "vc_ambient_v = $&vc1"
 echo "actuator_ambient_ua = $&ia1"

@@ -103,8 +103,9 @@ XMLC2  vc    d1    d2l  VSS  sky130_fd_pr__nfet_01v8 w=15   l=1    nf=2 ad=2.175
 * Integrating capacitor
 * PMOS in accumulation, its well on VSS, so VC is referred to ground and
 * the capacitance holds over the 0.3 to 0.9 V that VC spans.
-XMC1   VSS   vc    VSS  VSS  sky130_fd_pr__pfet_01v8 w=40   l=12   nf=4 ad=2.9 as=5.8 pd=42.9 ps=85.8   $ 8 pF in two
+XMC1   VSS   vc    VSS  VSS  sky130_fd_pr__pfet_01v8 w=40   l=12   nf=4 ad=2.9 as=5.8 pd=42.9 ps=85.8   $ 10 pF in three
 XMC2   VSS   vc    VSS  VSS  sky130_fd_pr__pfet_01v8 w=40   l=12   nf=4 ad=2.9 as=5.8 pd=42.9 ps=85.8
+XMC3   VSS   vc    VSS  VSS  sky130_fd_pr__pfet_01v8 w=20   l=12   nf=2 ad=1.45 as=2.9 pd=21.45 ps=42.9
 
 * Hold switch
 XMHN   ag    sv    vc   VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -114,15 +115,16 @@ XMHD   ag    svn   VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.12 as=0.
 * -----------------------------------------------------------------------------
 * Actuator and fixed sink at Y
 * -----------------------------------------------------------------------------
-* The actuator is an NMOS with 10 kOhm of source degeneration, whose drain
+* The actuator is an NMOS with 7.5 kOhm of source degeneration, whose drain
 * current a PMOS mirror sources into Y. The degeneration is res_high_po,
 * like the gain string, so the loop gain follows their ratio.
 
-XMVI   pg    ag    vs   VSS  sky130_fd_pr__nfet_01v8 w=20   l=1    nf=2 ad=2.9 as=5.8 pd=22.9 ps=45.8
-XRSA   vs    vs1   VSS  sky130_fd_pr__res_high_po w=1.41 l=20.5                                       $ two 5 kOhm units
+XMVI   pg    ag    vs   VSS  sky130_fd_pr__nfet_01v8 w=40   l=1    nf=4 ad=5.8 as=8.7 pd=45.16 ps=67.74 $ low VGS, so VC stays below the pair's ceiling hot
+XRSA   vs    vs1   VSS  sky130_fd_pr__res_high_po w=1.41 l=20.5                                       $ three 5 kOhm units, 7.5 kOhm
 XRSB   vs1   VSS   VSS  sky130_fd_pr__res_high_po w=1.41 l=20.5
-XMAD   pg    pg    VDD  VDD  sky130_fd_pr__pfet_01v8 w=40   l=2    nf=4 ad=5.8 as=8.7 pd=42.32 ps=63.48  $ 80 um2 for low flicker at Y
-XMAO   Y     pg    VDD  VDD  sky130_fd_pr__pfet_01v8 w=40   l=2    nf=4 ad=5.8 as=8.7 pd=42.32 ps=63.48
+XRSC   vs1   VSS   VSS  sky130_fd_pr__res_high_po w=1.41 l=20.5
+XMAD   pg    pg    VDD  VDD  sky130_fd_pr__pfet_01v8 w=80   l=1    nf=8 ad=11.6 as=14.5 pd=84.64 ps=105.8 $ 80 um2 for low flicker at Y, W/L 80 for headroom
+XMAO   Y     pg    VDD  VDD  sky130_fd_pr__pfet_01v8 w=80   l=1    nf=8 ad=11.6 as=14.5 pd=84.64 ps=105.8
 XMAU   pg    sv    VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42     $ mirror off
 
 XMFS   Y     nsk   VSS  VSS  sky130_fd_pr__nfet_01v8 w=12   l=3    nf=2 ad=1.74 as=3.48 pd=13.16 ps=26.32 $ 8 uA, W/L of 4/5 of an NB unit
