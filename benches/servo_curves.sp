@@ -36,7 +36,7 @@ echo "low_corner_hz = $&fl"
 write servo_ac.raw v(z)
 
 * X against ambient, servo on and off
-dc Iamb -20u 50u 0.5u
+dc Iamb -20u 100u 0.5u
 let xon = (v(xh.xdut.x) - v(xh.vref))*1000
 meas dc range_low when xon=-5 cross=1
 meas dc range_high when xon=5 cross=LAST
@@ -52,7 +52,7 @@ meas dc x_on_30u find xon at=30u
 set x_on_30uv = "$&x_on_30u"
 write servo_sweep_on.raw xon
 alter Vsv dc = 0
-dc Iamb -20u 50u 0.5u
+dc Iamb -20u 100u 0.5u
 let xoff = (v(xh.xdut.x) - v(xh.vref))*1000
 meas dc x_off_10u find xoff at=10u
 set x_off_10uv = "$&x_off_10u"

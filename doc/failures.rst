@@ -475,3 +475,21 @@ Symptom. With the servo's sense device XMSX drawn in the core under the lower en
 Cause. The extracted core has one device more, so the fixed-seed mismatch run draws other samples for the same devices. The X offset at slow_cold had only 0.1 mV of margin (note 1.35), and a new draw moved it by 0.9 mV. No run separated the draw from any electrical effect of the off device.
 
 Fix. None yet. The drawing is taken out again and the device stays in the servo's schematic on the core's X port, which ``signoff/pending`` lists. The X offset margin without the servo must grow before the core changes again.
+
+1.42 Servo offset growing with the ambient current
+--------------------------------------------------
+
+Symptom. With SERVO high the systematic X offset was 2.4 mV at tt with no ambient light and 4.4 mV with 20 uA drawn, and the datasheet's mode-change bench (``servo_modes``) showed a 12 mV step at X when the fast acquire ended, and a 23 mV step when the code returned from 00 to 11, each decaying over about 0.4 ms (``signoff sim signoff/sahtia.toml servo_modes --corner tt --schematic``).
+
+Cause. The integrator's NMOS mirror load had an output conductance ten times the input pair's (1.6e-10 against 1.3e-11 S at tt), so the transconductor's gain was about 150 and its input moved by the change of VC over 150 as the actuator took more current. The servo holds the voltage at X, so that offset over 2 kOhm is a current that reads eight times larger at 16 kOhm after a code change. The acquire current stopped at once, and the load's gate charge, about 1.4 pF moving by about 120 mV, passed to the integrating capacitor.
+
+Fix. Each load device sits under a device of 30 times its W/L on the same gate (a self cascode), and the acquire current fades out over about 0.1 ms through a PMOS whose gate is the timer ramp. The offset is 0.39 mV at tt with no ambient light and 0.59 mV with 20 uA, the acquire-end step 5 mV and the code-change step 8 mV (same bench, same corner). A different cascode, with a diode that lifts the load's gate, was tried in parallel and not kept, because the self cascode needs no bias.
+
+1.43 Servo correction range short of 30 uA
+------------------------------------------
+
+Symptom. The DC sweep of ``servo_curves`` at 16 kOhm kept X within 5 mV of VREF only up to 25.5 uA at slow_cold and 26.5 uA at slow_hot, against the plan's 30 uA.
+
+Cause. At slow_cold the actuator mirror's diode at W/L 20 needed 1.29 V of source-gate voltage at 33 uA, which left the actuator NMOS 0.09 V of drain-source voltage, in triode. With the mirror at W/L 80, slow_hot ran out instead, because VC then had to rise past 1.25 V, where the transconductor's output meets its tail at 1.29 V.
+
+Fix. The mirror is W/L 80 at the same 80 um2, the actuator NMOS is twice as wide and its degeneration is 7.5 kOhm. The loop gain rose by that, so the integrating capacitor is 10 pF. The range then reaches 48 uA at slow_cold and 44 uA at slow_hot (schematic), and every servo row still holds at the four corners, with the crossover between 0.44 and 0.78 kHz.
