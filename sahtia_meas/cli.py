@@ -10,11 +10,13 @@ import numpy as np
 
 from . import MeasureError, analysis, raw, schedule, stimulus
 from .bandwidth import bw_3db, x_pole_capacitance
-from .pulse import baseline, peak, settle_time
+from .pulse import baseline, peak, settle_time, settle_within
 
 NS = schedule.NS
 SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
-TIME_PATTERN = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)([fpnum]?)s?$", re.I)
+NUMBER = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)([fpnum]?)"
+TIME_PATTERN = re.compile(f"^{NUMBER}s?$", re.I)
+VOLT_PATTERN = re.compile(f"^{NUMBER}v?$", re.I)
 
 
 def time_value(text):
@@ -22,6 +24,14 @@ def time_value(text):
     match = TIME_PATTERN.match(text.strip())
     if not match:
         raise argparse.ArgumentTypeError(f"not a time: {text!r}")
+    return float(match.group(1)) * SCALES[match.group(2).lower()]
+
+
+def volt_value(text):
+    """Volts from a SPICE-style level such as 5m, 5mV or 0.005."""
+    match = VOLT_PATTERN.match(text.strip())
+    if not match:
+        raise argparse.ArgumentTypeError(f"not a voltage: {text!r}")
     return float(match.group(1)) * SCALES[match.group(2).lower()]
 
 
@@ -136,6 +146,29 @@ def run_startup(options):
     print_figure("peak_ratio", height / schedule.target_peak(options.code))
 
 
+def run_settle(options):
+    vectors = [vector_name(options.node), vector_name(options.ref)]
+    data = raw.load(options.raw, vectors)
+    if "time" not in data:
+        raise MeasureError(f"{options.raw} is not a transient run")
+    t = data["time"]
+    stop = t[-1] if options.stop is None else options.stop
+    if not options.band > 0:
+        raise MeasureError(f"the band must be above 0 V, not {options.band:g} V")
+
+    # node less reference, sample by sample
+    difference = data[vectors[0]] - data[vectors[1]]
+    seconds, state = settle_within(t, difference, options.start, stop, 0.0, options.band)
+    band = f"{options.band * 1e3:g} mV of {options.ref}"
+    if state == "never":
+        raise MeasureError(f"{options.node} is never within {band} from "
+                           f"{options.start * 1e6:g} to {stop * 1e6:g} us")
+    if state == "outside":
+        raise MeasureError(f"{options.node} is not within {band} at {stop * 1e6:g} us, "
+                           f"the end of the window, so it has not settled")
+    print_figure(options.name, seconds * 1e6)
+
+
 def run_analysis(options):
     t, v = load_transient(options.raw, options.node)
     measure = analysis.chain if options.command == "chain" else analysis.chain_train
@@ -225,6 +258,19 @@ def build_parser():
                          help="settling band as a fraction of the peak (0.01)")
     command.add_argument("--name", default="settle_ns")
     command.set_defaults(run=run_recovery)
+
+    command = commands.add_parser("settle", help="time in us until a node stays near a reference")
+    command.add_argument("raw")
+    command.add_argument("--node", default="x")
+    command.add_argument("--ref", default="vref", help="reference node the band is centred on")
+    command.add_argument("--start", type=time_value, required=True,
+                         help="settling is counted from here")
+    command.add_argument("--band", type=volt_value, required=True,
+                         help="half width of the band about the reference, in volts (5m)")
+    command.add_argument("--stop", type=time_value,
+                         help="end of the settling window (the end of the run)")
+    command.add_argument("--name", default="settle_us")
+    command.set_defaults(run=run_settle)
 
     for name in ("chain", "chain_train"):
         command = commands.add_parser(name, help=f"figures of the {name} bench")

@@ -59,6 +59,32 @@ def outside_band(t, v, start, stop, low, high):
     return float(max(above, below, 0.0))
 
 
+def settle_within(t, v, start, stop, base, band):
+    """Seconds after start until |v - base| stays within band up to stop.
+
+    Returns (seconds, state). The state is "settled", "outside" when v is
+    out of the band at stop, or "never" when no sample from start to stop
+    lies in it; both of the latter come with stop - start, a lower bound.
+    """
+    if not (np.isfinite(band) and band > 0):
+        raise MeasureError(f"no settling band of {band:g}")
+    times, values = window(t, v, start, stop)
+    deviation = np.abs(values - base)
+    outside = np.nonzero(deviation > band)[0]
+    if outside.size == 0:
+        return 0.0, "settled"
+    if outside.size == times.size:
+        return float(stop - start), "never"
+    last = outside[-1]
+    if last == times.size - 1:
+        return float(stop - start), "outside"
+
+    # crossing back into the band, between the last sample out and the next
+    high, low = deviation[last], deviation[last + 1]
+    crossing = times[last] + (times[last + 1] - times[last]) * (high - band) / (high - low)
+    return float(crossing - start), "settled"
+
+
 def settle_time(t, v, t_end, base, peak, stop, fraction=0.01):
     """Seconds after t_end until |v - base| stays within fraction x |peak| up to stop.
 
@@ -68,16 +94,5 @@ def settle_time(t, v, t_end, base, peak, stop, fraction=0.01):
     band = fraction * abs(peak)
     if not (np.isfinite(band) and band > 0):
         raise MeasureError(f"no settling band for a peak of {peak:g}")
-    times, values = window(t, v, t_end, stop)
-    deviation = np.abs(values - base)
-    outside = np.nonzero(deviation > band)[0]
-    if outside.size == 0:
-        return 0.0, True
-    last = outside[-1]
-    if last == times.size - 1:
-        return float(stop - t_end), False
-
-    # crossing back into the band, between the last sample out and the next
-    high, low = deviation[last], deviation[last + 1]
-    crossing = times[last] + (times[last + 1] - times[last]) * (high - band) / (high - low)
-    return float(crossing - t_end), True
+    seconds, state = settle_within(t, v, t_end, stop, base, band)
+    return seconds, state == "settled"

@@ -89,12 +89,20 @@ XMA2   tail  psv   a0   VDD  sky130_fd_pr__pfet_01v8 w=1    l=20   ad=0.29 as=0.
 
 XMI1   d1    XFS   tail VDD  sky130_fd_pr__pfet_01v8 w=8    l=8    nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 XMI2   vc    VF    tail VDD  sky130_fd_pr__pfet_01v8 w=8    l=8    nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
-XML1   d1    d1    VSS  VSS  sky130_fd_pr__nfet_01v8 w=6    l=12   nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XML2   vc    d1    VSS  VSS  sky130_fd_pr__nfet_01v8 w=6    l=12   nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XML1   n1    n1    VSS  VSS  sky130_fd_pr__nfet_01v8 w=6    l=12   nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XML2   n2    n1    VSS  VSS  sky130_fd_pr__nfet_01v8 w=6    l=12   nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* Load cascodes
+* The second diode lifts d1 to the middle of the range of vc, so the pair's
+* drains sit close together, and the cascodes hold the load's drains equal.
+* With a plain mirror the X offset grew with vc by 6 mV per volt, and 20 uA
+* drawn from Y left X 3.8 to 5.0 mV from VREF.
+XMLC1  d1    d1    n1   VSS  sky130_fd_pr__nfet_01v8 w=1    l=8    ad=0.29 as=0.29 pd=2.58 ps=2.58     $ W/L of 1/8 for a high VGS
+XMLC2  vc    d1    n2   VSS  sky130_fd_pr__nfet_01v8 w=1    l=8    ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Integrating capacitor
 * PMOS in accumulation, its well on VSS, so VC is referred to ground and
-* the capacitance holds over the 0.3 to 0.9 V that VC spans.
+* the capacitance holds over the 0.6 to 1.15 V that VC spans.
 XMC1   VSS   vc    VSS  VSS  sky130_fd_pr__pfet_01v8 w=40   l=12   nf=4 ad=2.9 as=5.8 pd=42.9 ps=85.8   $ 8 pF in two
 XMC2   VSS   vc    VSS  VSS  sky130_fd_pr__pfet_01v8 w=40   l=12   nf=4 ad=2.9 as=5.8 pd=42.9 ps=85.8
 
@@ -175,6 +183,8 @@ CwVF   VF    VSS  5f
 CwY    Y     VSS  20f    $ route to the core's Y port
 CwNSX  NSX   VSS  20f
 CwVC   vc    VSS  5f
+CwN1   n1    VSS  2f
+CwN2   n2    VSS  2f
 CwAG   ag    VSS  3f
 CwPG   pg    VSS  5f
 CwNSK  nsk   VSS  3f

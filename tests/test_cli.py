@@ -7,6 +7,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from sahtia_meas import stimulus
@@ -142,6 +143,84 @@ def test_startup_op_must_be_one_point():
     assert_failed(run("startup", CASES / "startup_rc.raw", CASES / "startup_rc.raw"))
 
 
+# ngspice decays of 100 us from 100 mV toward a 0.5 V reference
+SETTLE = ["--start", "100u", "--band", "5m"]
+SETTLE_US = 100 * np.log(20)
+
+
+@pytest.mark.parametrize("node", ["x", "xlow"])
+def test_settle(node):
+    done = run("settle", CASES / "settle_rc.raw", "--node", node, *SETTLE)
+    assert done.returncode == 0, done.stderr
+    assert figures(done.stdout) == {"settle_us": pytest.approx(SETTLE_US, rel=0.01)}
+
+
+def test_settle_in_a_wider_band():
+    done = run("settle", CASES / "settle_rc.raw", "--start", "100u", "--band", "10mV")
+    assert figures(done.stdout) == {"settle_us": pytest.approx(100 * np.log(10), rel=0.01)}
+
+
+def test_settle_from_a_later_start():
+    done = run("settle", CASES / "settle_rc.raw", "--start", "200u", "--band", "5m")
+    assert figures(done.stdout) == {"settle_us": pytest.approx(SETTLE_US - 100, rel=0.01)}
+
+
+def test_settle_counts_the_last_exit():
+    done = run("settle", CASES / "settle_rc.raw", "--node", "xover", *SETTLE)
+    assert done.returncode == 0, done.stderr
+    # the bump's falling edge, 20 mV over 20 us, meets the decay's tail at 5 mV
+    t = 520 + np.linspace(0, 20, 200001)
+    deviation = 100 * np.exp(-(t - 100) / 100) + 20 * (540 - t) / 20
+    expected = t[np.argmax(deviation <= 5)] - 100
+    assert 430 < expected < 440
+    assert figures(done.stdout) == {"settle_us": pytest.approx(expected, rel=0.01)}
+
+
+def test_settle_within_a_window():
+    done = run("settle", CASES / "settle_rc.raw", "--node", "xover", *SETTLE, "--stop", "480u")
+    assert figures(done.stdout) == {"settle_us": pytest.approx(SETTLE_US, rel=0.01)}
+
+
+def test_settle_never_entered():
+    done = run("settle", CASES / "settle_rc.raw", "--node", "xnever", *SETTLE)
+    assert_failed(done)
+    assert "never within 5 mV of vref" in done.stderr
+
+
+def test_settle_out_at_the_end():
+    done = run("settle", CASES / "settle_rc.raw", "--node", "xleave", *SETTLE)
+    assert_failed(done)
+    assert "not within 5 mV of vref at 700 us" in done.stderr
+
+
+def test_settle_out_at_the_window_end():
+    # in the band from 400 us, out again on the bump
+    done = run("settle", CASES / "settle_rc.raw", "--node", "xover", *SETTLE, "--stop", "520u")
+    assert_failed(done)
+    assert "not within 5 mV of vref at 520 us" in done.stderr
+
+
+def test_settle_window_past_the_run():
+    assert_failed(run("settle", CASES / "settle_rc.raw", *SETTLE, "--stop", "1m"))
+
+
+@pytest.mark.parametrize("band", ["0", "-5m", "5mA", "x"])
+def test_settle_bad_band(band):
+    done = run("settle", CASES / "settle_rc.raw", "--start", "100u", "--band", band)
+    assert done.returncode != 0
+    assert " = " not in done.stdout
+
+
+def test_settle_missing_reference():
+    done = run("settle", CASES / "settle_rc.raw", *SETTLE, "--ref", "absent")
+    assert_failed(done)
+    assert "no vector v(absent)" in done.stderr
+
+
+def test_settle_of_an_ac_sweep():
+    assert_failed(run("settle", CASES / "one_pole_ac.raw", "--node", "z", "--ref", "z", *SETTLE))
+
+
 def test_ratio():
     done = run("ratio", CASES / "rc_pulse.raw", "--node", "z",
                "--single", "100n", "--double", "400n", "--width", "200n")
@@ -205,6 +284,7 @@ COMMANDS = {
     "startup": ("startup_rc.raw", [CASES / "startup_rc_op.raw"]),
     "ratio": ("rc_pulse.raw", ["--single", "100n", "--double", "400n", "--width", "200n"]),
     "recovery": ("rc_pulse.raw", ["--start", "100n", "--end", "132n", "--stop", "395n"]),
+    "settle": ("settle_rc.raw", ["--start", "100u", "--band", "5m"]),
     "chain": ("chain.raw", []),
     "chain_train": ("chain_train.raw", []),
 }
@@ -220,6 +300,15 @@ def assert_failed(done):
 def test_missing_raw(command, tmp_path):
     source, options = COMMANDS[command]
     assert_failed(run(command, tmp_path / source, *options))
+
+
+@pytest.mark.parametrize("command", COMMANDS)
+def test_empty_raw(command, tmp_path):
+    source, options = COMMANDS[command]
+    (tmp_path / source).write_bytes(b"")
+    done = run(command, tmp_path / source, *options)
+    assert_failed(done)
+    assert "no ngspice raw header" in done.stderr
 
 
 @pytest.mark.parametrize("command", COMMANDS)

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from sahtia_meas import MeasureError, raw
-from sahtia_meas.pulse import baseline, largest_deviation, peak, settle_time
+from sahtia_meas.pulse import baseline, largest_deviation, peak, settle_time, settle_within
 
 CASES = Path(__file__).parent / "cases"
 NS = 1e-9
@@ -131,6 +131,39 @@ def test_settled_from_the_start():
 def test_no_band_for_a_zero_peak():
     with pytest.raises(MeasureError, match="no settling band"):
         settle_time(T, np.zeros_like(T), 100 * NS, 0.0, 0.0, 900 * NS)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settle_within_a_band_in_volts(sign):
+    v = decay(sign * 0.1, 20 * NS, 100 * NS, base=0.5)
+    seconds, state = settle_within(T, v, 100 * NS, 900 * NS, 0.5, 0.005)
+    assert state == "settled"
+    assert seconds == pytest.approx(np.log(20) * 20 * NS, rel=0.01)
+
+
+def test_settle_within_never_entered():
+    v = decay(0.1, 20 * NS, 100 * NS, base=0.52)
+    assert settle_within(T, v, 100 * NS, 900 * NS, 0.5, 0.005) == (pytest.approx(800 * NS),
+                                                                    "never")
+
+
+def test_settle_within_out_at_the_end():
+    v = decay(0.1, 20 * NS, 100 * NS, base=0.5) + 0.02 * (T > 800 * NS)
+    assert settle_within(T, v, 100 * NS, 900 * NS, 0.5, 0.005) == (pytest.approx(800 * NS),
+                                                                    "outside")
+
+
+def test_settle_within_counts_the_last_exit():
+    v = decay(0.1, 20 * NS, 100 * NS) + bump(0.02, 400 * NS, width=2 * NS)
+    seconds, state = settle_within(T, v, 100 * NS, 900 * NS, 0.0, 0.005)
+    assert state == "settled"
+    assert 300 * NS < seconds < 305 * NS
+
+
+@pytest.mark.parametrize("band", [0.0, -0.005, np.nan])
+def test_settle_within_needs_a_band(band):
+    with pytest.raises(MeasureError, match="no settling band"):
+        settle_within(T, np.zeros_like(T), 100 * NS, 900 * NS, 0.0, band)
 
 
 # -----------------------------------------------------------------------------

@@ -8,7 +8,7 @@ PYTHON  ?= python3
 NGSPICE ?= ngspice
 ROOT    := ../..
 
-RAWS    := one_pole_ac.raw one_pole_fast_ac.raw rc_pulse.raw startup_rc.raw \
+RAWS    := one_pole_ac.raw one_pole_fast_ac.raw rc_pulse.raw startup_rc.raw settle_rc.raw \
            resistor_noise_16k.raw resistor_noise_4k.raw \
            chain.raw chain_train.raw
 ASCII   := rc_pulse_ascii.raw one_pole_ac_ascii.raw
@@ -20,6 +20,9 @@ DAMAGED := $(foreach sweep,$(SWEEPS),$(foreach damage,$(DAMAGES),$(sweep)_$(dama
            startup_rc_op_truncated.raw startup_rc_op_short.raw
 
 all: $(RAWS) $(ASCII) $(X_POLES) $(DAMAGED)
+
+# A failed run must not leave an empty file that counts as made.
+.DELETE_ON_ERROR:
 
 %_stimulus.spice: $(wildcard $(ROOT)/sahtia_meas/*.py)
 	cd $(ROOT) && $(PYTHON) -m sahtia_meas stimulus $* > tests/cases/$@
