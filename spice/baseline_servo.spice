@@ -102,7 +102,7 @@ XMLC2  vc    d1    d2l  VSS  sky130_fd_pr__nfet_01v8 w=15   l=1    nf=2 ad=2.175
 
 * Integrating capacitor
 * PMOS in accumulation, its well on VSS, so VC is referred to ground and
-* the capacitance holds over the 0.3 to 0.9 V that VC spans.
+* the capacitance holds over the 0.6 to 1.2 V that VC spans.
 XMC1   VSS   vc    VSS  VSS  sky130_fd_pr__pfet_01v8 w=40   l=12   nf=4 ad=2.9 as=5.8 pd=42.9 ps=85.8   $ 10 pF in three
 XMC2   VSS   vc    VSS  VSS  sky130_fd_pr__pfet_01v8 w=40   l=12   nf=4 ad=2.9 as=5.8 pd=42.9 ps=85.8
 XMC3   VSS   vc    VSS  VSS  sky130_fd_pr__pfet_01v8 w=20   l=12   nf=2 ad=1.45 as=2.9 pd=21.45 ps=42.9
