@@ -10,7 +10,8 @@ STIMULI := benches/chain_stimulus.inc benches/chain_train_stimulus.inc
 BENCHES := transimpedance bandwidth bandwidth_ratio noise two_photon recovery power shift_loop \
            chain chain_train boost_loop follower_step startup y_impedance supply_rejection
 
-.PHONY: all stimulus layout logic sim plots datasheet crossings mismatch test pytest signoff clean model model-fit model-sweep model-train
+.PHONY: all stimulus layout logic sim plots datasheet crossings mismatch test pytest signoff clean model model-fit model-sweep model-train \
+        servo-train servo-ambient
 
 all: stimulus layout logic model
 
@@ -86,6 +87,27 @@ model-sweep: model-fit
 
 model-train: model-fit
 	$(PYTHON) -m sahtia_model train $(MODEL_FIT)
+
+# Servo runs outside CI, written to doc/servo_runs.rst
+# A missed row (the ambient bench with the servo off) still writes its run, so
+# the record reads the runs and fails on any that is missing or garbled.
+SERVO_TRAIN   := build/signoff/servo_train
+SERVO_AMBIENT := build/signoff/servo_ambient
+SERVO_JOBS    ?= 2
+
+servo-train: all
+	rm -rf $(SERVO_TRAIN) $(SERVO_TRAIN).log
+	signoff sim signoff/sahtia.toml servo_train --corner tt --schematic --at gain=3 -j 1 \
+	    --out $(SERVO_TRAIN) > $(SERVO_TRAIN).log 2>&1; status=$$?; cat $(SERVO_TRAIN).log; \
+	    echo "signoff sim exit status $$status"
+	$(PYTHON) doc/servo_runs.py
+
+servo-ambient: all
+	rm -rf $(SERVO_AMBIENT) $(SERVO_AMBIENT).log
+	signoff sim signoff/sahtia.toml servo_ambient --corner tt,slow_cold,slow_hot,fast_hot \
+	    --at gain=0,1,2,3 --at servo=0,1 -j $(SERVO_JOBS) --out $(SERVO_AMBIENT) > $(SERVO_AMBIENT).log 2>&1; \
+	    status=$$?; cat $(SERVO_AMBIENT).log; echo "signoff sim exit status $$status"
+	$(PYTHON) doc/servo_runs.py
 
 # Runs outside CI, written to doc/crossings.rst
 crossings: all

@@ -11,6 +11,7 @@ import numpy as np
 from . import MeasureError, analysis, raw, schedule, stimulus
 from .bandwidth import bw_3db, x_pole_capacitance
 from .pulse import baseline, peak, settle_time
+from .train import train_baseline
 
 NS = schedule.NS
 SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
@@ -136,6 +137,34 @@ def run_startup(options):
     print_figure("peak_ratio", height / schedule.target_peak(options.code))
 
 
+def run_train_baseline(options):
+    names = [vector_name(node) for node in
+             (options.node, options.ref, options.control, options.drawn, options.cell)]
+    data = raw.load(options.raw, names)
+    if "time" not in data:
+        raise MeasureError(f"{options.raw} is not a transient run")
+    result = train_baseline(data["time"], *(data[name] for name in names),
+                            options.start, options.period)
+    print_figure("periods", result["periods"])
+    print_figure("dc_current_ua", result["dc_current"] * 1e6)
+    print_figure("train_current_ua", result["train_current"] * 1e6)
+    print_figure("current_error_pct", (result["train_current"] / result["dc_current"] - 1) * 100)
+    print_figure("x_dc_mv", result["dc_level"] * 1e3)
+    print_figure("mean_shift_mv", result["mean_shift"] * 1e3)
+    print_figure("before_shift_mv", result["before_shift"] * 1e3)
+    print_figure("mean_shift_settled_mv", result["mean_shift_settled"] * 1e3)
+    print_figure("before_shift_settled_mv", result["before_shift_settled"] * 1e3)
+    print_figure("settling_left_mv", (result["mean_shift_settled"] - result["mean_shift"]) * 1e3)
+    print_figure("tau_us", result["tau"] * 1e6)
+    print_figure("control_shift_mv", result["control_shift"] * 1e3)
+    print_figure("control_shift_settled_mv", result["control_shift_settled"] * 1e3)
+    print_figure("control_drift_mv_per_ms", result["control_drift"])
+    print_figure("mean_drift_mv_per_ms", result["mean_drift"])
+    print_figure("before_drift_mv_per_ms", result["before_drift"])
+    print_figure("final_from_us", result["final_from"] * 1e6)
+    print_figure("fit_from_us", result["fit_from"] * 1e6)
+
+
 def run_analysis(options):
     t, v = load_transient(options.raw, options.node)
     measure = analysis.chain if options.command == "chain" else analysis.chain_train
@@ -225,6 +254,21 @@ def build_parser():
                          help="settling band as a fraction of the peak (0.01)")
     command.add_argument("--name", default="settle_ns")
     command.set_defaults(run=run_recovery)
+
+    command = commands.add_parser("train_baseline",
+                                  help="level of a node under a pulse train against DC")
+    command.add_argument("raw")
+    command.add_argument("--start", type=time_value, required=True,
+                         help="first pulse; the DC reference is taken before it")
+    command.add_argument("--period", type=time_value, required=True)
+    command.add_argument("--node", default="xh.xdut.x")
+    command.add_argument("--ref", default="xh.vref", help="reference node of --node")
+    command.add_argument("--control", default="xh.xdut.xservo.vc", help="integrator node")
+    command.add_argument("--drawn", default="i(@iamb[current])",
+                         help="DC current drawn until the train starts")
+    command.add_argument("--cell", default="i(@r.xh.xenv.xc1.rq[i])",
+                         help="current of the firing cell")
+    command.set_defaults(run=run_train_baseline)
 
     for name in ("chain", "chain_train"):
         command = commands.add_parser(name, help=f"figures of the {name} bench")

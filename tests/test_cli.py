@@ -7,6 +7,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from sahtia_meas import stimulus
@@ -188,6 +189,32 @@ def test_chain_train():
     assert len(found) == 1 + 4 * 3 + 3 * 3 + 2
 
 
+def test_train_baseline():
+    source, options = COMMANDS["train_baseline"]
+    done = run("train_baseline", CASES / source, *options)
+    assert done.returncode == 0, done.stderr
+    found = figures(done.stdout)
+    # 16 kOhm times 4.96 uA, and a level that settles by 54 mV with 30 us
+    assert found["periods"] == 1190
+    assert found["dc_current_ua"] == pytest.approx(4.96, rel=1e-6)
+    assert found["train_current_ua"] == pytest.approx(4.96, rel=1e-6)
+    assert found["x_dc_mv"] == pytest.approx(79.36, rel=1e-6)
+    assert found["mean_shift_settled_mv"] == pytest.approx(54, abs=0.01)
+    assert found["before_shift_settled_mv"] == pytest.approx(54 - 79.36, abs=0.01)
+    assert found["tau_us"] == pytest.approx(30, rel=1e-3)
+    assert found["control_shift_settled_mv"] == pytest.approx(-30, abs=0.01)
+    assert found["settling_left_mv"] == pytest.approx(
+        54 * 30 / 11.9 * (np.exp(-107.1 / 30) - np.exp(-119 / 30)), rel=1e-3)
+
+
+def test_train_baseline_without_the_control_node():
+    source, options = COMMANDS["train_baseline"]
+    options = [option if option != "vc" else "xyz" for option in options]
+    done = run("train_baseline", CASES / source, *options)
+    assert_failed(done)
+    assert "has no vector v(xyz)" in done.stderr
+
+
 @pytest.mark.parametrize("name", ["chain", "chain_train"])
 def test_stimulus(name):
     done = run("stimulus", name)
@@ -207,6 +234,10 @@ COMMANDS = {
     "recovery": ("rc_pulse.raw", ["--start", "100n", "--end", "132n", "--stop", "395n"]),
     "chain": ("chain.raw", []),
     "chain_train": ("chain_train.raw", []),
+    "train_baseline": ("train_rc.raw", ["--start", "1u", "--period", "100n", "--node", "x",
+                                        "--ref", "ref", "--control", "vc",
+                                        "--drawn", "i(@idc[current])",
+                                        "--cell", "i(@icell[current])"]),
 }
 
 
@@ -280,7 +311,7 @@ def test_garbled_header(command, tmp_path):
 @pytest.mark.parametrize("command", COMMANDS)
 def test_missing_vector(command):
     source, options = COMMANDS[command]
-    assert_failed(run(command, CASES / source, "--node", "absent", *options))
+    assert_failed(run(command, CASES / source, *options, "--node", "absent"))
 
 
 def test_transient_is_no_ac_sweep():

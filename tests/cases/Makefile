@@ -10,7 +10,7 @@ ROOT    := ../..
 
 RAWS    := one_pole_ac.raw one_pole_fast_ac.raw rc_pulse.raw startup_rc.raw \
            resistor_noise_16k.raw resistor_noise_4k.raw \
-           chain.raw chain_train.raw
+           chain.raw chain_train.raw train_rc.raw
 ASCII   := rc_pulse_ascii.raw one_pole_ac_ascii.raw
 X_POLES := $(foreach deck,x_pole x_pole_other x_pole_string,$(deck)_2k.raw $(deck)_16k.raw)
 STIMULI := chain_stimulus.spice chain_train_stimulus.spice
