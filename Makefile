@@ -12,7 +12,7 @@ BENCHES := transimpedance bandwidth bandwidth_ratio noise two_photon recovery po
 SERVO_BENCHES := servo_dc servo_loop servo_ambient servo_noise servo_power servo_curves servo_modes
 
 .PHONY: all stimulus layout logic sim plots datasheet datasheet-servo crossings mismatch test pytest signoff clean model model-fit model-sweep model-train \
-        servo-train servo-ambient
+        servo-train servo-ambient servo-settle-code00
 
 all: stimulus layout logic model
 
@@ -107,6 +107,14 @@ servo-train: all
 	rm -rf $(SERVO_TRAIN) $(SERVO_TRAIN).log
 	signoff sim signoff/sahtia.toml servo_train --corner tt --schematic --at gain=3 -j 1 \
 	    --out $(SERVO_TRAIN) > $(SERVO_TRAIN).log 2>&1; status=$$?; cat $(SERVO_TRAIN).log; \
+	    echo "signoff sim exit status $$status"
+	$(PYTHON) doc/servo_runs.py
+
+servo-settle-code00: all
+	rm -rf build/signoff/servo_settle_code00 build/signoff/servo_settle_code00.log
+	signoff sim signoff/sahtia.toml servo_settle --corner tt,slow_cold,slow_hot,fast_hot --at gain=0 \
+	    --at amb=0,20u -j $(SERVO_JOBS) --out build/signoff/servo_settle_code00 \
+	    > build/signoff/servo_settle_code00.log 2>&1; status=$$?; cat build/signoff/servo_settle_code00.log; \
 	    echo "signoff sim exit status $$status"
 	$(PYTHON) doc/servo_runs.py
 

@@ -134,3 +134,56 @@ def test_held_text_follows_the_figures():
 def test_limit_verdict_in_both_signs():
     assert servo_runs.verdict(4.9) == servo_runs.verdict(-4.9) == "within"
     assert servo_runs.verdict(5.1) == servo_runs.verdict(-5.1) == "outside"
+
+
+# -----------------------------------------------------------------------------
+# Settling at code 00
+# -----------------------------------------------------------------------------
+
+def settle_folder(tmp_path, monkeypatch, times, skip=None, name="{corner}_amb_{ambient}_gain_0.0"):
+    folder = tmp_path / "servo_settle_code00"
+    for corner in servo_runs.CORNERS:
+        for ambient in servo_runs.AMBIENTS:
+            if (corner, ambient) == skip:
+                continue
+            run = folder / "spec" / "servo_settle" / name.format(corner=corner, ambient=ambient)
+            run.mkdir(parents=True)
+            (run / "post.log").write_text(f"settle_us = {times(corner, ambient)}\n")
+            (run / "run.log").write_text("Total analysis time (seconds) = 95.2\n")
+    (tmp_path / "servo_settle_code00.log").write_text(
+        SIM_LINE.format("bias_tree, gain_decode, switch_driver, baseline_servo"))
+    monkeypatch.setattr(servo_runs, "SETTLE", folder)
+    return folder
+
+
+def test_settle_runs_read_with_verdicts(tmp_path, monkeypatch):
+    settle_folder(tmp_path, monkeypatch, lambda corner, ambient: 2100.0 if ambient == "20u" else 450.0)
+    settle = servo_runs.read_settle()
+    assert settle["runs"]["slow_hot", "20u"]["settle_us"] == 2100.0
+    assert settle["netlist"] == "extracted core"
+    text = "\n".join(servo_runs.settle_section(settle))
+    rows = [line.split() for line in text.splitlines() if line.strip().startswith("tt ")]
+    assert rows == [["tt", "0", "450.0", "met", "95"], ["tt", "20uA", "2100.0", "missed", "95"]]
+
+
+def test_settle_run_names_in_either_order(tmp_path, monkeypatch):
+    settle_folder(tmp_path, monkeypatch, lambda corner, ambient: 500.0,
+                  name="{corner}_gain_0_amb_{ambient}")
+    assert len(servo_runs.read_settle()["runs"]) == 8
+
+
+def test_every_settle_run_is_needed(tmp_path, monkeypatch):
+    settle_folder(tmp_path, monkeypatch, lambda corner, ambient: 500.0, skip=("fast_hot", "0"))
+    with pytest.raises(servo_runs.RecordError, match="fast_hot 0A"):
+        servo_runs.read_settle()
+
+
+def test_settle_at_code_11_is_not_taken(tmp_path, monkeypatch):
+    settle_folder(tmp_path, monkeypatch, lambda corner, ambient: 500.0,
+                  name="{corner}_amb_{ambient}_gain_3.0")
+    with pytest.raises(servo_runs.RecordError, match="unexpected"):
+        servo_runs.read_settle()
+
+
+def test_settle_section_when_not_run():
+    assert "Not run" in "\n".join(servo_runs.settle_section(None))
