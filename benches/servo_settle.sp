@@ -36,5 +36,6 @@ let xrunmv = (xrun - vref)*1000
 let xheldmv = (xheld - vref)*1000
 echo "x_run_mv = $&xrunmv"
 echo "x_held_mv = $&xheldmv"
+rusage time
 .endc
 .end

@@ -32,5 +32,6 @@ meas tran zbase avg v(z) from=2.045m to=2.0499m
 meas tran zpeak max v(z) from=2.05m to=2.0502m
 let pr = (zpeak - zbase)/(rnom[0]*16u)
 echo "peak_ratio = $&pr"
+rusage time
 .endc
 .end

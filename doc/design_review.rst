@@ -256,20 +256,20 @@ The fourth table holds the findings of the review of the drawn core, the model a
    * - 37
      - A weak integrator slews at about 0.5 V/ms, so it cannot settle in 2 ms after SERVO rises.
      - serious
-     - A transmission gate holds the capacitor when SERVO is low, and a fast-acquire current of 100 nA, 33 times the code 11 tail, runs for about 0.5 ms after SERVO rises or after power-up with SERVO high.
-     - The settling row after SERVO rises is not yet built and stands in ``signoff/pending``.
+     - A transmission gate holds the capacitor when SERVO is low, and a fast-acquire current of 100 nA, 33 times the code 11 tail, runs after SERVO rises or after power-up with SERVO high and fades out through a PMOS on the timer ramp between about 0.6 and 0.8 ms (failure 1.42).
+     - servo_settle, code 11, 0 and 20 uA, with the ambient stepped while SERVO is low. 47 to 711 us against 2 ms at the four corners. Code 00 is recorded by ``make servo-settle-code00``.
    * - 38
      - Power-up with SERVO high leaves the capacitor at an unknown level.
      - serious
      - The actuator is a degenerated NMOS, so a capacitor at VSS, as it starts, leaves the actuator off. The servo's bias line is taken from NB, so the integrator and its acquire timer start only when the bias tree has started. The locked start-up rows are judged with SERVO open.
-     - The servo start-up row is not yet built and stands in ``signoff/pending``.
+     - servo_startup and servo_startup_pulse, a 10 us supply ramp with SERVO high at 0 and 20 uA. X within 5 mV of VREF after 105 to 706 us, and the photon at 2.05 ms reads 0.731 to 1.097.
    * - 42
      - A unity-gain window of 0.2 to 3 kHz either settles slowly or removes a level change within one bit at 10 kbit/s.
      - moderate
      - The integrator tail is a stack of sixteen PMOS units whose bypasses scale it as one over the gain resistor, so the crossover holds over the codes, and the actuator's degeneration is res_high_po like the gain string.
-     - servo_loop_unity_gain and servo_loop_phase, schematic. 0.44 to 0.75 kHz and 88 to 93 degrees at codes 00 and 11 with 0 and 20 uA. The model's wander at 10 kbit/s is not yet run.
+     - servo_loop_unity_gain and servo_loop_phase, schematic. 0.44 to 0.78 kHz and 87 degrees or more at codes 00 and 11 with 0 and 20 uA. The planted fault ``servo_tail_bypass_on_code01`` halves the crossover at code 00 and is caught by servo_loop_unity_gain. The model's wander at 10 kbit/s is not yet run.
    * - 43
      - The millisecond rows could take about 80 minutes a corner at a 5 ns step.
      - moderate
-     - The loop, offset, baseline and transimpedance rows are AC and operating-point benches. The millisecond benches are not yet built.
-     - CPU time of the servo rows in the first CI run.
+     - The loop, offset, baseline and transimpedance rows are AC and operating-point benches. The two millisecond benches start from an operating point, take a largest step of 100 ns and save only X, VREF and Z.
+     - servo_settle and servo_startup take 70 to 110 s of CPU a run, about 21 CPU minutes for their 16 runs (README, section 3.3).

@@ -35,7 +35,7 @@ AMBIENT_COMMAND = ("signoff sim signoff/sahtia.toml servo_ambient "
                    "--out build/signoff/servo_ambient")
 
 SETTLE_COMMAND = ("signoff sim signoff/sahtia.toml servo_settle "
-                  "--corner tt,slow_cold,slow_hot,fast_hot --at gain=0 --at amb=0,20u -j 2 "
+                  "--corner tt,slow_cold,slow_hot,fast_hot --at gain=0 --at amb=0,20u "
                   "--out build/signoff/servo_settle_code00")
 SETTLE_LIMIT_US = 2000.0
 AMBIENTS = ["0", "20u"]
@@ -51,7 +51,7 @@ TRAIN_FIGURES = ["periods", "dc_current_ua", "train_current_ua", "current_error_
                  "before_drift_mv_per_ms", "final_from_us", "fit_from_us"]
 AMBIENT_RUN = re.compile(r"^(\w+?)_gain_(\d+)(?:\.0)?_servo_(\d+)(?:\.0)?$")
 AMBIENT_FIGURES = ["peak_ratio", "x_level_mv"]
-SETTLE_RUN = re.compile(r"^(\w+?)_(?:amb_(0|20u)_gain_0(?:\.0)?|gain_0(?:\.0)?_amb_(0|20u))$")
+SETTLE_RUN = re.compile(r"^(\w+?)_(?:amb_(0|20u)(?:\.0)?_gain_0(?:\.0)?|gain_0(?:\.0)?_amb_(0|20u)(?:\.0)?)$")
 
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 CPU = re.compile(r"^Total analysis time \(seconds\) = (\S+)")

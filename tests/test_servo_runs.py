@@ -166,9 +166,14 @@ def test_settle_runs_read_with_verdicts(tmp_path, monkeypatch):
     assert rows == [["tt", "0", "450.0", "met", "95"], ["tt", "20uA", "2100.0", "missed", "95"]]
 
 
-def test_settle_run_names_in_either_order(tmp_path, monkeypatch):
+@pytest.mark.parametrize("name", ["{corner}_gain_0_amb_{ambient}", "{corner}_amb_{ambient}.0_gain_0.0"])
+def test_settle_run_names_in_either_order(tmp_path, monkeypatch, name):
+    # signoff sim writes an ambient of 0 as 0.0 and keeps 20u as it is
     settle_folder(tmp_path, monkeypatch, lambda corner, ambient: 500.0,
-                  name="{corner}_gain_0_amb_{ambient}")
+                  name=name.replace("{ambient}.0", "{ambient}"))
+    runs = tmp_path / "servo_settle_code00" / "spec" / "servo_settle"
+    for run in runs.iterdir():
+        run.rename(run.with_name(run.name.replace("_amb_0_", "_amb_0.0_")))
     assert len(servo_runs.read_settle()["runs"]) == 8
 
 
