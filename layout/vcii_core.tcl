@@ -665,12 +665,15 @@ proc draw_pmos_mirror {} {
     box 0 0 0 0
 
     # device sizes
-    set mirror_w        280.0
+    set mirror_w        420.0
     set mirror_l        1.0
     set mirror_nf       14
     set cascode_w       60.0
     set cascode_l       0.35
     set cascode_nf      6
+    set res_w           5.73
+    set res_l           5.0
+    set dummy_res_w     0.69
 
     # each device is two units (ABBA) with a one-finger dummy at both row ends
     set mirror_finger   [expr {$mirror_w / $mirror_nf}]
@@ -693,11 +696,19 @@ proc draw_pmos_mirror {} {
     set right_edge [expr {$right_diff + 2.3}]
 
     # row edges
+    # The source resistors sit in a row of their own between the mirror and
+    # the supply rail, each over its own unit, with narrow shorted dummies
+    # over the dummy columns.
     set cascode_bottom 1.8
     set cascode_top    [expr {$cascode_bottom + $cascode_finger}]
     set mirror_bottom  [expr {$cascode_top + 1.57}]
     set mirror_top     [expr {$mirror_bottom + $mirror_finger}]
-    set top_edge       [expr {$mirror_top + 1.935}]
+    # A resistor's heads add 2.08 um at each end of its length.
+    set res_bottom     [expr {$mirror_top + 1.2}]
+    set res_y          [expr {$res_bottom + ($res_l + 4.16) / 2.0}]
+    set res_top        [expr {$res_bottom + $res_l + 4.16}]
+    set tap_top        [expr {$res_top + 0.8}]
+    set top_edge       [expr {$tap_top + 0.825}]
     set cascode_y      [expr {($cascode_bottom + $cascode_top) / 2.0}]
     set mirror_y       [expr {($mirror_bottom + $mirror_top) / 2.0}]
 
@@ -707,32 +718,48 @@ proc draw_pmos_mirror {} {
     pair_row pfet_01v8 {XMPD3 XMPAC_1 XMPBC_1 XMPBC_2 XMPAC_2 XMPD4} \
         $cascode_finger $cascode_l $cascode_unit_nf $columns $cascode_y
 
+    # source resistor row, A B B A over the units
+    foreach name {XRD1 XRSA1 XRSB1 XRSB2 XRSA2 XRD2} x $columns \
+            model [list 0p69 5p73 5p73 5p73 5p73 0p69] \
+            width [list $dummy_res_w $res_w $res_w $res_w $res_w $dummy_res_w] {
+        box 0 0 0 0
+        magic::gencell sky130::sky130_fd_pr__res_high_po_$model $name \
+            w $width l $res_l guard 0
+        select cell $name
+        lassign [box values] llx lly urx ury
+        move to [format %.3fum [expr {$x - ($urx - $llx) / 400.0}]] \
+                [format %.3fum [expr {$res_y - ($ury - $lly) / 400.0}]]
+        select clear
+    }
+
     # well and tap ring
-    pair_paint nwell 1.1 0 [expr {$right_diff + 1.25}] [expr {$mirror_top + 1.76}]
+    pair_paint nwell 1.1 0 [expr {$right_diff + 1.25}] [expr {$tap_top + 0.65}]
     set tap_left  1.3
     set tap_right [expr {$right_diff + 0.6}]
-    set tap_top   [expr {$mirror_top + 1.11}]
     pair_tap n $tap_left 0.3 [expr {$tap_right + 0.45}] 0.75
     pair_tap n $tap_left $tap_top [expr {$tap_right + 0.45}] [expr {$tap_top + 0.45}]
     pair_tap n $tap_left 0.3 [expr {$tap_left + 0.45}] [expr {$tap_top + 0.45}]
     pair_tap n $tap_right 0.3 [expr {$tap_right + 0.45}] [expr {$tap_top + 0.45}]
 
-    # The middle of a 20 um mirror row is over 15 um from the ring (latch-up
+    # The middle of a 30 um mirror row is over 15 um from the ring (latch-up
     # rule LU.3), so a tap between the B units reaches up to the top strip.
     set xb [expr {($x2 + $x3) / 2.0}]
     pair_tap n [expr {$xb - 0.225}] [expr {$mirror_bottom - 0.2}] [expr {$xb + 0.225}] [expr {$tap_top + 0.45}]
 
     # VDD rail and sheet
-    set tap_y [expr {$tap_top + 0.225}]
+    set tap_y     [expr {$tap_top + 0.225}]
+    set rail_low  [expr {$tap_top - 0.375}]
     pair_paint mcon   [expr {$tap_left + 0.3}] [expr {$tap_y - 0.085}] [expr {$tap_right + 0.15}] [expr {$tap_y + 0.085}]
-    pair_paint metal1 0 [expr {$mirror_top + 0.735}] $right_edge $top_edge
-    pair_paint metal2 0 [expr {$mirror_top - 1.5}] $right_edge $top_edge
+    pair_paint metal1 0 $rail_low $right_edge $top_edge
+    pair_paint metal2 0 $rail_low $right_edge $top_edge
     pair_paint via1   0.3 [expr {$tap_y - 0.13}] [expr {$right_edge - 0.3}] [expr {$tap_y + 0.13}]
 
     # dummies
+    # The dummy columns run up over the dummy resistors to the rail, which
+    # ties the dummy transistors and shorts the dummy resistors.
     foreach x [list $x0 $x5] {
         pair_paint metal1 [expr {$x - $mirror_dhalf + 0.03}] [expr {$mirror_bottom - 0.435}] \
-            [expr {$x + $mirror_dhalf - 0.03}] [expr {$mirror_top + 0.435}]
+            [expr {$x + $mirror_dhalf - 0.03}] $rail_low
         pair_paint metal1 [expr {$x - $cascode_dhalf + 0.03}] [expr {$cascode_bottom - 0.435}] \
             [expr {$x + $cascode_dhalf - 0.03}] [expr {$cascode_top + 0.435}]
         pair_via1 $x [expr {$mirror_top - 1.0}]
@@ -740,15 +767,33 @@ proc draw_pmos_mirror {} {
         pair_paint metal2 [expr {$x - 0.25}] [expr {$cascode_top - 1.0}] [expr {$x + 0.25}] [expr {$mirror_top - 1.0}]
     }
 
-    # mirror sources and drains
-    set a_y [expr {$mirror_top - 2.3}]
-    set b_y [expr {$mirror_top - 3.4}]
-    set vdd_y [expr {$mirror_top - 1.0}]
-    pair_unit_vias $columns $mirror_half $mirror_l $mirror_unit_nf $vdd_y $a_y $vdd_y $b_y
+    # source resistors, upper head on the rail, lower head down to the sources
+    set sb_y [expr {$mirror_top - 1.0}]
+    set sa_y [expr {$mirror_top - 2.1}]
+    foreach x [list $x1 $x2 $x3 $x4] line [list $sa_y $sb_y $sb_y $sa_y] {
+        pair_paint metal1 [expr {$x - $res_w / 2.0 + 0.02}] [expr {$res_top - 1.0}] \
+            [expr {$x + $res_w / 2.0 - 0.02}] $rail_low
+        pair_via1 $x [expr {$res_bottom + 1.0}]
+        pair_paint metal2 [expr {$x - 0.25}] [expr {$line - 0.3}] [expr {$x + 0.25}] [expr {$res_bottom + 1.0}]
+    }
+
+    # mirror sources at the top, drains at the bottom
+    # The B source line lies above the A source line and spans only the B
+    # units, so the A resistors pass it on their way down.
+    set a_y [expr {$mirror_bottom + 2.1}]
+    set b_y [expr {$mirror_bottom + 1.0}]
+    pair_unit_vias $columns $mirror_half $mirror_l $mirror_unit_nf $sa_y $a_y $sb_y $b_y
+    set last $mirror_unit_nf
+    set sa_left  [expr {[pair_stripe $x1 $mirror_half $mirror_l 0] - 0.2}]
+    set sa_right [expr {[pair_stripe $x4 $mirror_half $mirror_l $last] + 0.2}]
+    set sb_left  [expr {[pair_stripe $x2 $mirror_half $mirror_l 0] - 0.2}]
+    set sb_right [expr {[pair_stripe $x3 $mirror_half $mirror_l $last] + 0.2}]
     set a_left  [expr {[pair_stripe $x1 $mirror_half $mirror_l 1] - 0.2}]
-    set a_right [expr {[pair_stripe $x4 $mirror_half $mirror_l [expr {$mirror_unit_nf - 1}]] + 0.2}]
+    set a_right [expr {[pair_stripe $x4 $mirror_half $mirror_l [expr {$last - 1}]] + 0.2}]
     set b_left  [expr {[pair_stripe $x2 $mirror_half $mirror_l 1] - 0.2}]
-    set b_right [expr {[pair_stripe $x3 $mirror_half $mirror_l [expr {$mirror_unit_nf - 1}]] + 0.2}]
+    set b_right [expr {[pair_stripe $x3 $mirror_half $mirror_l [expr {$last - 1}]] + 0.2}]
+    pair_paint metal2 $sa_left [expr {$sa_y - 0.3}] $sa_right [expr {$sa_y + 0.3}]
+    pair_paint metal2 $sb_left [expr {$sb_y - 0.3}] $sb_right [expr {$sb_y + 0.3}]
     pair_paint metal2 $a_left [expr {$a_y - 0.3}] $a_right [expr {$a_y + 0.3}]
     pair_paint metal2 $b_left [expr {$b_y - 0.3}] $b_right [expr {$b_y + 0.3}]
 
@@ -803,7 +848,7 @@ proc draw_pmos_mirror {} {
         IN  0 [expr {$in_y - 0.25}] 1.0 [expr {$in_strip + 0.3}] \
         OUT [expr {$right_edge - 1.0}] [expr {$out_y - 0.5}] $right_edge [expr {$out_y + 0.5}] \
         PC  0 [expr {$pc_strip - 0.35}] 1.0 [expr {$pc_strip + 0.65}] \
-        VDD 0 [expr {$mirror_top + 0.735}] $right_edge $top_edge]
+        VDD 0 $rail_low $right_edge $top_edge]
     set index 1
     foreach {name px0 py0 px1 py1} $ports {
         layout_port $name $index $px0 $py0 $px1 $py1
