@@ -38,8 +38,8 @@ Xenv  Y Z G1SRC G0SRC G1 G0 VREF F1 F2  surroundings cdet={cdet}
 Xbias IREF VREF VDD 0 NB NC NCG PB PC VRY PSH NSH PBT PBF NBF NT PT RT RTS  bias_tree
 Xdec  G1 G0 SEL1 SEL2 SEL3 VDD 0                                        gain_decode
 Xdrv  G1 G0 SEL1 SEL2 SEL3 S1 S1B S2 S2B S3 S3B VDD 0                   switch_driver
-Xsrv  SERVO X XF XF VREF Y SEL1 SEL2 SEL3 NB VDD 0                     baseline_servo
-Xcore Y YS Z X VREF S1 S1B S2 S2B S3 S3B NB NC NCG PC VRY PSH NSH PBT PBF NBF NT PT VDD 0  vcii_core
+Xsrv  SERVO XF VREF Y NSX SEL1 SEL2 SEL3 NB VDD 0                       baseline_servo
+Xcore Y YS Z X XF NSX VREF S1 S1B S2 S2B S3 S3B NB NC NCG PC VRY PSH NSH PBT PBF NBF NT PT VDD 0  vcii_core
 Xenv  Y Z G1SRC G0SRC G1 G0 VREF F1 F2  surroundings cdet={cdet}
 .ends harness_open
 
@@ -50,14 +50,14 @@ Xdut  VDD 0 Y Z VREF IREF G1 G0 SERVO  sahtia_top
 Xenv  Y Z G1SRC G0SRC G1 G0 VREF F1 F2  surroundings cdet={cdet}
 .ends harness_servo
 
-* The same with the servo's sense line opened between the sense device (XFC)
-* and the integrator (XFS), for the servo loop bench.
+* The same with the servo's sense line opened between the core (XFC) and the
+* servo (XFS), for the servo loop bench.
 .subckt harness_loop VDD IREF Y Z G1SRC G0SRC SERVOSRC XFC XFS cdet=320p
 Rsv   SERVOSRC SERVO 1k
 Xbias IREF VREF VDD 0 NB NC NCG PB PC VRY PSH NSH PBT PBF NBF NT PT RT RT  bias_tree
 Xdec  G1 G0 SEL1 SEL2 SEL3 VDD 0                                        gain_decode
 Xdrv  G1 G0 SEL1 SEL2 SEL3 S1 S1B S2 S2B S3 S3B VDD 0                   switch_driver
-Xsrv  SERVO X XFC XFS VREF Y SEL1 SEL2 SEL3 NB VDD 0                   baseline_servo
-Xcore Y Y Z X VREF S1 S1B S2 S2B S3 S3B NB NC NCG PC VRY PSH NSH PBT PBF NBF NT PT VDD 0  vcii_core
+Xsrv  SERVO XFS VREF Y NSX SEL1 SEL2 SEL3 NB VDD 0                      baseline_servo
+Xcore Y Y Z X XFC NSX VREF S1 S1B S2 S2B S3 S3B NB NC NCG PC VRY PSH NSH PBT PBF NBF NT PT VDD 0  vcii_core
 Xenv  Y Z G1SRC G0SRC G1 G0 VREF F1 F2  surroundings cdet={cdet}
 .ends harness_loop

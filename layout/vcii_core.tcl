@@ -1767,7 +1767,7 @@ proc core_stub_x {cell name x} {
 }
 
 proc core_index {name} {
-    set ports {Y YS Z X VREF S1 S1B S2 S2B S3 S3B NB NC NCG PC VRY PSH NSH PBT PBF NBF NT PT VDD VSS}
+    set ports {Y YS Z X XF NSX VREF S1 S1B S2 S2B S3 S3B NB NC NCG PC VRY PSH NSH PBT PBF NBF NT PT VDD VSS}
     set index [lsearch -exact $ports $name]
     if {$index < 0} {error "not a core port: $name"}
     return [expr {$index + 1}]
@@ -1862,6 +1862,32 @@ proc draw_vcii_core {} {
     set x_mid [expr {($x_low + $x_high) / 2.0}]
     layout_port X [core_index X] [expr {$x_strap - 0.25}] [expr {$x_mid - 0.25}] \
         [expr {$x_strap + 0.25}] [expr {$x_mid + 0.25}]
+
+    # servo sense XMSX beside the strap's lower end, under the gain bank
+    # Its left stripe lies under the strap, and its diffusion keeps 1.5 um
+    # below the gain bank. Without top gate contacts the diffusion sits
+    # 0.155 um above its box centre and the gate bar 0.62 um below it.
+    set sense_x   [expr {$x_strap + 2.145}]
+    set sense_y   -2.0
+    layout_device nfet_01v8 XMSX $sense_x $sense_y w 1 l 4 nf 1 guard 0 topc 0
+    set stripe_y  [expr {$sense_y + 0.155}]
+    set source_x  [expr {$sense_x + 2.145}]
+    set gate_y    [expr {$sense_y - 0.62}]
+    set gate_x    [expr {$sense_x + 1.5}]
+    set xf_track  [expr {$source_x + 1.8}]
+    set nsx_track [expr {$xf_track + $pitch}]
+
+    # drain onto the strap
+    layout_via1 $x_strap $stripe_y
+
+    # XF and NSX down to the lower edge
+    foreach {x y track port} [list $source_x $stripe_y $xf_track XF $gate_x $gate_y $nsx_track NSX] {
+        layout_via1 $x $y
+        core_wire metal2 $x $y $track $y
+        layout_via2 $track $y 0.25
+        core_wire metal3 $track $y $track $bottom
+        core_bottom_port $port $track
+    }
 
     # common-gate gate, boost output to the gate in one metal2 piece
     lassign [core_pin boost_amp OUT] ox1 oy1 ox2 oy2

@@ -2,12 +2,11 @@
 * baseline_servo.spice    integrator that holds the mean of X at VREF
 * =============================================================================
 
-* XF is X behind the sense device and XFS the integrator's input, joined at
-* the top level, so the loop bench opens them. The servo sources the DC
-* current into Y that the detector and the mismatch of the pairs draw, so
-* the common gate keeps its rest current.
+* XF is X behind the sense device in the core, whose gate line NSX is set
+* here. The servo sources the DC current into Y that the detector and the
+* mismatch of the pairs draw, so the common gate keeps its rest current.
 
-.subckt baseline_servo SERVO X XF XFS VREF Y SEL1 SEL2 SEL3 NB VDD VSS
+.subckt baseline_servo SERVO XF VREF Y NSX SEL1 SEL2 SEL3 NB VDD VSS
 
 * -----------------------------------------------------------------------------
 * Pin and mode logic
@@ -87,7 +86,7 @@ XMA2   tail  psv   a0   VDD  sky130_fd_pr__pfet_01v8 w=1    l=20   ad=0.29 as=0.
 * WL of 64 um2 in the pair and 72 um2 in the load for an offset under 1 mV,
 * since this offset is the X offset in servo mode. The output rises with XF.
 
-XMI1   d1    XFS   tail VDD  sky130_fd_pr__pfet_01v8 w=8    l=8    nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+XMI1   d1    XF    tail VDD  sky130_fd_pr__pfet_01v8 w=8    l=8    nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 XMI2   vc    VF    tail VDD  sky130_fd_pr__pfet_01v8 w=8    l=8    nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 XML1   d1    d1    VSS  VSS  sky130_fd_pr__nfet_01v8 w=6    l=12   nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XML2   vc    d1    VSS  VSS  sky130_fd_pr__nfet_01v8 w=6    l=12   nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -124,17 +123,15 @@ XMFD   nsk   svn   VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.12 as=0.
 * -----------------------------------------------------------------------------
 * Sense bias and the VREF sense device
 * -----------------------------------------------------------------------------
-* The replica diode carries 12.5 nA from VREF's level, so the sense device,
-* at the same size and level, has 2 MOhm of small-signal resistance and
-* saturates at 12.5 nA when a pulse lifts X. The sense device is placed
-* beside the core's X port, so the route to the servo loads XF and not X.
-XMSX   X     NSX   XF   VSS  sky130_fd_pr__nfet_01v8 w=1    l=4    ad=0.29 as=0.29 pd=2.58 ps=2.58     $ about 1 fF on X
+* The replica diode carries 12.5 nA from VREF's level, so the core's sense
+* device, at the same size and level, has 2 MOhm of small-signal resistance
+* and saturates at 12.5 nA when a pulse lifts X.
 
 XMSP1  s1    psv   VDD  VDD  sky130_fd_pr__pfet_01v8 w=1    l=20   ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSP2  s2    psv   s1   VDD  sky130_fd_pr__pfet_01v8 w=1    l=20   ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSP3  s3    psv   s2   VDD  sky130_fd_pr__pfet_01v8 w=1    l=20   ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSP4  NSX   psv   s3   VDD  sky130_fd_pr__pfet_01v8 w=1    l=20   ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMSR   NSX   NSX   VREF VSS  sky130_fd_pr__nfet_01v8 w=1    l=4    ad=0.29 as=0.29 pd=2.58 ps=2.58     $ replica of XMSX
+XMSR   NSX   NSX   VREF VSS  sky130_fd_pr__nfet_01v8 w=1    l=4    ad=0.29 as=0.29 pd=2.58 ps=2.58     $ the core's sense device
 XMSV   VF    NSX   VREF VSS  sky130_fd_pr__nfet_01v8 w=1    l=4    ad=0.29 as=0.29 pd=2.58 ps=2.58     $ matches the sense at X
 
 * -----------------------------------------------------------------------------
@@ -169,8 +166,7 @@ XMNAN2 nan   ctl   VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.
 * Wiring (estimated)
 * -----------------------------------------------------------------------------
 
-CwXF   XF    VSS  20f    $ route to the integrator
-CwX    X     VSS  2f     $ stub to the core's X port
+CwXF   XF    VSS  20f    $ route from the core
 CwVF   VF    VSS  5f
 CwY    Y     VSS  20f    $ route to the core's Y port
 CwNSX  NSX   VSS  20f
