@@ -474,7 +474,7 @@ Symptom. With the servo's sense device XMSX drawn in the core under the lower en
 
 Cause. The extracted core has one device more, so the fixed-seed mismatch run draws other samples for the same devices. The X offset at slow_cold had only 0.1 mV of margin (note 1.35), and a new draw moved it by 0.9 mV. No run separated the draw from any electrical effect of the off device.
 
-Fix. None yet. The drawing is taken out again and the device stays in the servo's schematic on the core's X port, which ``signoff/pending`` lists. The X offset margin without the servo must grow before the core changes again.
+Fix. None yet. The drawing is taken out again and the device stays in the servo's schematic on the core's X port, which ``signoff/pending`` lists. The X offset margin without the servo must grow before the core changes again. After note 1.45 gave the X offset margin, the device was drawn again beside the X strap's lower end under the gain bank, with the ports XF and NSX at the lower edge, and the row read 8.46 mV at slow_cold.
 
 1.42 Servo offset growing with the ambient current
 --------------------------------------------------
@@ -493,3 +493,39 @@ Symptom. The DC sweep of ``servo_curves`` at 16 kOhm kept X within 5 mV of VREF 
 Cause. At slow_cold the actuator mirror's diode at W/L 20 needed 1.29 V of source-gate voltage at 33 uA, which left the actuator NMOS 0.09 V of drain-source voltage, in triode. With the mirror at W/L 80, slow_hot ran out instead, because VC then had to rise past 1.25 V, where the transconductor's output meets its tail at 1.29 V.
 
 Fix. The mirror is W/L 80 at the same 80 um2, the actuator NMOS is twice as wide and its degeneration is 7.5 kOhm. The loop gain rose by that, so the integrating capacitor is 10 pF. The range then reaches 48 uA at slow_cold and 44 uA at slow_hot (schematic), and every servo row still holds at the four corners, with the crossover between 0.44 and 0.78 kHz.
+
+1.44 Servo rectifies a photon train
+-----------------------------------
+
+Symptom. Under single photons every 100 ns at 16 kOhm, tt, on the schematic, the mean of X settled 59.1 mV, and X before each pulse 22.1 mV, from X under the same mean drawn as DC, against 5 mV (``make servo-train``, the servo run record).
+
+Cause. In weak inversion the sense device XMSX carries no more than about its replica's 12.5 nA however far a pulse lifts X above XF, but a current that grows exponentially as X falls below XF. Its mean current is zero only with XF near the bottom of X's waveform, so the servo holds the lower part of the waveform and the mean of X rises. A servo that held the mean exactly would in turn leave the level between pulses 81 mV below that under DC, so the record gives both levels.
+
+Fix. None yet. A linear sense resistor of 1 MOhm costs the X capacitance that finding 36 of the design review rules out, and one of 100 kOhm takes 14% of the signal current at 16 kOhm. The case stands in ``signoff/pending``.
+
+1.45 X offset margin
+--------------------
+
+Symptom. The X offset row met 20 mV by 0.1 mV at slow_cold (19.88 mV over its 30 samples), and 300 extracted samples gave 17.77 mV, so whether the row passed depended on the draw (note 1.41).
+
+Cause. The mirror pair gave 15.24 of 17.77 mV in a breakdown that shifts each device's gate by its own Pelgrom sigma at slow_cold. A change that raises the mirror's source-gate voltage takes headroom from the common-gate cascode, 129 mV at rest at slow_cold, and the supply rejection at slow_cold follows that headroom.
+
+Fix. Three attempts, each judged by the same breakdown on the schematic, then the kept one on the extracted core.
+
+.. list-table:: X offset attempts, slow_cold
+   :header-rows: 1
+
+   * - Attempt
+     - Sigma from the breakdown (mV)
+     - Cost
+   * - Pair at W 280, L 1.5
+     - 14.39
+     - cascode at rest 129 to 92 mV, supply rejection at slow_cold 26% higher, so about 0.54 uA extracted against 0.5
+   * - Pair at W 420, L 1.5
+     - 13.73
+     - bandwidth at fast_hot, code 00, 4.6% lower, recovery at slow_hot 20% longer
+   * - Pair at W 420, L 1, about 180 Ohm of res_high_po in each source (kept)
+     - 13.06
+     - bandwidth 1.6% lower, recovery 11% longer, supply rejection 2% higher
+
+The wider pair's lower source-gate voltage pays for the resistors' drop. Over 300 extracted samples the sigma at slow_cold is 13.40 mV with the sense device drawn, against 17.77 mV before (``signoff sim signoff/sahtia.toml transimpedance --corner slow_cold --samples 300 --at gain=3``). The row's own 30 samples read 8.46 mV at slow_cold and 7.69 mV at tt, a low draw of the same run. The worst bandwidth is 11.42 MHz (fast_hot, code 00), recovery 81.6 ns at slow_hot and the two-photon cascode drain-source voltage at slow_cold 109 mV, from ``signoff run signoff/sahtia.toml --only spec`` on the extracted core. The sense device XMSX was then drawn again (note 1.41), beside the X strap's lower end under the gain bank.
