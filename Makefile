@@ -9,7 +9,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STIMULI := benches/chain_stimulus.inc benches/chain_train_stimulus.inc
 BENCHES := transimpedance bandwidth bandwidth_ratio noise two_photon recovery power shift_loop \
            chain chain_train boost_loop follower_step startup y_impedance supply_rejection
-SERVO_BENCHES := servo_dc servo_loop servo_ambient servo_noise servo_power servo_curves servo_modes
+SERVO_BENCHES := servo_dc servo_loop servo_ambient servo_noise servo_power servo_settle servo_startup \
+                 servo_curves servo_modes
 
 .PHONY: all stimulus layout logic sim plots datasheet datasheet-servo crossings mismatch test pytest signoff clean model model-fit model-sweep model-train \
         servo-train servo-ambient servo-settle-code00
@@ -67,7 +68,7 @@ plots: all
 
 # Datasheet, generated from the sign-off runs
 datasheet: all model-sweep
-	signoff sim signoff/sahtia.toml $(SERVO_BENCHES) -j 3 --out build/signoff/datasheet_servo
+	signoff sim signoff/sahtia.toml $(SERVO_BENCHES) -j 2 --out build/signoff/datasheet_servo
 	signoff run signoff/vcii_core.toml
 	signoff run signoff/sahtia.toml
 	signoff sim signoff/sahtia.toml $(BENCHES) --schematic --out build/signoff/datasheet_schematic
@@ -79,7 +80,7 @@ datasheet: all model-sweep
 
 # Servo section of the datasheet, and its plots
 datasheet-servo: all
-	signoff sim signoff/sahtia.toml $(SERVO_BENCHES) -j 3 --out build/signoff/datasheet_servo
+	signoff sim signoff/sahtia.toml $(SERVO_BENCHES) -j 2 --out build/signoff/datasheet_servo
 	$(PYTHON) doc/datasheet.py --section servo
 	$(PYTHON) doc/plots.py servo
 

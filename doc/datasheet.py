@@ -147,7 +147,8 @@ def read_printed(path, names):
     if not path.is_file():
         raise DatasheetError(f"missing run log {path}")
     figures = {}
-    pattern = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+    # echo lines, and ngspice's own meas lines with their from, to or at
+    pattern = re.compile(r"^\s*(\w+)\s*=\s*(\S+)(?:\s+(?:from|to|at)=.*)?\s*$")
     for line in path.read_text().splitlines():
         match = pattern.match(line)
         if match and match.group(1) in names:

@@ -251,8 +251,8 @@ The fourth table holds the findings of the review of the drawn core, the model a
    * - 36
      - A res_high_po sense resistor of 1 MOhm on X is about 1,030 um long and puts 71 to 83 fF on X.
      - serious
-     - The sense element is an NMOS of W 1 um and L 4 um in weak inversion (XMSX), whose gate line NSX comes from a replica diode at 12.5 nA. It gives about 2 MOhm at rest and saturates at 12.5 nA, with about 1 fF on X, and the route to the integrator is on XF. It is still in the servo's schematic on the core's X port. Drawn in the core it moved the fixed-seed X offset draw past its row (failure 1.41), so drawing it stands in ``signoff/pending``.
-     - servo rows, schematic of the servo on the extracted core. bandwidth_ratio at slow_cold with the device drawn is not yet run.
+     - The sense element is an NMOS of W 1 um and L 4 um in weak inversion (XMSX), whose gate line NSX comes from a replica diode at 12.5 nA. It gives about 2 MOhm at rest and saturates at 12.5 nA, with about 1 fF on X, and the route to the integrator is on XF. It is drawn in the core beside the X strap's lower end, with the ports XF and NSX at the lower edge, after the mirror change of failure 1.45 gave the X offset row its margin (failure 1.41). In weak inversion it saturates for X above XF and not below, so it rectifies a dense photon train (failure 1.44).
+     - servo rows and bandwidth_ratio (0.870 at slow_cold) on the extracted core with the device drawn, in the CI run. ``make servo-train`` records the rectification, 59.1 mV on the mean of X against 5 mV, which stands in ``signoff/pending``.
    * - 37
      - A weak integrator slews at about 0.5 V/ms, so it cannot settle in 2 ms after SERVO rises.
      - serious

@@ -84,8 +84,11 @@ def noise():
 def servo_ambient():
     fig, axis = plt.subplots(figsize=(7, 3.2), dpi=90)
     for name, label in (("xoff", "servo off"), ("xon", "servo on")):
-        data = raw.load(SERVO_RUNS / f"servo_curves/tt/servo_sweep_{name[1:]}.raw", [name])
-        axis.plot(data["i(i-sweep)"] * 1e6, data[name], lw=0.9, label=label)
+        # a DC sweep has no time or frequency axis, so the sweep is read as a vector
+        _, _, _, data = raw.read(SERVO_RUNS / f"servo_curves/tt/servo_sweep_{name[1:]}.raw",
+                                 ["i(i-sweep)", name], axis=False)
+        axis.plot(np.real(data["i(i-sweep)"]) * 1e6, np.real(data[name]), lw=0.9, label=label)
+    axis.set_ylim(-50, 450)
     axis.set_xlabel("DC current drawn from Y (uA)")
     axis.set_ylabel("V(X) - VREF (mV)")
     axis.set_title("X against ambient current, 16 kOhm, extracted core, tt", fontsize=9)

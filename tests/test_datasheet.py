@@ -474,3 +474,19 @@ def test_servo_section_needs_its_heading(tmp_path):
     template.write_text("{{servo}}\n")
     with pytest.raises(datasheet.DatasheetError):
         datasheet.servo_section(inputs(template=template))
+
+
+def test_meas_lines_read(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("x_hold_mv           =  3.297703e+02 from=  3.500000e-04 to=  4.000004e-04\n"
+                   "down_peak_mv        =  3.241148e+00 at=  1.200006e-03\n"
+                   "reacquire_us = 600.188\n")
+    assert datasheet.read_printed(log, ["x_hold_mv", "down_peak_mv", "reacquire_us"]) == \
+        {"x_hold_mv": 329.7703, "down_peak_mv": 3.241148, "reacquire_us": 600.188}
+
+
+def test_meas_line_with_other_text_fails(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("x_hold_mv = 3.2 failed\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_printed(log, ["x_hold_mv"])

@@ -20,15 +20,15 @@ The common-gate current is the mirror's 80 uA plus a boost current of 115 uA fro
 |---|---|---|
 | rgc_buffer | spice/rgc_buffer.spice | common-gate NMOS at L = 0.15 um with its cascode on line NCG, the boost-current copies at Y and at the mirror input |
 | boost_amp | spice/boost_amp.spice | PMOS-input pair at L = 0.6 um with an NMOS mirror load at L = 0.22 um, 590 uA tail at L = 0.5 um |
-| pmos_mirror | spice/pmos_mirror.spice | low-voltage cascode PMOS mirror |
+| pmos_mirror | spice/pmos_mirror.spice | low-voltage cascode PMOS mirror, W 420 um pair with about 180 Ohm of res_high_po in each source |
 | sink_pair | spice/sink_pair.spice | matched Y and X sinks in one two-row common-centroid array, X sink cascode |
 | gain_bank | spice/gain_bank.spice | res_high_po string with NMOS tap switches and half-size dummies |
 | fvf_buffer | spice/fvf_buffer.spice | level shift of X and a flipped voltage follower with an in-loop shift |
-| vcii_core | spice/vcii_core.spice | parent of the six cells above, drawn as one layout |
+| vcii_core | spice/vcii_core.spice | parent of the six cells above and of the servo's sense device XMSX beside the X strap, drawn as one layout |
 | bias_tree | spice/bias_tree.spice | decoupled bias lines from IREF, shift current VREF over a res_high_po, filtered 0.25 V boost reference and the X sink cascode line from one current, the cascode line NCG, beta multiplier with start-up whose units are the size of their copies |
 | gain_decode | rtl/gain_decode.sv | decode of G1 G0 into three tap selects, synthesised and routed by the stock flow; `make logic` writes its routed netlist as SPICE of kit cells into build/logic/ |
 | switch_driver | spice/switch_driver.spice | weak pin pull-downs, and the timed edges that line up each dummy's charge with its switch's |
-| baseline_servo | spice/baseline_servo.spice | servo mode: weak-inversion integrator on XF with a tail scaled by the gain code, fast acquire after SERVO rises, degenerated actuator that sources the DC current into Y beside a fixed 8 uA sink |
+| baseline_servo | spice/baseline_servo.spice | servo mode: weak-inversion integrator on XF with a self-cascode load and a tail scaled by the gain code, fast acquire that fades out about 0.7 ms after SERVO rises, degenerated actuator that sources the DC current into Y beside a fixed 8 uA sink |
 | sahtia_top | spice/sahtia_top.spice | top cell, the core with the bias tree, the gain logic, the switch driver and the servo |
 
 ## 2. Ports
@@ -47,41 +47,41 @@ The top cell `sahtia_top` has the following ports.
 
 ## 3. Results
 
-The table below gives the worst figure of each row over the four CI corners, tt (tt, 1.80 V, 27 C), slow_cold (ss, 1.71 V, -10 C, resistors and capacitors high), slow_hot (ss, 1.71 V, 85 C, high) and fast_hot (ff, 1.89 V, 85 C, low). The extracted column comes from `signoff run signoff/sahtia.toml` (SIGNOFF PASS) on the drawn and extracted `vcii_core`, with the bias tree and the switch driver as schematics with junction areas and estimated wire loads, and the gain logic as its routed netlist of kit cells. The schematic column comes from `signoff sim signoff/sahtia.toml` with `--schematic` and every deck bench (`make datasheet`), so every block was its schematic. A mismatch row draws other samples on the schematic than on the extracted core, whose devices are split into fingers. The model rows judge the Verilog-A model fitted to the extracted core, and the logic rows judge the RTL and the routed decode. The datasheet, `doc/datasheet.rst`, gives every row at every corner with a model column.
+The table below gives the worst figure of each row over the four CI corners, tt (tt, 1.80 V, 27 C), slow_cold (ss, 1.71 V, -10 C, resistors and capacitors high), slow_hot (ss, 1.71 V, 85 C, high) and fast_hot (ff, 1.89 V, 85 C, low). The extracted column comes from `signoff run signoff/sahtia.toml` (SIGNOFF PASS) on the drawn and extracted `vcii_core`, with the bias tree and the switch driver as schematics with junction areas and estimated wire loads, and the gain logic as its routed netlist of kit cells. The schematic column comes from `signoff sim signoff/sahtia.toml` with `--schematic` and every deck bench (`make datasheet`), so every block was its schematic. It was made before the mirror change of `doc/failures.rst` (note 1.45) and was not run again since, so the extracted column alone is of this netlist. A mismatch row draws other samples on the schematic than on the extracted core, whose devices are split into fingers. The model rows judge the Verilog-A model fitted to the extracted core, and the logic rows judge the RTL and the routed decode. The datasheet, `doc/datasheet.rst`, gives every row at every corner with a model column.
 
 | Row | Limit | Schematic, worst (corner) | Extracted, worst (corner) |
 |---|---|---|---|
-| transimpedance error, codes 00 to 11 | within 20% | +15.8% (slow_hot, code 00) | +15.8% (slow_hot, code 00), -15.0% (fast_hot, code 11) |
-| bandwidth, 320 pF, 6 pF load | 10 MHz or more | 11.61 MHz (fast_hot, code 00) | 11.61 MHz (fast_hot, code 00) |
-| bandwidth at 16 k over 2 k | 0.7 or more | 1.003 (slow_cold) | 0.871 (slow_cold) |
+| transimpedance error, codes 00 to 11 | within 20% | +15.8% (slow_hot, code 00) | +15.7% (slow_hot, code 00), -15.0% (fast_hot) |
+| bandwidth, 320 pF, 6 pF load | 10 MHz or more | 11.61 MHz (fast_hot, code 00) | 11.42 MHz (fast_hot, code 00) |
+| bandwidth at 16 k over 2 k | 0.7 or more | 1.003 (slow_cold) | 0.870 (slow_cold) |
 | input noise, 1 kHz to 10 MHz, 16 k | 1.0 uA or less | 0.706 uA (fast_hot) | 0.708 uA (fast_hot) |
-| two photons over one, 16 k | 1.8 to 2.2 | 1.919 (slow_hot) | 1.942 (slow_hot) |
-| the same over 10 mismatch samples at each corner | 1.8 to 2.2 | 1.905 (slow_hot) | 1.932 (slow_hot) |
-| recovery to 1%, 16 k | 120 ns or less | 59.4 ns (slow_hot) | 77.2 ns (slow_hot) |
+| two photons over one, 16 k | 1.8 to 2.2 | 1.919 (slow_hot) | 1.946 (slow_hot) |
+| the same over 10 mismatch samples at each corner | 1.8 to 2.2 | 1.905 (slow_hot) | 1.939 (slow_hot) |
+| recovery to 1%, 16 k | 120 ns or less | 59.4 ns (slow_hot) | 81.6 ns (slow_hot) |
 | idle power, tt | 3 mW or less | 2.68 mW | 2.68 mW |
 | pulse train, codes that hold, tt | 4 | 4 | 4 |
 | single photons, codes within 0.6 to 1.2 of R x 16 uA | 4 | 4 (each corner) | 4 (each corner) |
-| boost loop phase margin, 60, 320, 1280 pF | 45 deg or more | 57.9 deg (slow_cold, 60 pF) | 51.6 deg (slow_cold, 60 pF) |
-| follower overshoot, step into X, 6 pF | 20% or less | 0.41% (fast_hot) | 0.34% (fast_hot) |
+| boost loop phase margin, 60, 320, 1280 pF | 45 deg or more | 57.9 deg (slow_cold, 60 pF) | 51.3 deg (slow_cold, 60 pF) |
+| follower overshoot, step into X, 6 pF | 20% or less | 0.41% (fast_hot) | 0.40% (fast_hot) |
 | shift-current loop phase margin (own row) | 45 deg or more | 67.5 deg (slow_cold) | 67.8 deg (slow_cold) |
 | start-up after a 10 us ramp | 10 us or less | 7.55 us (slow_hot) | 7.56 us (slow_hot) |
 | Z after the ramp against the running level (own row) | within 5 mV | 0.056 mV (slow_hot) | 0.057 mV (slow_hot) |
-| first photon after the ramp over R x 16 uA (own row) | 0.6 to 1.2 | 1.128 (slow_cold) | 1.099 (slow_cold) |
+| first photon after the ramp over R x 16 uA (own row) | 0.6 to 1.2 | 1.128 (slow_cold) | 1.094 (slow_cold) |
 | boost-current gate line after the ramp (own row) | within 5 mV | 0.0005 mV | 0.0005 mV |
-| supply ripple of 10 mV as input current, 1 and 10 MHz, every code (own row) | 0.5 uA or less | 0.349 uA (slow_cold, code 00) | 0.436 uA (slow_cold, code 00) |
-| X offset sigma, 16 k, 30 samples, tt and slow_cold, servo off (own row) | 20 mV or less | 11.4 mV (slow_cold) | 19.9 mV (slow_cold) |
-| model bandwidth against the transistors, 8 k, 320 pF | within 10% | not run | +6.4% (slow_cold) |
+| supply ripple of 10 mV as input current, 1 and 10 MHz, every code (own row) | 0.5 uA or less | 0.349 uA (slow_cold, code 00) | 0.431 uA (slow_cold, code 00) |
+| X offset sigma, 16 k, 30 samples, tt and slow_cold, servo off (own row) | 20 mV or less | 11.4 mV (slow_cold) | 8.46 mV (slow_cold) |
+| model bandwidth against the transistors, 8 k, 320 pF | within 10% | not run | +6.2% (slow_cold) |
 | model Z resistance (own row) | 30 Ohm or less | not run | 20.3 Ohm (fast_hot) |
 | decoder testbench failures | 0 | 0 (RTL) | 0 (RTL) |
 | unknown outputs after power-up, Icarus | 0 | 0 (RTL) | 0 (RTL) |
 | flow violations, slow and fast | 0 | 0 | 0 |
 | setup and hold slack, slow and fast, 5% derate | 0 ns or more | 3.73 ns and 0.28 ns | 3.73 ns and 0.28 ns |
-| bandwidth at 1280 pF (stretch) | 3 MHz or more | 3.23 MHz (fast_hot, code 00) | 3.29 MHz (fast_hot, code 00) |
-| transimpedance sigma/mean, 30 samples, tt (stretch) | 1.5% or less | 0.58% (code 00) | 0.89% (code 01) |
+| bandwidth at 1280 pF (stretch) | 3 MHz or more | 3.23 MHz (fast_hot, code 00) | 3.28 MHz (fast_hot, code 00) |
+| transimpedance sigma/mean, 30 samples, tt (stretch) | 1.5% or less | 0.58% (code 00) | 0.56% (code 01) |
 | Y input resistance at 1 MHz (stretch, reported) | 40 Ohm or less | 32.3 Ohm (fast_hot) | 31.1 Ohm (fast_hot) |
 | input noise margin (stretch, own row) | 0.75 uA or less | 0.706 uA (fast_hot) | 0.708 uA (fast_hot) |
 
-Rows marked own are the project's own rows in `signoff/sahtia.toml`, beside the locked ones. `signoff run signoff/vcii_core.toml` on the drawn core gives zero DRC errors in the KLayout and Magic decks, an LVS match (49 devices and 25 ports after merging), 11.61 MHz for `core_bandwidth` at fast_hot, code 00, and SIGNOFF PASS. The core measures 19,578 um2 (`vcii_core.area_um2`, 199 by 99 um) with 1,732 fF of extracted wiring.
+Rows marked own are the project's own rows in `signoff/sahtia.toml`, beside the locked ones. `signoff run signoff/vcii_core.toml` on the drawn core gives zero DRC errors in the KLayout and Magic decks, an LVS match (54 devices and 27 ports after merging), 11.42 MHz for `core_bandwidth` at fast_hot, code 00, and SIGNOFF PASS. The core measures 19,578 um2 (`vcii_core.area_um2`, 199 by 99 um) with 1,946 fF of extracted wiring.
 
 ### 3.1 Printed figures and limits of the benches
 
@@ -104,9 +104,9 @@ The supply ripple entered as voltage on Y. The mirror input follows VDD, and bef
 
 The follower row runs `follower_step`, which steps 5 uA into the X port of the whole front end at code 00 through 10 MOhm with a 1 ns edge, on the extracted core, and reads Z over 1.3 us with the final value from the last 10%. Z settles from below at tt and slow_cold, so the figure there is near zero. In a copy with XCX removed from the schematic and the layout, it read 11.3% at tt and 13.2% at fast_hot on the extracted core, with the peak 7.3 ns after the step. With 15 pF at Z in place of 6 pF it reads 2.7% at fast_hot (datasheet, section 10).
 
-The crossings of the specification's ranges and the mismatch runs at slow_cold and slow_hot are recorded in `doc/crossings.rst`, made by `make crossings` and `make mismatch` outside CI on this netlist. Every row held at the seven crossings except the X offset at ff_high_passives_cold, 20.3 mV against 20 mV, which stands in `signoff/pending`. The X offset sigma at code 11 is 16.7 mV at tt and 19.9 mV at slow_cold over the row's 30 samples, and the datasheet's section 9 gives the headroom at slow_cold with three of those sigmas.
+The crossings of the specification's ranges and the mismatch runs at slow_cold and slow_hot are recorded in `doc/crossings.rst`, made by `make crossings` and `make mismatch` outside CI before the mirror change of `doc/failures.rst` (note 1.45), and not run again since. Every row held at the seven crossings except the X offset at ff_high_passives_cold, 20.3 mV against 20 mV, which stands in `signoff/pending`. With the mirror change the X offset sigma at code 11 is 7.69 mV at tt and 8.46 mV at slow_cold over the row's 30 samples in the CI run, a low draw, and 13.4 mV at slow_cold over 300 extracted samples (`signoff sim signoff/sahtia.toml transimpedance --corner slow_cold --samples 300 --at gain=3`). The datasheet's section 9 gives the headroom at slow_cold with three sigmas of the earlier 19.9 mV.
 
-The four planted faults are caught at every corner that their rows run: the start-up device on the wrong line (startup_boost_bias), the boost pair's dummies strapped to its output in the layout (boost_loop_stability, 41.2 deg at slow_cold, 60 pF), the follower's bias diode drawn at two units (model_z_resistance) and the gain code bits swapped in the RTL (logic_bench). A fifth, a mirror half its width in the schematic, is caught by LVS in `signoff/vcii_core.toml`.
+The five planted faults are caught at every corner that their rows run: the start-up device on the wrong line (startup_boost_bias), the boost pair's dummies strapped to its output in the layout (boost_loop_stability, 40.7 deg at slow_cold, 60 pF), the follower's bias diode drawn at two units (model_z_resistance), the gain code bits swapped in the RTL (logic_bench) and the servo tail's last bypass on the code 01 select (servo_loop_unity_gain, 0.234 kHz at fast_hot, code 00). A sixth, a mirror half its width in the schematic, is caught by LVS in `signoff/vcii_core.toml`.
 
 ### 3.2 Model and gain logic
 
@@ -120,21 +120,34 @@ The plots in `doc/` are generated by `make plots` (doc/plots.py and doc/layout_p
 
 ### 3.3 Servo mode
 
-With SERVO high an integrator holds X at VREF by sourcing the DC current into Y that ambient light and the pairs' mismatch draw, so the common gate, the mirror and X keep their rest currents. The table gives the servo rows, each from `signoff sim signoff/sahtia.toml` with `--schematic` at the four CI corners (the rows' own corners where they name fewer). In `signoff run` the same rows run on the extracted core with the servo as its schematic, whose sense device XMSX still sits in the servo on the core's X port rather than in the drawn core. The settling, start-up and photon-train rows, the planted fault and the datasheet section are not yet built and stand in `signoff/pending`.
+With SERVO high an integrator holds X at VREF by sourcing the DC current into Y that ambient light and the pairs' mismatch draw, so the common gate, the mirror and X keep their rest currents. The integrator reads X through the sense device XMSX, drawn in the core beside the X strap. The table gives the servo rows from the CI run of `signoff run signoff/sahtia.toml` (SIGNOFF PASS) on the drawn and extracted core, with the servo, the bias tree and the switch driver as schematics, at the four CI corners or the rows' own corners.
 
-| Row | Limit | Schematic, worst (corner) |
+| Row | Limit | Extracted, worst (corner) |
 |---|---|---|
-| two photons over one, 20 uA drawn, 16 k (servo_ambient_ratio) | 1.8 to 2.2 | 1.927 (slow_hot) |
-| single photon over R x 16 uA, 20 uA drawn, every code (servo_ambient_peak) | 0.6 to 1.2 | 0.731 (fast_hot, code 00) and 1.120 (slow_cold, code 11) |
-| change of X between 0 and 20 uA drawn, codes 00 and 11 (servo_baseline) | within 5 mV | 2.35 mV (slow_cold, code 11) |
-| X offset sigma, 16 k, 30 samples, tt and slow_cold (servo_offset) | 2 mV or less | 1.05 mV (slow_cold), 1.01 mV (tt) |
-| unity-gain frequency, codes 00 and 11, 0 and 20 uA (servo_loop_unity_gain) | 0.35 to 1 kHz | 0.437 kHz (fast_hot, code 00, 0 uA) to 0.753 kHz (fast_hot, code 11, 20 uA) |
-| phase margin, the same cases (servo_loop_phase) | 60 deg or more | 88.1 deg (fast_hot, code 11, 20 uA) |
-| input noise, 16 k, 320 pF (servo_noise) | 1.0 uA or less | 0.707 uA (fast_hot) |
+| two photons over one, 20 uA drawn, 16 k (servo_ambient_ratio) | 1.8 to 2.2 | 1.952 (slow_cold) |
+| single photon over R x 16 uA, 20 uA drawn, every code (servo_ambient_peak) | 0.6 to 1.2 | 0.722 (fast_hot) and 1.102 (slow_cold, code 10) |
+| change of X between 0 and 20 uA drawn, codes 00 and 11 (servo_baseline) | within 5 mV | 0.339 mV (slow_cold, code 11) |
+| X offset sigma, 16 k, 30 samples, tt and slow_cold (servo_offset) | 2 mV or less | 1.06 mV (slow_cold), 1.04 mV (tt) |
+| unity-gain frequency, codes 00 and 11, 0 and 20 uA (servo_loop_unity_gain) | 0.35 to 1 kHz | 0.443 kHz (fast_hot, code 00, 0 uA) to 0.777 kHz |
+| phase margin, the same cases (servo_loop_phase) | 60 deg or more | 87.4 deg (slow_hot, code 11, 20 uA) |
+| X within 5 mV of VREF after SERVO rises, code 11, 0 and 20 uA (servo_settle) | 2 ms or less | 711 us (fast_hot, 20 uA) |
+| X within 5 mV of VREF after a supply ramp with SERVO high (servo_startup) | 2 ms or less | 706 us (fast_hot, 20 uA) |
+| first photon after that, over R x 16 uA (servo_startup_pulse) | 0.6 to 1.2 | 0.724 (fast_hot) and 1.093 (slow_cold) |
+| input noise, 16 k, 320 pF (servo_noise) | 1.0 uA or less | 0.709 uA (fast_hot) |
 | transimpedance at 100 kHz, every code (servo_transimpedance) | within 20% | +16.1% (slow_hot, code 00) |
 | power added at tt (servo_power) | 0.15 mW or less | 0.037 mW |
 
-Without the servo the X offset sigma at 16 k is 16.7 mV at tt and 19.9 mV at slow_cold on the extracted core, and 20 uA drawn from Y lifts X by R_gain times 20 uA. With the servo the integrator's own offset remains, with a systematic part of 1.6 to 2.6 mV at the four corners (`servo_dc`, `x_offset_mv`).
+The settling figure is set by the end of the fast acquire, which fades out between about 0.6 and 0.8 ms after SERVO rises and moves X by about 5 mV. The servo's systematic X offset is 0.20 to 0.38 mV at codes 00 and 11 at the four corners (`servo_dc`, `x_offset_mv`, same run). In the same run the two millisecond benches took 97 to 139 s of ngspice analysis time a run, 1,790 s for their 16 runs, and CI took 20.7 minutes on 8 cores with 103 minutes of CPU.
+
+Three records stand outside CI in `doc/servo_runs.rst`, each made by a make target before the mirror change of `doc/failures.rst` (note 1.45).
+
+| Record | Target | Result |
+|---|---|---|
+| 10 MHz single photons at 16 k, tt, schematic, against the same mean as DC | `make servo-train` | mean of X 59.1 mV and X before each pulse 22.1 mV away, against 5 mV, not met |
+| 20 uA drawn at every corner and code, servo off and on, extracted core | `make servo-ambient` | off, X 34 to 398 mV above VREF and two photons over one 1.41 to 1.91 at code 11; on, 1.95 to 2.00 over the codes |
+| settling at code 00, 0 and 20 uA, extracted core | `make servo-settle-code00` | 117 to 146 us |
+
+The sense device rectifies the train, because in weak inversion it saturates when X is above XF and not below, so the servo holds the lower part of X's waveform (`doc/failures.rst`, note 1.44). That case stands in `signoff/pending`, as does the model's integrator. The datasheet's section 13 gives X against the ambient current with the servo on and off, the correction range, the low-frequency corner and the mode changes (`make datasheet-servo`).
 
 ## 4. Use
 
@@ -152,7 +165,7 @@ Run the tests, which run pytest and then `signoff run` whole on each configurati
 
     make test
 
-Runs too long for CI are make targets whose results are committed: `make model-sweep` and `make model-train` (the model's detector sweep and pulse trains, `doc/model_runs.rst`), `make crossings` and `make mismatch` (`doc/crossings.rst`), `make plots` and `make datasheet` (`doc/datasheet.rst`, generated from the sign-off's `spec/values.csv` by `doc/datasheet.py`).
+Runs too long for CI are make targets whose results are committed: `make model-sweep` and `make model-train` (the model's detector sweep and pulse trains, `doc/model_runs.rst`), `make crossings` and `make mismatch` (`doc/crossings.rst`), `make plots` and `make datasheet` (`doc/datasheet.rst`, generated from the sign-off's `spec/values.csv` by `doc/datasheet.py`), `make datasheet-servo` (the datasheet's servo section alone, with its plots) and `make servo-train`, `make servo-ambient` and `make servo-settle-code00` (`doc/servo_runs.rst`).
 
 `.ci/run` installs what the project uses (a virtual environment with the packages of `requirements.txt`: spicelib, numpy, scipy, matplotlib and pytest) and then calls `make all` and `make test`. Every package is taken as named from the registry.
 
