@@ -59,12 +59,17 @@ def run_bandwidth(options):
     print_figure(options.name, bw_3db(data["frequency"], data[vector]) / 1e6)
 
 
-def load_transient(path, node):
-    vector = vector_name(node)
-    data = raw.load(path, [vector])
+def load_transients(path, nodes):
+    vectors = [vector_name(node) for node in nodes]
+    data = raw.load(path, vectors)
     if "time" not in data:
         raise MeasureError(f"{path} is not a transient run")
-    return data["time"], data[vector]
+    return data["time"], [data[vector] for vector in vectors]
+
+
+def load_transient(path, node):
+    t, (v,) = load_transients(path, [node])
+    return t, v
 
 
 def run_bandwidth_ratio(options):
@@ -148,17 +153,11 @@ def run_startup(options):
 
 
 def run_settle(options):
-    vectors = [vector_name(options.node), vector_name(options.ref)]
-    data = raw.load(options.raw, vectors)
-    if "time" not in data:
-        raise MeasureError(f"{options.raw} is not a transient run")
-    t = data["time"]
+    t, (node, ref) = load_transients(options.raw, [options.node, options.ref])
     stop = t[-1] if options.stop is None else options.stop
-    if not options.band > 0:
-        raise MeasureError(f"the band must be above 0 V, not {options.band:g} V")
 
     # node less reference, sample by sample
-    difference = data[vectors[0]] - data[vectors[1]]
+    difference = node - ref
     seconds, state = settle_within(t, difference, options.start, stop, 0.0, options.band)
     band = f"{options.band * 1e3:g} mV of {options.ref}"
     if state == "never":
@@ -171,13 +170,9 @@ def run_settle(options):
 
 
 def run_train_baseline(options):
-    names = [vector_name(node) for node in
-             (options.node, options.ref, options.control, options.drawn, options.cell)]
-    data = raw.load(options.raw, names)
-    if "time" not in data:
-        raise MeasureError(f"{options.raw} is not a transient run")
-    result = train_baseline(data["time"], *(data[name] for name in names),
-                            options.start, options.period)
+    t, vectors = load_transients(options.raw, [options.node, options.ref, options.control,
+                                               options.drawn, options.cell])
+    result = train_baseline(t, *vectors, options.start, options.period)
     print_figure("periods", result["periods"])
     print_figure("dc_current_ua", result["dc_current"] * 1e6)
     print_figure("train_current_ua", result["train_current"] * 1e6)

@@ -141,7 +141,7 @@ XMSP1  s1    psv   VDD  VDD  sky130_fd_pr__pfet_01v8 w=1    l=20   ad=0.29 as=0.
 XMSP2  s2    psv   s1   VDD  sky130_fd_pr__pfet_01v8 w=1    l=20   ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSP3  s3    psv   s2   VDD  sky130_fd_pr__pfet_01v8 w=1    l=20   ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSP4  NSX   psv   s3   VDD  sky130_fd_pr__pfet_01v8 w=1    l=20   ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMSR   NSX   NSX   VREF VSS  sky130_fd_pr__nfet_01v8 w=1    l=4    ad=0.29 as=0.29 pd=2.58 ps=2.58     $ the core's sense device
+XMSR   NSX   NSX   VREF VSS  sky130_fd_pr__nfet_01v8 w=1    l=4    ad=0.29 as=0.29 pd=2.58 ps=2.58     $ replica of the core's XMSX
 XMSV   VF    NSX   VREF VSS  sky130_fd_pr__nfet_01v8 w=1    l=4    ad=0.29 as=0.29 pd=2.58 ps=2.58     $ matches the sense at X
 
 * -----------------------------------------------------------------------------
