@@ -68,6 +68,11 @@ SHORT_NAMES = {
     "servo_startup_pulse":   "servo, first photon after settling",
 }
 
+# Conditions held inside a bench
+BENCH_CONDITIONS = {
+    "y_resistance": "code 11",
+}
+
 PASSED = {"pass": "passed", "fail": "failed"}
 MODEL_FAILED = "failed"
 MODEL_ROWS = ["model_agreement", "model_z_resistance"]
@@ -420,7 +425,7 @@ def characteristics(rows, schematic, extracted, model, corner):
             picked_extracted = worst(row, from_extracted.get(key, []))
             picked_schematic = worst(row, from_schematic.get(key, []))
             unit = (picked_extracted or picked_schematic)[2]
-            condition = condition_text(rest)
+            condition = joined(BENCH_CONDITIONS.get(name, ""), condition_text(rest))
             if per_sample:
                 condition = joined(condition, samples_text(len(from_schematic.get(key, [])),
                                                            len(from_extracted.get(key, []))))

@@ -182,7 +182,7 @@ The third table holds the findings of the review of the first cut before layout 
      - The output pole is raised by current (420 uA tail) and the gate wire is a 1 um jog.
      - boost_loop_stability on the extracted core. Met, 51.6 degrees at worst (slow_cold, 60 pF).
 
-The fourth table holds the findings of the review of the drawn core, the model and the datasheet (26 to 35) and of the review of the modes and the whole-IP plan (36 to 43) that this design covers. Findings 35 to 38, 40, 42 and 43 concern the servo and power-down modes and the drawing of the whole IP, which are not built. Figures come from ``signoff run signoff/sahtia.toml`` on the extracted core unless the cell names another run.
+The fourth table holds the findings of the review of the drawn core, the model and the datasheet (26 to 35 and 44) and of the review of the modes and the whole-IP plan (36 to 43) that this design covers. Findings 35 to 38, 40, 42 and 43 concern the servo and power-down modes and the drawing of the whole IP, which are not built. Figures come from ``signoff run signoff/sahtia.toml`` on the extracted core unless the cell names another run.
 
 .. list-table::
    :header-rows: 1
@@ -273,3 +273,8 @@ The fourth table holds the findings of the review of the drawn core, the model a
      - moderate
      - The loop, offset, baseline and transimpedance rows are AC and operating-point benches. The two millisecond benches start from an operating point, take a largest step of 100 ns and save only X, VREF and Z.
      - servo_settle and servo_startup take 70 to 110 s of CPU a run, about 21 CPU minutes for their 16 runs (README, section 3.3).
+   * - 44
+     - Y resistance figures omit code 11, the X offset cell gives a low draw, and VREF's source resistance is unstated.
+     - moderate
+     - Code 11, the 300-sample sigma and VREF's 10 Ohm source stated.
+     - README and datasheet tables.

@@ -195,6 +195,15 @@ def test_statistic_row_gives_its_statistic():
     assert "worst of" not in text.split("sigma of 30 samples")[1].split("\n")[0]
 
 
+def test_bench_condition_named():
+    text = datasheet.build(inputs())
+    tt = section(text, "Rows at tt", "Rows at slow_cold")
+    assert table_line(tt, "Y input resistance, 1 MHz (stretch)", "code 11") == [
+        "Y input resistance, 1 MHz (stretch)", "code 11", "at most 40 Ohm", "14.25", "13.5", "", "Ohm"]
+    slow_cold = section(text, "Rows at slow_cold", "Rows at slow_hot")
+    assert table_line(slow_cold, "Y input resistance, 1 MHz (stretch)", " ")[3:5] == ["not run", "not run"]
+
+
 def test_row_outside_its_corners_says_not_run():
     text = datasheet.build(inputs())
     slow_hot = section(text, "Rows at slow_hot", "Rows at fast_hot")

@@ -64,6 +64,13 @@ unit    = "uA"
 stretch = true
 
 [[spec]]
+name    = "y_resistance"
+figure  = "y_impedance.r_ohm"
+max     = 40
+unit    = "Ohm"
+stretch = true
+
+[[spec]]
 name   = "servo_baseline"
 figure = "servo_dc.baseline_shift_mv"
 min    = -5

@@ -40,7 +40,7 @@ The top cell `sahtia_top` has the following ports.
 | VDD, VSS | supply | 1.71 to 1.89 V | one supply, -10 to 85 C |
 | Y | input | 0.24 V rest at tt | detector cathode, current drawn out |
 | Z | output | 0.27 V rest at tt, rising | drives 6 pF and the next stage |
-| VREF | input | 0.5 V | return of the gain bank and reference of the shift current |
+| VREF | input | 0.5 V from 10 Ohm | return of the gain bank and reference of the shift current. The source resistance adds to the gain resistor, and the rows hold with the 10 Ohm source of the testbenches. |
 | IREF | input | 20 uA into the pin | reference current of the bias tree |
 | G1, G0 | input | CMOS 1.8 V, weak pull-down | gain code 00 2 k, 01 4 k, 10 8 k, 11 16 k |
 | SERVO | input | CMOS 1.8 V, 50 nA pull-down | high holds the mean of X at VREF, open or low leaves the servo off |
@@ -69,7 +69,7 @@ The table below gives the worst figure of each row over the four CI corners, tt 
 | first photon after the ramp over R x 16 uA (own row) | 0.6 to 1.2 | 1.128 (slow_cold) | 1.094 (slow_cold) |
 | boost-current gate line after the ramp (own row) | within 5 mV | 0.0005 mV | 0.0005 mV |
 | supply ripple of 10 mV as input current, 1 and 10 MHz, every code (own row) | 0.5 uA or less | 0.349 uA (slow_cold, code 00) | 0.431 uA (slow_cold, code 00) |
-| X offset sigma, 16 k, 30 samples, tt and slow_cold, servo off (own row) | 20 mV or less | 11.4 mV (slow_cold) | 8.46 mV (slow_cold) |
+| X offset sigma, 16 k, 30 samples, tt and slow_cold, servo off (own row) | 20 mV or less | 11.4 mV (slow_cold) | 8.46 mV (slow_cold), a low draw, and 13.4 mV (slow_cold) over 300 samples (section 3.1) |
 | model bandwidth against the transistors, 8 k, 320 pF | within 10% | not run | +6.2% (slow_cold) |
 | model Z resistance (own row) | 30 Ohm or less | not run | 20.3 Ohm (fast_hot) |
 | decoder testbench failures | 0 | 0 (RTL) | 0 (RTL) |
@@ -78,7 +78,7 @@ The table below gives the worst figure of each row over the four CI corners, tt 
 | setup and hold slack, slow and fast, 5% derate | 0 ns or more | 3.73 ns and 0.28 ns | 3.73 ns and 0.28 ns |
 | bandwidth at 1280 pF (stretch) | 3 MHz or more | 3.23 MHz (fast_hot, code 00) | 3.28 MHz (fast_hot, code 00) |
 | transimpedance sigma/mean, 30 samples, tt (stretch) | 1.5% or less | 0.58% (code 00) | 0.56% (code 01) |
-| Y input resistance at 1 MHz (stretch, reported) | 40 Ohm or less | 32.3 Ohm (fast_hot) | 31.1 Ohm (fast_hot) |
+| Y input resistance at 1 MHz, code 11 (stretch, reported) | 40 Ohm or less | 32.3 Ohm (fast_hot) | 31.1 Ohm (fast_hot) |
 | input noise margin (stretch, own row) | 0.75 uA or less | 0.706 uA (fast_hot) | 0.708 uA (fast_hot) |
 
 Rows marked own are the project's own rows in `signoff/sahtia.toml`, beside the locked ones. `signoff run signoff/vcii_core.toml` on the drawn core gives zero DRC errors in the KLayout and Magic decks, an LVS match (54 devices and 27 ports after merging), 11.42 MHz for `core_bandwidth` at fast_hot, code 00, and SIGNOFF PASS. The core measures 19,578 um2 (`vcii_core.area_um2`, 199 by 99 um) with 1,946 fF of extracted wiring.
@@ -97,7 +97,7 @@ The same extracted run printed the figures below, which no row judges.
 | X rest level, code 11 | 480 to 515 mV | transimpedance |
 | X capacitance at code 11 from the model's X port fit | 365 to 397 fF | model |
 | code-change glitch at Z in the pulse train, tt | 0.64 mV | chain_train |
-| Y input resistance at 1 MHz | 13.0 Ohm at tt, 9.1 at slow_cold, 23.5 at slow_hot, 31.1 at fast_hot | y_impedance |
+| Y input resistance at 1 MHz, code 11 | 13.0 Ohm at tt, 9.1 at slow_cold, 23.5 at slow_hot, 31.1 at fast_hot | y_impedance |
 | supply ripple at Y for 10 mV at 10 MHz, code 11 | 6.7 uV at tt, 12.9 uV at slow_cold | supply_rejection |
 
 The supply ripple entered as voltage on Y. The mirror input follows VDD, and before the common gate had its cascode the common gate's output conductance passed that ripple to Y, which the detector's 20 mS at 10 MHz turned into 1.02 uA (tt) to 1.44 uA (fast_hot) of input current for 10 mV. At slow_cold a second path ran from the boost tail, close to triode there, through the input pair's gates onto VRY. The datasheet's section 8 gives the ripple along the path at each corner (`signoff sim signoff/sahtia.toml supply_rejection --at gain=3`), and `doc/failures.rst` (notes 1.32 and 1.33) the runs that found it.
